@@ -7,7 +7,7 @@ CORNER ?= tt
 export OMP_NUM_THREADS := 1
 SHELL := /bin/bash
 
-.PHONY: conv noise cmloop trim unit signoff pending test noise_coupling blocks
+.PHONY: conv noise cmloop trim unit signoff pending test noise_coupling blocks layout layout_png
 
 # Run one bench at one corner while designing
 conv noise cmloop:
@@ -57,3 +57,17 @@ blocks:
 	done
 	SPICE_USERINIT_DIR=build/blocks ngspice -b benches/lo_buffer.sp
 	SPICE_USERINIT_DIR=build/blocks ngspice -b benches/trim_dac.sp
+
+# Drawn cells, written to build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@test -f build/layout/gm_core.mag -a -f build/layout/if_load.mag || { cat build/layout.log; exit 1; }
+	@echo "wrote build/layout/gm_core.mag and build/layout/if_load.mag"
+
+# Pictures of the drawn cells for the documents
+layout_png: layout
+	signoff extract signoff/gm_core.toml
+	signoff extract signoff/if_load.toml
+	$(PYTHON_EXE) layout/png.py
