@@ -10,6 +10,8 @@ set absorber_w 40
 set absorber_l 0.5
 set absorber_fingers 8
 
+# Start from an empty folder, because load would otherwise read the last run's cells
+file delete -force build/layout
 file mkdir build/layout
 cd build/layout
 drc off
@@ -75,9 +77,14 @@ new_cell gm_core
 
 set pitch 2.0
 set row_y 3.0
-set src_track {SRCA 4.85 SRCB 5.85}
-set if_track {IFP 7.0 IFN 8.1}
 set rf_track {RFP 0.6 RFN -0.6}
+
+# Each net takes the inner track on one side and the outer on the other, so
+# SRCA and SRCB, and IFP and IFN, see the same wire.
+set src_track(1) {SRCA 4.85 SRCB 5.85}
+set src_track(-1) {SRCA 5.85 SRCB 4.85}
+set if_track(1) {IFP 7.0 IFN 8.1}
+set if_track(-1) {IFP 8.1 IFN 7.0}
 
 # gate, source and drain of each transconductor
 set terminals {
@@ -124,13 +131,13 @@ foreach {side devices gate_end} [list 1 $upper_row botc -1 $lower_row topc] {
 
         # source strap to its pair's bus
         set x_source [expr {$x + 0.565}]
-        set y_bus [expr {$side * [dict get $src_track $source]}]
+        set y_bus [expr {$side * [dict get $src_track($side) $source]}]
         rect m2 [expr {$x_source - 0.1}] [expr {$side * 3.9}] [expr {$x_source + 0.1}] [expr {$y_bus + $side * 0.145}]
         via 2 $x_source $y_bus
 
         # drain strap to its IF line on metal4
         set x_drain [expr {$x - 0.565}]
-        set y_line [expr {$side * [dict get $if_track $drain]}]
+        set y_line [expr {$side * [dict get $if_track($side) $drain]}]
         rect m2 [expr {$x_drain - 0.1}] [expr {$side * 3.9}] [expr {$x_drain + 0.1}] [expr {$y_line + $side * 0.145}]
         via 2 $x_drain $y_line
         rect m3 [expr {$x_drain - 0.2}] [expr {$y_line - 0.2}] [expr {$x_drain + 0.2}] [expr {$y_line + 0.2}]
@@ -156,27 +163,28 @@ foreach {net y} $rf_track {
 set bus_x 23.9
 set strap_x 27.5
 foreach side {1 -1} {
-    set y [expr {$side * [dict get $src_track SRCA]}]
+    set y [expr {$side * [dict get $src_track($side) SRCA]}]
     rect m3 [expr {-$strap_x - 0.25}] [expr {$y - 0.25}] $bus_x [expr {$y + 0.25}]
-    set y [expr {$side * [dict get $src_track SRCB]}]
+    set y [expr {$side * [dict get $src_track($side) SRCB]}]
     rect m3 [expr {-$bus_x}] [expr {$y - 0.25}] [expr {$strap_x + 0.25}] [expr {$y + 0.25}]
 }
-rect m3 [expr {-$strap_x - 0.25}] -5.1 [expr {-$strap_x + 0.25}] 5.1
-rect m3 [expr {$strap_x - 0.25}] -6.1 [expr {$strap_x + 0.25}] 6.1
+rect m3 [expr {-$strap_x - 0.25}] -6.1 [expr {-$strap_x + 0.25}] 5.1
+rect m3 [expr {$strap_x - 0.25}] -5.1 [expr {$strap_x + 0.25}] 6.1
 
 # IF lines on metal4, crossing to the ports in the middle on metal5
 foreach side {1 -1} {
-    foreach {net y} $if_track {
+    foreach {net y} $if_track($side) {
         set y [expr {$side * $y}]
         rect m4 -$bus_x [expr {$y - 0.3}] $bus_x [expr {$y + 0.3}]
     }
 }
 set if_strap {IFP -0.5 IFN 1.5}
 foreach {net x} $if_strap {
-    set y [dict get $if_track $net]
-    rect m5 [expr {$x - 0.25}] [expr {-$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
-    via 4 $x $y
-    via 4 $x [expr {-$y}]
+    set top [dict get $if_track(1) $net]
+    set bottom [expr {-[dict get $if_track(-1) $net]}]
+    rect m5 [expr {$x - 0.25}] [expr {$bottom - 0.3}] [expr {$x + 0.25}] [expr {$top + 0.3}]
+    via 4 $x $top
+    via 4 $x $bottom
 }
 
 # switch inverters, pair A on the left and pair B on the right
