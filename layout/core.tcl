@@ -55,10 +55,14 @@ proc place {name device x y args} {
     return [instance list abutment $name]
 }
 
-proc pin {name layer x y index} {
+proc name_net {name layer x y} {
     box values [grid [expr {$x - 0.05}]]um [grid [expr {$y - 0.05}]]um \
         [grid [expr {$x + 0.05}]]um [grid [expr {$y + 0.05}]]um
     label $name c $layer
+}
+
+proc pin {name layer x y index} {
+    name_net $name $layer $x $y
     select clear
     select area label
     port make $index
@@ -71,7 +75,7 @@ proc new_cell {name} {
     box values 0 0 0 0
 }
 
-# ---------------------------------------------------------------- gm_core
+# gm_core
 
 new_cell gm_core
 
@@ -171,6 +175,10 @@ foreach side {1 -1} {
 rect m3 [expr {-$strap_x - 0.25}] -6.1 [expr {-$strap_x + 0.25}] 5.1
 rect m3 [expr {$strap_x - 0.25}] -5.1 [expr {$strap_x + 0.25}] 6.1
 
+# Name the source nodes in the top cell, so benches can probe them on any extraction
+name_net SRCA m3 -$strap_x 0
+name_net SRCB m3 $strap_x 0
+
 # IF lines on metal4, crossing to the ports in the middle on metal5
 foreach side {1 -1} {
     foreach {net y} $if_track($side) {
@@ -233,6 +241,7 @@ foreach {pair side} {A -1 B 1} {
 # VDD rail over the top channel
 rect m2 -32.15 [expr {$vdd_y - 0.15}] 32.15 [expr {$vdd_y + 0.15}]
 
+# ports in the schematic's order
 pin VDD m2 0 $vdd_y 1
 pin VSS m1 -30.0 0 2
 pin RFP m3 -20.0 0.6 3
@@ -242,11 +251,13 @@ pin DRVB m2 32.0 0.6 6
 pin IFP m5 -0.5 0 7
 pin IFN m5 1.5 0 8
 
-# ---------------------------------------------------------------- if_load
+# if_load
 
 new_cell if_load
 
-# resistor segments, two dummies at the ends
+# Resistors are straight segments with metal turns, because Magic reads the
+# generator's own snake back from GDS as one device with both ends shorted.
+# LVS merges each chain in series into the schematic's resistor.
 set segment_l [expr {double($rsil_l) / $rsil_segments}]
 set segment_count [expr {2 * $rsil_segments + 2}]
 set segment_pitch [expr {$rsil_w + 0.18}]
@@ -287,7 +298,6 @@ set track(IFN) [expr {-$pad_y - 3.6}]
 set track(MID) [expr {-$pad_y - 4.4}]
 set vertical(IFP) [expr {-$tie_x - 2.0}]
 set vertical(IFN) [expr {$tie_x + 2.0}]
-set vertical(MID) 0.0
 
 proc drop {index track_y} {
     global pad_y
@@ -362,11 +372,11 @@ rect nwell [expr {-$strip_x - 1.2}] [expr {$bar_y - 0.95}] [expr {$strip_x + 1.2
 rect nsc [expr {-$strip_x - 0.3}] [expr {$bar_y - 0.43}] [expr {$strip_x + 0.3}] [expr {$bar_y + 0.43}]
 rect nsd [expr {-$strip_x - 0.37}] [expr {$bar_y - 0.5}] [expr {$strip_x + 0.37}] [expr {$bar_y + 0.5}]
 
-# Drains alternate as ABBA over the eight shared strips, sources and dummies
+# Drains alternate as ABBA over the shared drain strips. Sources and dummies
 # go down to the VDD bar on the n-tap.
 set drain_order {}
-for {set strip 0} {$strip < $absorber_fingers} {incr strip} {
-    lappend drain_order [expr {($strip % 4 == 0 || $strip % 4 == 3) ? "IFP" : "IFN"}]
+for {set index 0} {$index < $absorber_fingers} {incr index} {
+    lappend drain_order [expr {($index % 4 == 0 || $index % 4 == 3) ? "IFP" : "IFN"}]
 }
 set drain_y {IFP 0.8 IFN -0.8}
 for {set strip 0} {$strip <= $finger_count} {incr strip} {
@@ -411,6 +421,7 @@ foreach {net side} {IFP -1 IFN 1} {
 rect m4 -0.3 [expr {$track(MID) - 0.3}] 0.3 [expr {$cap_y + 0.3}]
 via 3 0 $track(MID)
 
+# ports in the schematic's order
 pin VDD m2 0 $bar_y 1
 pin VSS m1 [expr {-$tie_x}] 0 2
 pin IFP m4 $vertical(IFP) 0 3
@@ -418,7 +429,7 @@ pin IFN m4 $vertical(IFN) 0 4
 pin MID m4 0 0 5
 pin CMG m3 0 $gate_y 6
 
-# ---------------------------------------------------------------- write
+# write every cell and its devices
 
 writeall force
 quit -noprompt
