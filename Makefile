@@ -62,7 +62,8 @@ blocks:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	@test -f build/layout/gm_core.mag -a -f build/layout/if_load.mag || { cat build/layout.log; exit 1; }
 	@echo "wrote build/layout/gm_core.mag and build/layout/if_load.mag"
 

@@ -1,7 +1,9 @@
 # Layout pictures of the drawn cells
 
 import os
+import struct
 import sys
+import zlib
 
 import klayout.db as db
 import klayout.lay as lay
@@ -38,9 +40,6 @@ def render(cell):
 
 
 def add_title(png, title):
-    import struct
-    import zlib
-
     with open(png, "rb") as handle:
         data = handle.read()
     chunk = b"Title\x00" + title.encode("latin-1")
