@@ -1,4 +1,4 @@
-# Layout pictures of the drawn cells
+# Layout pictures of the drawn cells, made by make layout_png
 
 import os
 import struct
