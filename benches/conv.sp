@@ -45,11 +45,6 @@ XDUT vdd 0 rfp rfn lop lon ifp ifn iref t5 t4 t3 t2 t1 t0 shim_rail
 .control
 set num_threads=1
 
-* report the on transconductor's bias, pair B is on with LOP low
-op
-let id_on_ua = 1e6*@n.xdut.xtop.xcore.xmb1.nsg13_lv_nmos[ids]
-echo "id_on_ua = $&id_on_ua"
-
 * run past settling, then keep 200 ns, a whole number of RF, LO and IF periods
 let tstop = tsettle+twindow
 tran 5p $&tstop $&tsettle 5p
