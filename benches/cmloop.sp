@@ -39,8 +39,42 @@ IINJ 0 joint dc 0 ac 0
 
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref t5 t4 t3 t2 t1 t0 mid cmg shim_rail_core
 
+* Absorber copies outside the macro, the size of XPP and XPN in if_load. Unity sources copy
+* the macro's VDD, CMG and IFP or IFN onto them, so they load no net of the macro and their
+* own vdss is the absorbers' saturation voltage. VLIFT raises both copy drains for the swing.
+.param absorber_w=40u absorber_l=0.5u absorber_ng=8
+ECOPYS copys 0 vdd 0 1
+ECOPYG copyg 0 cmg 0 1
+BCOPYP copyp 0 v=v(ifp)+v(lift)
+BCOPYN copyn 0 v=v(ifn)+v(lift)
+VLIFT lift 0 dc 0
+XABSORBERP copyp copyg copys copys sg13_lv_pmos w={absorber_w} l={absorber_l} ng={absorber_ng}
+XABSORBERN copyn copyg copys copys sg13_lv_pmos w={absorber_w} l={absorber_l} ng={absorber_ng}
+
 .control
 set num_threads=1
+
+* Absorber margin, V_SD from the macro's nets less the copy's vdss
+op
+let absorber_margin_p_mv = 1e3*(v(vdd) - v(ifp) - @n.xabsorberp.nsg13_lv_pmos[vdss])
+let absorber_margin_n_mv = 1e3*(v(vdd) - v(ifn) - @n.xabsorbern.nsg13_lv_pmos[vdss])
+echo "absorber_margin_p_mv = $&absorber_margin_p_mv"
+echo "absorber_margin_n_mv = $&absorber_margin_n_mv"
+
+* Raise the copy drains until each copy's vdss meets its V_SD
+let lift_high = v(vdd) - min(v(ifp), v(ifn))
+set lift_high = "$&lift_high"
+destroy all
+save all @n.xabsorberp.nsg13_lv_pmos[vdss] @n.xabsorbern.nsg13_lv_pmos[vdss]
+dc vlift -0.5 $lift_high 1m
+let headroom_p = v(copys) - v(copyp) - @n.xabsorberp.nsg13_lv_pmos[vdss]
+let headroom_n = v(copys) - v(copyn) - @n.xabsorbern.nsg13_lv_pmos[vdss]
+meas dc swing_p when headroom_p=0 fall=1
+meas dc swing_n when headroom_n=0 fall=1
+let absorber_swing_mv = 1e3*min(swing_p, swing_n)
+echo "absorber_swing_mv = $&absorber_swing_mv"
+destroy all
+save all
 
 * voltage injection
 alter @vinj[acmag] = 1

@@ -7,24 +7,66 @@ source [file join [file dirname [info script]] .. scripts wave.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set pi [expr {acos(-1.0)}]
 
-# Run a project deck around the stand-in core and return what ngspice printed
-proc run_deck {bench parameters} {
-    global root
-    set folder [makeDirectory run_$bench]
-    set text [read [set channel [open [file join $root benches $bench.sp]]]][close $channel]
-    set lines [split $text \n]
+# Load the kit's MOS models, because the benches hold devices of their own
+if {![info exists env(PDK_ROOT)]} {
+    error "PDK_ROOT is not set, and the bench tests need the kit's models"
+}
+set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+set initFolder [makeDirectory spice_init]
+set channel [open [file join $initFolder .spiceinit] w]
+puts $channel "set num_threads=1"
+foreach model {psp103 psp103_nqs r3_cmc} {
+    puts $channel "osdi '[file join $kit osdi $model.osdi]'"
+}
+close $channel
+
+# Write a deck from a template with the kit's typical models and the stand-in cells
+proc write_deck {folder title body parameters} {
+    global kit root
     set deck [open [file join $folder deck.sp] w]
-    puts $deck [lindex $lines 0]
-    puts $deck ".param vdd=1.2 $parameters"
+    puts $deck $title
+    puts $deck ".lib [file join $kit models cornerMOSlv.lib] mos_tt"
+    puts $deck ".param vdd=1.2 [join [lmap {name value} $parameters {string cat $name = $value}]]"
     puts $deck ".include [file join $root tests cases known_loop.spice]"
-    foreach line [lrange $lines 1 end] {
-        if {![string match ".include circuits/*" $line]} {
-            puts $deck $line
+    puts $deck $body
+    close $deck
+    return [file join $folder deck.sp]
+}
+
+# Run one deck with the kit loaded and the project root set
+proc run_spice {deck} {
+    global initFolder root env
+    set saved [array get env]
+    set env(SPICE_USERINIT_DIR) $initFolder
+    set env(ROOT) $root
+    try {
+        set output [exec -ignorestderr ngspice -b $deck 2>@1]
+    } finally {
+        foreach name {SPICE_USERINIT_DIR ROOT} {
+            if {[dict exists $saved $name]} {
+                set env($name) [dict get $saved $name]
+            } else {
+                unset env($name)
+            }
         }
     }
-    close $deck
-    set output [exec -ignorestderr ngspice -b [file join $folder deck.sp] 2>@1]
     return $output
+}
+
+# Run a project deck around the stand-in core and return what ngspice printed
+# The stand-in rests MID at 0.63 V and both outputs at 0.8 V unless told otherwise.
+proc run_deck {bench parameters {tag {}}} {
+    global root
+    set folder [makeDirectory run_$bench$tag]
+    set text [read [set channel [open [file join $root benches $bench.sp]]]][close $channel]
+    set lines [split $text \n]
+    set body [lmap line [lrange $lines 1 end] {
+        if {[string match ".include circuits/*" $line]} continue
+        set line
+    }]
+    set settings [dict merge {mid_dc 0.63 if_dc 0.8 if_split 0} $parameters]
+    set deck [write_deck $folder [lindex $lines 0] [join $body \n] $settings]
+    return [run_spice $deck]
 }
 
 # Return ratio of the stand-in loop at one frequency
@@ -58,14 +100,14 @@ proc known_crossover {gain} {
 }
 
 test cmloop-1.1 {low-frequency loop gain of a known loop} -body {
-    set output [run_deck cmloop loop_gain=1]
+    set output [run_deck cmloop {loop_gain 1}]
     set measured [wave::figure $output cm_gain_lf_db]
     set expected [expr {20 * log10([lindex [known_loop 1 10e3] 0])}]
     expr {abs($measured - $expected) < 0.05}
 } -result 1
 
 test cmloop-1.2 {crossover and phase margin of a known loop} -body {
-    set output [run_deck cmloop loop_gain=1]
+    set output [run_deck cmloop {loop_gain 1}]
     set crossover [known_crossover 1]
     set margin [expr {180 + [lindex [known_loop 1 $crossover] 1]}]
     list [expr {abs([wave::figure $output cm_crossover_mhz] * 1e6 / $crossover - 1) < 0.01}] \
@@ -79,19 +121,80 @@ test cmloop-1.3 {a phase margin that reads the loop backwards differs by far mor
 } -result 1
 
 test cmloop-1.4 {a loop under 10 dB at 1 MHz gets no phase margin} -body {
-    set output [run_deck cmloop loop_gain=0.1]
+    set output [run_deck cmloop {loop_gain 0.1}]
     list [regexp {loop gain at 1 MHz is under 10 dB} $output] \
         [catch {wave::figure $output phase_margin_deg}]
 } -result {1 1}
 
 test cmloop-1.5 {IF pole of the stand-in, 1 kOhm against 0.2 pF and the 0.3 pF load} -body {
-    set output [run_deck cmloop loop_gain=1]
+    set output [run_deck cmloop {loop_gain 1}]
     set expected [expr {1.0 / (2 * $pi * 1e3 * 0.5e-12) / 1e6}]
     expr {abs([wave::figure $output if_pole_mhz] / $expected - 1) < 0.01}
 } -result 1
 
+# Read the absorber copy's size from the cmloop deck
+proc copy_size {} {
+    global root
+    set text [read [set channel [open [file join $root benches cmloop.sp]]]][close $channel]
+    if {![regexp -line {^\.param absorber_w=(\S+) absorber_l=(\S+) absorber_ng=(\S+)$} $text -> width length fingers]} {
+        error "cmloop.sp has no absorber size line"
+    }
+    return [list $width $length $fingers]
+}
+
+# Saturation margin of one absorber-sized PMOS, straight from its own vdss
+proc device_margin_mv {gate drain} {
+    lassign [copy_size] width length fingers
+    set folder [makeDirectory run_device_[string map {. _} $drain]]
+    set deck [write_deck $folder "absorber alone" [join [list \
+        "VS s 0 1.2" "VG g 0 $gate" "VD d 0 $drain" \
+        "XM d g s s sg13_lv_pmos w=$width l=$length ng=$fingers" \
+        ".control" "op" "let margin = 1e3*(1.2 - $drain - @n.xm.nsg13_lv_pmos\[vdss\])" \
+        "echo \"margin = \$&margin\"" ".endc" ".end"] \n] {mid_dc 0.63 if_dc 0.8 if_split 0 loop_gain 1}]
+    return [wave::figure [run_spice $deck] margin]
+}
+
+test cmloop-2.1 {absorber margin of the stand-in against a lone device at the same bias} -body {
+    set output [run_deck cmloop {loop_gain 1}]
+    set expected [device_margin_mv 0.63 0.8]
+    list [expr {$expected > 50 && $expected < 350}] \
+        [expr {abs([wave::figure $output absorber_margin_p_mv] - $expected) < 0.5}] \
+        [expr {abs([wave::figure $output absorber_margin_n_mv] - $expected) < 0.5}] \
+        [expr {abs([wave::figure $output absorber_swing_mv] - $expected) < 3}]
+} -result {1 1 1 1}
+
+test cmloop-2.2 {outputs past the saturation edge give a negative margin and swing} -body {
+    set output [run_deck cmloop {loop_gain 1 if_dc 1.12} _high]
+    list [expr {[wave::figure $output absorber_margin_p_mv] < -20}] \
+        [expr {[wave::figure $output absorber_swing_mv] < -20}]
+} -result {1 1}
+
+test cmloop-2.3 {the swing is that of the higher output, in either order} -body {
+    set high [device_margin_mv 0.63 0.85]
+    set low [device_margin_mv 0.63 0.8]
+    set nHigher [run_deck cmloop {loop_gain 1 if_split 0.05} _split_up]
+    set pHigher [run_deck cmloop {loop_gain 1 if_dc 0.85 if_split -0.05} _split_down]
+    list [expr {$low - $high > 40}] \
+        [expr {abs([wave::figure $nHigher absorber_swing_mv] - $high) < 3}] \
+        [expr {abs([wave::figure $pHigher absorber_swing_mv] - $high) < 3}] \
+        [expr {abs([wave::figure $pHigher absorber_margin_n_mv] - $low) < 0.5}]
+} -result {1 1 1 1}
+
+test cmloop-2.4 {the absorber copy has the size of XPP and XPN in if_load} -body {
+    set text [read [set channel [open [file join $root circuits if_load.spice]]]][close $channel]
+    set sizes {}
+    foreach name {XPP XPN} {
+        if {![regexp -line "^$name\\s+\\S+\\s+CMG\\s+VDD\\s+VDD\\s+sg13_lv_pmos\\s+w=(\\S+)\\s+l=(\\S+)\\s+ng=(\\S+)" \
+                $text -> width length fingers]} {
+            error "if_load has no absorber $name in the expected form"
+        }
+        lappend sizes [list $width $length $fingers]
+    }
+    list {*}$sizes
+} -result [list [copy_size] [copy_size]]
+
 test noise-1.1 {held gain and input density of a known resistor} -body {
-    set output [run_deck noise loop_gain=1]
+    set output [run_deck noise {loop_gain 1}]
     set kT [expr {1.380649e-23 * 300.15}]
     set expected [expr {($pi / 2) * 1e9 * sqrt(4 * $kT * 1e3) / 10}]
     list [expr {abs([wave::figure $output held_gain] - 10) < 0.01}] \
