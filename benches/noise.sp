@@ -50,11 +50,35 @@ let held_gain = mag((v(ifp)-v(ifn))/(v(rfp)-v(rfn)))
 echo "held_gain = $&held_gain"
 
 * output density, referred to the pins and scaled by pi/2 for the running mixer
-noise v(ifp,ifn) vrf lin 1 $&fif $&fif
+noise v(ifp,ifn) vrf lin 1 $&fif $&fif 1
 setplot noise1
 let output_nv = 1e9*onoise_spectrum
 let input_nv = (pi/2)*output_nv/ac1.held_gain
 echo "output_nv = $&output_nv"
 echo "input_nv = $&input_nv"
+
+* Pick the poly resistors out of the device list by the cell above them, because extraction
+* renames every device inside a drawn cell. The helper writes no command file when a group
+* is missing or silent, and the source line then stops the run.
+set filetype=ascii
+write noise_devices.raw
+shell tclsh $ROOT/scripts/wave.tcl noise_list noise_devices.raw noise_list.cmd rppd xdut.xtop.xbias rsil xdut.xtop.xload
+source noise_list.cmd
+
+* rppd worst single device, rsil both together, referred to the pins in the held phase
+let rppd_out_nv = 1e9*rppd_worst_out
+let rppd_in_nv = rppd_out_nv/ac1.held_gain
+let rppd_share_pct = 100*(rppd_total_out/onoise_spectrum)^2
+let rsil_out_nv = 1e9*rsil_total_out
+let rsil_in_nv = rsil_out_nv/ac1.held_gain
+let rsil_share_pct = 100*(rsil_total_out/onoise_spectrum)^2
+echo "rppd_count = $&rppd_count"
+echo "rppd_out_nv = $&rppd_out_nv"
+echo "rppd_in_nv = $&rppd_in_nv"
+echo "rppd_share_pct = $&rppd_share_pct"
+echo "rsil_count = $&rsil_count"
+echo "rsil_out_nv = $&rsil_out_nv"
+echo "rsil_in_nv = $&rsil_in_nv"
+echo "rsil_share_pct = $&rsil_share_pct"
 .endc
 .end

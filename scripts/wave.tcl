@@ -295,3 +295,143 @@ proc wave::read_setup {path names} {
     }
     return $setup
 }
+
+# Read the first point of every real vector in an ASCII raw file
+proc wave::read_raw {path} {
+    if {![file isfile $path]} {
+        error "raw file not found: $path" {} [list WAVE RAW]
+    }
+    set channel [open $path r]
+    try {
+        set lines [split [read $channel] \n]
+    } finally {
+        close $channel
+    }
+
+    # Find the variable count and the two sections
+    set count {}
+    set variablesAt {}
+    set valuesAt {}
+    set index 0
+    foreach line $lines {
+        if {[regexp {^No\. Variables:\s*(\d+)\s*$} $line -> count]} {
+        } elseif {$line eq "Variables:"} {
+            set variablesAt $index
+        } elseif {$line eq "Values:"} {
+            set valuesAt $index
+            break
+        } elseif {[regexp {^Flags:} $line] && ![regexp {real} $line]} {
+            error "$path holds complex vectors, only real ones are read" {} [list WAVE RAW]
+        }
+        incr index
+    }
+    if {$count eq "" || $variablesAt eq "" || $valuesAt eq "" || $count < 1} {
+        error "$path is not an ASCII raw file" {} [list WAVE RAW]
+    }
+
+    # Read the names, which can hold spaces, so split on tabs only
+    set names {}
+    foreach line [lrange $lines $variablesAt+1 $valuesAt-1] {
+        set fields [split [string trimleft $line \t] \t]
+        if {[llength $fields] < 3 || [lindex $fields 0] != [llength $names]} {
+            error "$path: garbled variable line \"$line\"" {} [list WAVE RAW]
+        }
+        lappend names [lindex $fields 1]
+    }
+    if {[llength $names] != $count} {
+        error "$path lists [llength $names] variables, its header says $count" {} [list WAVE RAW]
+    }
+
+    # Read the first point, which begins with its index
+    set values {}
+    foreach line [lrange $lines $valuesAt+1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {![llength $values]} {
+            if {[lindex $fields 0] ne "0" || [llength $fields] != 2} {
+                error "$path: the first point does not start with index 0" {} [list WAVE RAW]
+            }
+            set fields [lrange $fields 1 end]
+        } elseif {[llength $fields] != 1} {
+            break
+        }
+        lappend values [Number [lindex $fields 0] "$path value [expr {[llength $values] + 1}]"]
+        if {[llength $values] == $count} {
+            break
+        }
+    }
+    if {[llength $values] != $count} {
+        error "$path holds [llength $values] values for $count variables" {} [list WAVE RAW]
+    }
+
+    set vectors [dict create]
+    foreach name $names value $values {
+        dict set vectors $name $value
+    }
+    return $vectors
+}
+
+# List each kit poly resistor below a hierarchy prefix with its output noise density
+# The kit's rsil, rppd and rhigh hold one r3_cmc device named nr1, and that name survives
+# extraction, while the instance names above it do not.
+proc wave::resistor_noise {vectors prefix} {
+    set prefix [string tolower $prefix]
+    set found {}
+    dict for {name value} $vectors {
+        if {![regexp {^onoise_n\.(.+)\.nr1$} $name -> device]} {
+            continue
+        }
+        if {![string match $prefix.* $device]} {
+            continue
+        }
+        if {!($value > 0.0)} {
+            error "$device makes no noise ($value V/rtHz)" {} [list WAVE NOISE]
+        }
+        lappend found [list $device $value]
+    }
+    if {![llength $found]} {
+        error "no poly resistor below $prefix in the noise list" {} [list WAVE NOISE]
+    }
+    return [lsort -index 0 $found]
+}
+
+# Write ngspice commands that set each group's count, worst and root-sum-square density
+proc wave::noise_commands {vectors groups} {
+    set commands {}
+    foreach {label prefix} $groups {
+        set devices [resistor_noise $vectors $prefix]
+        set worst 0.0
+        set power 0.0
+        foreach pair $devices {
+            lassign $pair device value
+            lappend commands [format "echo \"noise list: %s %s %.4g V/rtHz\"" $label $device $value]
+            set worst [expr {max($worst, $value)}]
+            set power [expr {$power + $value * $value}]
+        }
+        lappend commands "let ${label}_count = [llength $devices]"
+        lappend commands [format "let %s_worst_out = %.6e" $label $worst]
+        lappend commands [format "let %s_total_out = %.6e" $label [expr {sqrt($power)}]]
+    }
+    return [join $commands \n]
+}
+
+# Run from a noise deck: tclsh wave.tcl noise_list RAW COMMANDS LABEL PREFIX ...
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign $argv action rawPath commandPath
+    set groups [lrange $argv 3 end]
+    if {$action ne "noise_list" || $commandPath eq "" || ![llength $groups] || [llength $groups] % 2} {
+        puts "usage: tclsh wave.tcl noise_list RAW COMMANDS LABEL PREFIX ?LABEL PREFIX ...?"
+        exit 2
+    }
+    file delete $commandPath
+    if {[catch {wave::noise_commands [wave::read_raw $rawPath] $groups} commands]} {
+        puts "Error: noise list: $commands"
+        exit 1
+    }
+    set channel [open $commandPath w]
+    puts $channel "*ng_script\n.control\n$commands\n.endc"
+    close $channel
+    puts "noise list: [expr {[llength $groups] / 2}] groups written to $commandPath"
+}
