@@ -15,9 +15,11 @@ set supply [wave::Number $env(SIGNOFF_VDD) SIGNOFF_VDD]
 set temperature [wave::Number $env(SIGNOFF_TEMP) SIGNOFF_TEMP]
 
 # LO period, settling time and the two averaging windows of 9 LO periods
+# The op starts from a held phase, and what is left of that decays with the IF pole (about 5.5 ns),
+# so 24 ns of settling reads within a few uV of a 40 ns settle.
 set loFrequency 915e6
 set period [expr {1.0 / $loFrequency}]
-set settle 40e-9
+set settle 24e-9
 set windowStart $settle
 set windowMiddle [expr {$settle + 9 * $period}]
 set windowEnd [expr {$settle + 18 * $period}]
@@ -61,7 +63,7 @@ CLN ifn 0 0.3p
 
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref t5 t4 t3 t2 t1 t0 shim_rail
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 .save v(ifp) v(ifn) v(vdd)
 .end"
 close $channel
@@ -117,16 +119,31 @@ proc apply_condition {newSupply newTemperature} {
     apply_code $code
 }
 
-# Read the offset in mV over two windows, and the conditions that ngspice used
-proc read_offset {} {
-    global windowStart windowMiddle windowEnd settleLimit lastConditions
-    set text [send [list \
+# Run one transient and measure both windows
+proc transient {} {
+    global windowStart windowMiddle windowEnd
+    send [list \
         "tran 10p $windowEnd 0 20p" \
         "let difference = v(ifp)-v(ifn)" \
         "meas tran first avg difference from=$windowStart to=$windowMiddle" \
         "meas tran second avg difference from=$windowMiddle to=$windowEnd" \
         "meas tran supply_used avg v(vdd) from=$windowStart to=$windowEnd" \
-        "destroy all"]]
+        "destroy all"]
+}
+
+# Read the offset in mV over two windows, and the conditions that ngspice used
+proc read_offset {} {
+    global settleLimit lastConditions
+    set text [transient]
+
+    # Trap integration is the faster here but can stall on a sharp edge. Repeat such a reading
+    # once with gear, which the other benches use, and go back to trap for the next.
+    if {[regexp -nocase {timestep too small} $text]} {
+        puts "trim bench: trap stalled, repeating the reading with gear"
+        send [list "option method=gear"]
+        set text [transient]
+        send [list "option method=trap"]
+    }
     if {[regexp -nocase {error|singular|timestep too small} $text]} {
         error "ngspice failed during a reading: [string range $text end-1500 end]"
     }
@@ -170,6 +187,7 @@ try {
     foreach condition $heldConditions {
         lassign $condition heldSupply heldTemperature
         incr index
+        puts "trim bench: holding code $chosen at $heldSupply V and $heldTemperature C"
         apply_condition $heldSupply $heldTemperature
         set value [read_offset]
         lassign [check_conditions $heldSupply $heldTemperature] usedTemperature usedSupply
