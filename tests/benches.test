@@ -33,15 +33,22 @@ proc write_deck {folder title body parameters} {
     return [file join $folder deck.sp]
 }
 
-# Run one deck with the kit loaded and the project root set
+# Run one deck in its folder with the kit loaded and the project root set
+# The exit code is kept in lastCode, because a deck that stops itself still prints what it had.
 proc run_spice {deck} {
-    global initFolder root env
+    global initFolder root env lastCode
     set saved [array get env]
     set env(SPICE_USERINIT_DIR) $initFolder
     set env(ROOT) $root
+    set here [pwd]
+    cd [file dirname $deck]
     try {
-        set output [exec -ignorestderr ngspice -b $deck 2>@1]
+        set lastCode [catch {exec -ignorestderr ngspice -b $deck 2>@1} output]
+        if {$lastCode && [lindex $::errorCode 0] ne "CHILDSTATUS"} {
+            error "ngspice did not run: $output"
+        }
     } finally {
+        cd $here
         foreach name {SPICE_USERINIT_DIR ROOT} {
             if {[dict exists $saved $name]} {
                 set env($name) [dict get $saved $name]
@@ -200,5 +207,11 @@ test noise-1.1 {held gain and input density of a known resistor} -body {
     list [expr {abs([wave::figure $output held_gain] - 10) < 0.01}] \
         [expr {abs([wave::figure $output input_nv] / $expected - 1) < 0.01}]
 } -result {1 1}
+
+test noise-1.2 {a core with no poly resistors stops the noise deck at its device list} -body {
+    set output [run_deck noise {loop_gain 1}]
+    list [expr {$lastCode != 0}] [regexp {no poly resistor below xdut\.xtop\.xbias} $output] \
+        [catch {wave::figure $output rppd_in_nv}]
+} -result {1 1 1}
 
 cleanupTests

@@ -84,4 +84,14 @@ test trim-bench-2.5 {a missing header path stops the bench} -body {
     run_bench {} SIGNOFF_HEADER
 } -match glob -result {2 *SIGNOFF_HEADER is not set*}
 
+test trim-bench-3.1 {every reading that stalls under trap is repeated with gear} -body {
+    lassign [run_bench stall_trap] code output
+    list $code [regexp -all {repeating the reading with gear} $output] \
+        [wave::figure $output trim_code] [wave::figure $output offset_trimmed_mv]
+} -result {0 10 6.0 1.4}
+
+test trim-bench-3.2 {a reading that stalls under both methods stops the bench} -body {
+    run_bench stall_always
+} -match glob -result {1 *ngspice failed during a reading*}
+
 cleanupTests

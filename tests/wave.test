@@ -238,4 +238,66 @@ foreach {name pattern} {
     } -returnCodes error -match glob -result $pattern
 }
 
+# Poly resistor noise list
+set listRaw [file join $cases noise_list.raw]
+set groups {rppd xdut.xtop.xbias rsil xdut.xtop.xload}
+
+proc command_value {text name} {
+    if {![regexp -line "^let $name = (\\S+)\$" $text -> value]} {
+        error "no let line for $name"
+    }
+    return $value
+}
+
+test noise-list-1.1 {read names with spaces and the first point of an ASCII raw file} -body {
+    set vectors [wave::read_raw $listRaw]
+    list [dict size $vectors] [dict get $vectors frequency] \
+        [dict get $vectors "onoise_n.xdut.xtop.xbias.xrbp.nr1_body thermal noise"] \
+        [dict get $vectors onoise_n.xdut.xtop.xcore.xma1.nsg13_lv_nmos]
+} -result {11 5000000.0 2.9e-10 9e-9}
+
+test noise-list-1.2 {each group counts only its own poly resistors, worst and root-sum-square} -body {
+    set text [wave::noise_commands [wave::read_raw $listRaw] $groups]
+    lmap name {rppd_count rppd_worst_out rppd_total_out rsil_count rsil_worst_out rsil_total_out} {
+        format %.4g [command_value $text $name]
+    }
+} -result {2 4e-10 5e-10 2 4e-09 5e-09}
+
+test noise-list-1.3 {the worst resistor is found in either order} -body {
+    set vectors [wave::read_raw $listRaw]
+    dict set vectors onoise_n.xdut.xtop.xbias.xrbp.nr1 4.0e-10
+    dict set vectors onoise_n.xdut.xtop.xbias.xrbn.nr1 3.0e-10
+    format %.4g [command_value [wave::noise_commands $vectors $groups] rppd_worst_out]
+} -result 4e-10
+
+test noise-list-1.4 {a cell with no poly resistor fails} -body {
+    wave::noise_commands [wave::read_raw $listRaw] {rppd xdut.xtop.xcore}
+} -returnCodes error -result {no poly resistor below xdut.xtop.xcore in the noise list}
+
+test noise-list-1.5 {a silent resistor fails} -body {
+    wave::noise_commands [wave::read_raw [file join $cases noise_silent.raw]] $groups
+} -returnCodes error -match glob -result {xdut.xtop.xload.r7_snake makes no noise*}
+
+test noise-list-1.6 {a raw file shorter than its header fails} -body {
+    wave::read_raw [file join $cases noise_short.raw]
+} -returnCodes error -match glob -result {*lists 9 variables, its header says 11}
+
+test noise-list-1.7 {a missing raw file fails} -body {
+    wave::read_raw [file join $cases no_such.raw]
+} -returnCodes error -match glob -result {raw file not found:*}
+
+test noise-list-1.8 {the command writes an ngspice script, and none when a group is missing} -body {
+    set folder [makeDirectory noise_list_run]
+    set script [file join [file dirname $here] scripts wave.tcl]
+    set good [file join $folder good.cmd]
+    set bad [file join $folder bad.cmd]
+    exec tclsh $script noise_list $listRaw $good {*}$groups
+    set channel [open $good]
+    set lines [split [read $channel] \n]
+    close $channel
+    set code [catch {exec tclsh $script noise_list $listRaw $bad rppd xdut.xtop.xcore} message]
+    list [lrange $lines 0 1] [lindex [lsearch -all -inline $lines .endc] 0] \
+        $code [string match "*Error: noise list: no poly resistor*" $message] [file exists $bad]
+} -result {{*ng_script .control} .endc 1 1 0}
+
 cleanupTests

@@ -1,6 +1,6 @@
 # Stand-in ngspice for the trim bench tests
 
-# Pick one slip: stuck_temperature, stuck_supply, drift or nan
+# Pick one slip: stuck_temperature, stuck_supply, drift, nan, stall_trap or stall_always
 set fault {}
 if {[info exists env(FAKE_FAULT)]} {
     set fault $env(FAKE_FAULT)
@@ -8,6 +8,8 @@ if {[info exists env(FAKE_FAULT)]} {
 set bits {0 0 0 0 0 0}
 set supply 1.2
 set temperature 27.0
+set method trap
+set stalled 0
 fconfigure stdout -buffering line
 
 # Answer from a linear die, 20 mV at code 0 and 3.1 mV per LSB, with a little temperature drift
@@ -28,9 +30,16 @@ while {[gets stdin line] >= 0} {
         set supply $level
     } elseif {[regexp {^option temp=(\S+)$} $line -> value]} {
         set temperature $value
+    } elseif {[regexp {^option method=(\S+)$} $line -> method]} {
     } elseif {[string match "tran *" $line]} {
         set reported [expr {$fault eq "stuck_temperature" ? 27.0 : $temperature}]
         puts [format "Doing analysis at TEMP = %f and TNOM = 27.000000" $reported]
+        set stalled [expr {$fault eq "stall_always" || ($fault eq "stall_trap" && $method eq "trap")}]
+        if {$stalled} {
+            puts "doAnalyses: TRAN:  Timestep too small; time = 3.1e-09, timestep = 1.25e-22: trouble with node ifp"
+        }
+    } elseif {$stalled && [string match "meas *" $line]} {
+        puts "Error: meas tran failed, no vector difference"
     } elseif {[regexp {^meas tran (first|second) } $line -> name]} {
         set value [offset]
         if {$fault eq "drift" && $name eq "second"} {
