@@ -14,15 +14,17 @@ set folder $env(SIGNOFF_DIR)
 set supply [wave::Number $env(SIGNOFF_VDD) SIGNOFF_VDD]
 set temperature [wave::Number $env(SIGNOFF_TEMP) SIGNOFF_TEMP]
 
-# LO period, settling time and the two averaging windows of 9 LO periods
-# The op starts from a held phase, and what is left of that decays with the IF pole (about 5.5 ns),
-# so 24 ns of settling reads within a few uV of a 40 ns settle.
+# LO period, settling times and the length of each of the two averaging windows
+# The op starts from a held phase, and what is left of that decays with the IF pole (about
+# 5.5 ns). A reading first settles for 24 ns and is kept only if its windows agree within
+# 0.05 mV, which bounds its error to about half that even with a slower extracted IF pole.
+# Otherwise it is taken again after 40 ns, and that reading faces the 0.1 mV check.
 set loFrequency 915e6
 set period [expr {1.0 / $loFrequency}]
-set settle 24e-9
-set windowStart $settle
-set windowMiddle [expr {$settle + 9 * $period}]
-set windowEnd [expr {$settle + 18 * $period}]
+set window [expr {9 * $period}]
+set quickSettle 24e-9
+set quickLimit 0.05e-3
+set fullSettle 40e-9
 set settleLimit 0.1e-3
 
 # Held supplies and temperatures
@@ -119,29 +121,30 @@ proc apply_condition {newSupply newTemperature} {
     apply_code $code
 }
 
-# Run one transient and measure both windows
-proc transient {} {
-    global windowStart windowMiddle windowEnd
+# Run one transient and measure both windows after a settling time
+proc transient {settle} {
+    global window
+    set middle [expr {$settle + $window}]
+    set end [expr {$settle + 2 * $window}]
     send [list \
-        "tran 10p $windowEnd 0 20p" \
+        "tran 10p $end 0 20p" \
         "let difference = v(ifp)-v(ifn)" \
-        "meas tran first avg difference from=$windowStart to=$windowMiddle" \
-        "meas tran second avg difference from=$windowMiddle to=$windowEnd" \
-        "meas tran supply_used avg v(vdd) from=$windowStart to=$windowEnd" \
+        "meas tran first avg difference from=$settle to=$middle" \
+        "meas tran second avg difference from=$middle to=$end" \
+        "meas tran supply_used avg v(vdd) from=$settle to=$end" \
         "destroy all"]
 }
 
-# Read the offset in mV over two windows, and the conditions that ngspice used
-proc read_offset {} {
-    global settleLimit lastConditions
-    set text [transient]
+# Take both windows, the temperature and the supply of one reading
+proc attempt {settle} {
+    set text [transient $settle]
 
     # Trap integration is the faster here but can stall on a sharp edge. Repeat such a reading
     # once with gear, which the other benches use, and go back to trap for the next.
     if {[regexp -nocase {timestep too small} $text]} {
         puts "trim bench: trap stalled, repeating the reading with gear"
         send [list "option method=gear"]
-        set text [transient]
+        set text [transient $settle]
         send [list "option method=trap"]
     }
     if {[regexp -nocase {error|singular|timestep too small} $text]} {
@@ -150,13 +153,26 @@ proc read_offset {} {
     if {![regexp {Doing analysis at TEMP = ([-+0-9.eE]+)} $text -> used]} {
         error "ngspice did not report the temperature of a reading"
     }
-    set first [wave::figure $text first]
-    set second [wave::figure $text second]
+    dict create first [wave::figure $text first] second [wave::figure $text second] \
+        temperature [wave::Number $used temperature] supply [wave::figure $text supply_used]
+}
+
+# Read the offset in mV, and keep the conditions that ngspice used
+proc read_offset {} {
+    global quickSettle quickLimit fullSettle settleLimit lastConditions
+    set reading [attempt $quickSettle]
+    set drift [expr {[dict get $reading second] - [dict get $reading first]}]
+    if {abs($drift) > $quickLimit} {
+        puts [format "trim bench: windows moved %.4f mV after %.0f ns, reading again after %.0f ns" \
+            [expr {1e3 * $drift}] [expr {1e9 * $quickSettle}] [expr {1e9 * $fullSettle}]]
+        set reading [attempt $fullSettle]
+    }
+    dict with reading {}
     if {abs($second - $first) > $settleLimit} {
         error [format "reading has not settled: windows read %.4f and %.4f mV" \
             [expr {1e3 * $first}] [expr {1e3 * $second}]]
     }
-    set lastConditions [list [wave::Number $used temperature] [wave::figure $text supply_used]]
+    set lastConditions [list $temperature $supply]
     return [expr {1e3 * $second}]
 }
 

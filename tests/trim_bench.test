@@ -94,4 +94,16 @@ test trim-bench-3.2 {a reading that stalls under both methods stops the bench} -
     run_bench stall_always
 } -match glob -result {1 *ngspice failed during a reading*}
 
+test trim-bench-3.3 {a reading whose windows move over 0.05 mV is taken again with 40 ns of settling} -body {
+    lassign [run_bench slow_settle] code output
+    list $code [regexp -all {reading again after 40 ns} $output] \
+        [wave::figure $output trim_code] [wave::figure $output offset_trimmed_mv]
+} -result {0 10 6.0 1.4}
+
+test trim-bench-3.4 {a reading whose windows move under 0.05 mV is kept} -body {
+    lassign [run_bench small_drift] code output
+    list $code [regexp -all {reading again} $output] [wave::figure $output trim_code] \
+        [format %.2f [wave::figure $output offset_trimmed_mv]]
+} -result {0 0 6.0 1.43}
+
 cleanupTests

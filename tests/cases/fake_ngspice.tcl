@@ -1,6 +1,7 @@
 # Stand-in ngspice for the trim bench tests
 
-# Pick one slip: stuck_temperature, stuck_supply, drift, nan, stall_trap or stall_always
+# Pick one slip: stuck_temperature, stuck_supply, drift, nan, stall_trap, stall_always,
+# slow_settle or small_drift (the last two move only readings that settle for under 30 ns)
 set fault {}
 if {[info exists env(FAKE_FAULT)]} {
     set fault $env(FAKE_FAULT)
@@ -40,10 +41,16 @@ while {[gets stdin line] >= 0} {
         }
     } elseif {$stalled && [string match "meas *" $line]} {
         puts "Error: meas tran failed, no vector difference"
-    } elseif {[regexp {^meas tran (first|second) } $line -> name]} {
+    } elseif {[regexp {^meas tran (first|second) .* from=(\S+)} $line -> name from]} {
         set value [offset]
+        if {$name eq "first"} {
+            set quick [expr {$from < 30e-9}]
+        }
         if {$fault eq "drift" && $name eq "second"} {
             set value [expr {$value + 0.2e-3}]
+        }
+        if {$quick && $name eq "second"} {
+            set value [expr {$value + ($fault eq "slow_settle" ? 0.07e-3 : $fault eq "small_drift" ? 0.03e-3 : 0.0)}]
         }
         if {$fault eq "nan" && $name eq "second"} {
             set value nan
