@@ -1,51 +1,58 @@
-* LO buffer block bench
-
-* corner
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
+LO buffer driving the real core
 
 .include circuits/lo_buffer.spice
+.include circuits/gm_core.spice
+.include circuits/if_load.spice
+.include circuits/bias_mirror.spice
 
 .param period={1/915e6}
 .param edge=40p
 .param width={period/2-edge}
 .options method=gear reltol=1e-4
 
-* Feed the switch inverters from their own source so that the source-node
-* charge can be told apart from the buffer supply. Both sit at vdd.
-VVDD VDD 0 {vdd}
-VSWITCH VSW 0 {vdd}
-VVSS VSS 0 0
+* Give the buffer and the core their own supplies, so buffer power and the source-node charge
+* drawn by the switch inverters are read apart. Both sit at vdd.
+VBUF vbuf 0 {vdd}
+VCORE vcore 0 {vdd}
+VSUP vdd 0 {vdd}
+IREF vdd iref 10u
 
 * drive the LO pins through 50 ohm
-VLOP LOPS VSS pulse(0 {vdd} 100p {edge} {edge} {width} {period})
-VLON LONS VSS pulse({vdd} 0 100p {edge} {edge} {width} {period})
-RLOP LOPS LOP 50
-RLON LONS LON 50
+VLOP lops 0 pulse(0 {vdd} 100p {edge} {edge} {width} {period})
+VLON lons 0 pulse({vdd} 0 100p {edge} {edge} {width} {period})
+RLOP lops lop 50
+RLON lons lon 50
 
-XDUT VDD VSS LOP LON DRVA DRVB lo_buffer
+* RF pins quiet, AC-coupled through 50 ohm
+VRFP rfsp 0 0
+VRFN rfsn 0 0
+RSP rfsp rfcp 50
+RSN rfsn rfcn 50
+CCP rfcp rfp 10n
+CCN rfcn rfn 10n
 
-* load each phase with its switch inverter
-XSWNA SRCA DRVA VSS VSS sg13_lv_nmos w=4u l=0.13u
-XSWPA SRCA DRVA VSW VSW sg13_lv_pmos w=3u l=0.13u
-XSWNB SRCB DRVB VSS VSS sg13_lv_nmos w=4u l=0.13u
-XSWPB SRCB DRVB VSW VSW sg13_lv_pmos w=3u l=0.13u
-CSRCA SRCA VSS 120f
-CSRCB SRCB VSS 120f
-CWIREA DRVA VSS 10f
-CWIREB DRVB VSS 10f
+XLO vbuf 0 lop lon drva drvb lo_buffer
+XCORE vcore 0 rfp rfn drva drvb ifp ifn gm_core
+XLOAD vdd 0 ifp ifn mid mid if_load
+XBIAS vdd 0 iref rfp rfn mid dacref bias_mirror
+
+* The trim DAC's reference diode stands about 0.5 V below VDD
+VDACREF vdd dacref 0.5
+
+* wire estimates of the top level and the specified IF load
+CWDA drva 0 8f
+CWDB drvb 0 8f
+CLP ifp 0 0.3p
+CLN ifn 0 0.3p
 
 .control
 set num_threads=1
-save v(lops) v(lop) v(lon) v(drva) v(drvb) v(srca) v(srcb) v(vdd) i(vvdd) i(vswitch) i(vlop)
+save v(lops) v(lop) v(lon) v(drva) v(drvb) v(xcore.srca) v(xcore.srcb) v(vbuf) i(vbuf) i(vcore) i(vlop)
 echo "lo_buffer: transient over ten LO periods"
 tran 0.5p 11.1n
 
 * set thresholds from the supply
-meas tran vsupply find v(vdd) at=1n
+meas tran vsupply find v(vbuf) at=1n
 let half = 0.5*vsupply
 let low = 0.1*vsupply
 let high = 0.9*vsupply
@@ -63,20 +70,20 @@ meas tran tlon_fall when v(lon)=$&half fall=1 td=$&tbefore
 meas tran tlon_rise when v(lon)=$&half rise=1 td=$&tlon_fall
 
 * LO path delay
-meas tran delay_a_up trig v(lop) val=$&half rise=1 td=$&tbefore targ v(srca) val=$&half fall=1 td=$&tlop_rise
-meas tran delay_a_down trig v(lop) val=$&half fall=1 td=$&tlop_rise targ v(srca) val=$&half rise=1 td=$&tlop_fall
-meas tran delay_b_up trig v(lon) val=$&half rise=1 td=$&tlon_fall targ v(srcb) val=$&half fall=1 td=$&tlon_rise
-meas tran delay_b_down trig v(lon) val=$&half fall=1 td=$&tbefore targ v(srcb) val=$&half rise=1 td=$&tlon_fall
+meas tran delay_a_up trig v(lop) val=$&half rise=1 td=$&tbefore targ v(xcore.srca) val=$&half fall=1 td=$&tlop_rise
+meas tran delay_a_down trig v(lop) val=$&half fall=1 td=$&tlop_rise targ v(xcore.srca) val=$&half rise=1 td=$&tlop_fall
+meas tran delay_b_up trig v(lon) val=$&half rise=1 td=$&tlon_fall targ v(xcore.srcb) val=$&half fall=1 td=$&tlon_rise
+meas tran delay_b_down trig v(lon) val=$&half fall=1 td=$&tbefore targ v(xcore.srcb) val=$&half rise=1 td=$&tlon_fall
 
 * edges, 10 to 90 percent
 meas tran drva_up trig v(drva) val=$&low rise=1 td=$&tlop_rise targ v(drva) val=$&high rise=1 td=$&tlop_rise
 meas tran drva_down trig v(drva) val=$&high fall=1 td=$&tlop_fall targ v(drva) val=$&low fall=1 td=$&tlop_fall
 meas tran drvb_up trig v(drvb) val=$&low rise=1 td=$&tlon_rise targ v(drvb) val=$&high rise=1 td=$&tlon_rise
 meas tran drvb_down trig v(drvb) val=$&high fall=1 td=$&tlon_fall targ v(drvb) val=$&low fall=1 td=$&tlon_fall
-meas tran srca_up trig v(srca) val=$&low rise=1 td=$&tlop_fall targ v(srca) val=$&high rise=1 td=$&tlop_fall
-meas tran srca_down trig v(srca) val=$&high fall=1 td=$&tlop_rise targ v(srca) val=$&low fall=1 td=$&tlop_rise
-meas tran srcb_up trig v(srcb) val=$&low rise=1 td=$&tlon_fall targ v(srcb) val=$&high rise=1 td=$&tlon_fall
-meas tran srcb_down trig v(srcb) val=$&high fall=1 td=$&tlon_rise targ v(srcb) val=$&low fall=1 td=$&tlon_rise
+meas tran srca_up trig v(xcore.srca) val=$&low rise=1 td=$&tlop_fall targ v(xcore.srca) val=$&high rise=1 td=$&tlop_fall
+meas tran srca_down trig v(xcore.srca) val=$&high fall=1 td=$&tlop_rise targ v(xcore.srca) val=$&low fall=1 td=$&tlop_rise
+meas tran srcb_up trig v(xcore.srcb) val=$&low rise=1 td=$&tlon_fall targ v(xcore.srcb) val=$&high rise=1 td=$&tlon_fall
+meas tran srcb_down trig v(xcore.srcb) val=$&high fall=1 td=$&tlon_rise targ v(xcore.srcb) val=$&low fall=1 td=$&tlon_rise
 
 * crossing of the two phases
 meas tran tcross_up when v(drva)=v(drvb) rise=1 td=$&tbefore
@@ -85,8 +92,8 @@ meas tran vcross_up find v(drva) at=$&tcross_up
 meas tran vcross_down find v(drva) at=$&tcross_down
 
 * supply current
-meas tran ibuffer avg i(vvdd) from=$&tstart to=$&tstop
-meas tran iswitch avg i(vswitch) from=$&tstart to=$&tstop
+meas tran ibuffer avg i(vbuf) from=$&tstart to=$&tstop
+meas tran iswitch avg i(vcore) from=$&tstart to=$&tstop
 
 * Take the pin capacitance from the charge of one rising LOP edge, so the
 * Miller charge of stage 1 is counted as the source sees it.
@@ -112,11 +119,6 @@ let srcb_rise_ps = 1e12*srcb_up
 let srcb_fall_ps = 1e12*srcb_down
 let lop_cin_ff = -1e15*qpin/vsupply
 
-* Count C V^2 f of the two 120 fF loads as source-node power, and the rest
-* of lo_power_uw as buffer, switch gates and short-circuit current.
-let source_charge_uw = 1e6*2*120e-15*vsupply*vsupply/period
-let buffer_line_uw = lo_power_uw - source_charge_uw
-
 * report
 echo "lo_delay_ps = $&lo_delay_ps"
 echo "lo_delay_lop_fall_ps = $&lo_delay_lop_fall_ps"
@@ -125,8 +127,6 @@ echo "lo_delay_b_lon_fall_ps = $&lo_delay_b_lon_fall_ps"
 echo "lo_power_uw = $&lo_power_uw"
 echo "buffer_power_uw = $&buffer_power_uw"
 echo "switch_power_uw = $&switch_power_uw"
-echo "source_charge_uw = $&source_charge_uw"
-echo "buffer_line_uw = $&buffer_line_uw"
 echo "drva_rise_ps = $&drva_rise_ps"
 echo "drva_fall_ps = $&drva_fall_ps"
 echo "drvb_rise_ps = $&drvb_rise_ps"

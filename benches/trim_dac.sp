@@ -1,23 +1,35 @@
-* Trim DAC block bench
-
-* Corner (slow: mos_ss res_bcs cap_bcs -40 C 1.08 V, fast: mos_ff res_wcs cap_wcs 85 C 1.32 V)
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
+Trim DAC into the real IF load
 
 .include circuits/trim_dac.spice
+.include circuits/gm_core.spice
+.include circuits/if_load.spice
+.include circuits/bias_mirror.spice
 
-* The outputs are held at vdd - 0.42 V, the top of the IF common-mode range for the
-* supply (0.9 V at 1.32 V), where the DAC has the least headroom.
-.param vif={vdd-0.42}
+* supply and reference
+VSUP vdd 0 {vdd}
+IREF vdd iref 10u
 
-vsup vdd 0 {vdd}
-vgnd vss 0 0
-vifp ifp 0 {vif} ac 0
-vifn ifn 0 {vif} ac 0
-iref dacref vss 1.25u
+* RF pins quiet, AC-coupled through 50 ohm
+VRFP rfsp 0 0
+VRFN rfsn 0 0
+RSP rfsp rfcp 50
+RSN rfsn rfcn 50
+CCP rfcp rfp 10n
+CCN rfcn rfn 10n
+
+* core held in phase A, its bias and DACREF from the mirror, its drains on the real load
+VDRVA drva 0 {vdd}
+VDRVB drvb 0 0
+XCORE vdd 0 rfp rfn drva drvb ifp ifn gm_core
+XLOAD vdd 0 ifp ifn mid mid if_load
+XBIAS vdd 0 iref rfp rfn mid dacref bias_mirror
+CLP ifp 0 0.3p
+CLN ifn 0 0.3p
+
+* Sense each DAC output in series. Their DC values can also move the DAC outputs away from
+* the IF nets for the compliance reading, and their AC values drive the capacitance reading.
+VSENSEP dacp ifp 0 ac 0
+VSENSEN dacn ifn 0 ac 0
 
 vtrim5 trim5 0 0
 vtrim4 trim4 0 0
@@ -26,25 +38,26 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-xdac vdd vss ifp ifn dacref trim5 trim4 trim3 trim2 trim1 trim0 trim_dac
+xdac vdd 0 dacp dacn dacref trim5 trim4 trim3 trim2 trim1 trim0 trim_dac
 
 .control
 set num_threads=1
 
-* Read the supply and the reference
+* Read the supply, the reference and the IF level
 op
 let supply = v(vdd)
-let output_level = v(ifp)
 let reference = v(dacref)
+let output_level = v(ifp)
 set vhigh = "$&supply"
-set vout = "$&output_level"
 echo "dac_ref_v = $&reference"
+echo "dac_if_v = $&output_level"
 destroy
 
 * Sweep all 64 codes
 setplot const
 let ifp_ua = vector(64)
 let ifn_ua = vector(64)
+let diff_mv = vector(64)
 let code = 0
 while code < 64
   let bit0 = floor(code/1) - 2*floor(code/2)
@@ -66,8 +79,9 @@ while code < 64
   alter vtrim4 dc = level4
   alter vtrim5 dc = level5
   op
-  let const.ifp_ua[code] = i(vifp)*1e6
-  let const.ifn_ua[code] = i(vifn)*1e6
+  let const.ifp_ua[code] = i(vsensep)*1e6
+  let const.ifn_ua[code] = i(vsensen)*1e6
+  let const.diff_mv[code] = 1e3*(v(ifp)-v(ifn))
   destroy
   let current_p = ifp_ua[code]
   let current_n = ifn_ua[code]
@@ -112,12 +126,16 @@ let idle[2] = abs(ifp_ua[32])
 let idle[3] = abs(ifn_ua[32])
 let zero_na = 1000*vecmax(idle)
 
+* Output step per LSB in the held phase, from the end points of both signs
+let lsb_mv = (diff_mv[63] - diff_mv[31])/62
+
 echo "dac_lsb_ua = $&lsb"
+echo "dac_lsb_mv = $&lsb_mv"
 echo "dac_dnl_lsb = $&worst_dnl"
 echo "dac_msb_step_lsb = $&msb_step"
 echo "dac_zero_na = $&zero_na"
 
-* Compare full scale at 0.3 V with full scale at vif, for each sign
+* Move each output to 0.3 V at full scale and compare with full scale at the IF level
 let full_low_p = 0
 let full_low_n = 0
 alter vtrim0 dc = $vhigh
@@ -126,17 +144,25 @@ alter vtrim2 dc = $vhigh
 alter vtrim3 dc = $vhigh
 alter vtrim4 dc = $vhigh
 alter vtrim5 dc = $vhigh
-alter vifp dc = 0.3
 op
-let const.full_low_p = i(vifp)*1e6
+let shift = 0.3 - v(ifp)
+set shift = "$&shift"
 destroy
-alter vifp dc = $vout
+alter vsensep dc = $shift
+op
+let const.full_low_p = i(vsensep)*1e6
+destroy
+alter vsensep dc = 0
 alter vtrim5 dc = 0
-alter vifn dc = 0.3
 op
-let const.full_low_n = i(vifn)*1e6
+let shift = 0.3 - v(ifn)
+set shift = "$&shift"
 destroy
-alter vifn dc = $vout
+alter vsensen dc = $shift
+op
+let const.full_low_n = i(vsensen)*1e6
+destroy
+alter vsensen dc = 0
 let drift_p = abs(full_low_p - ifp_ua[63])/full_low_p
 let drift_n = abs(full_low_n - ifn_ua[31])/full_low_n
 let compliance = 100*drift_p
@@ -145,19 +171,20 @@ if drift_n > drift_p
 end
 echo "dac_compliance_pct = $&compliance"
 
-* Read the capacitance added to each output at full scale, 5 MHz
+* Read the capacitance that each output adds at full scale, 5 MHz. The load is some kOhm
+* against MOhm at the DAC, so the sense source's AC volt falls across the DAC.
 let cout_p = 0
 let cout_n = 0
 alter vtrim5 dc = $vhigh
-alter vifp ac = 1
+alter vsensep ac = 1
 ac lin 1 5meg 5meg
-let const.cout_p = 1e15*abs(imag(i(vifp)))/(2*pi*5e6)
+let const.cout_p = 1e15*abs(imag(i(vsensep)))/(2*pi*5e6)
 destroy
-alter vifp ac = 0
+alter vsensep ac = 0
 alter vtrim5 dc = 0
-alter vifn ac = 1
+alter vsensen ac = 1
 ac lin 1 5meg 5meg
-let const.cout_n = 1e15*abs(imag(i(vifn)))/(2*pi*5e6)
+let const.cout_n = 1e15*abs(imag(i(vsensen)))/(2*pi*5e6)
 destroy
 let cout = real(cout_p)
 if real(cout_n) > real(cout_p)
