@@ -3,30 +3,64 @@
 CONFIG := signoff/shim_rail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+JOBS ?=
+
+# Crossings and the figures that their report lists beside the rows
+CROSSINGS := ss_wcs_hot,ff_bcs_cold,ff_wcs_hot
+CROSSING_BENCHES := conv noise cmloop lo_buffer trim_dac
+CROSSING_FIGURES := conv.lo_delay_ps conv.power_mw conv.if_cm_v \
+    noise.rppd_in_nv noise.rppd_share_pct noise.rsil_in_nv noise.rsil_share_pct \
+    cmloop.absorber_margin_p_mv cmloop.absorber_margin_n_mv cmloop.absorber_swing_mv \
+    cmloop.cm_gain_lf_db cmloop.cm_crossover_mhz cmloop.if_pole_mhz \
+    lo_buffer.lo_delay_ps lo_buffer.lo_delay_lop_fall_ps lo_buffer.lo_power_uw \
+    lo_buffer.switch_power_uw lo_buffer.drva_rise_ps lo_buffer.drva_fall_ps \
+    lo_buffer.srca_rise_ps lo_buffer.srca_fall_ps lo_buffer.lop_cin_ff \
+    trim_dac.dac_if_v trim_dac.dac_lsb_ua trim_dac.dac_lsb_mv trim_dac.dac_dnl_lsb \
+    trim_dac.dac_msb_step_lsb trim_dac.dac_zero_na trim_dac.dac_compliance_pct trim_dac.dac_cout_ff
 
 export OMP_NUM_THREADS := 1
 SHELL := /bin/bash
 
-.PHONY: conv noise cmloop trim unit signoff pending test noise_coupling blocks
+.PHONY: conv noise cmloop trim probe blocks crossings unit signoff pending test noise_coupling
 
 # Run one bench at one corner while designing
 conv noise cmloop:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 trim:
-	signoff sim $(CONFIG) trim --corner tt --samples 20
+	signoff sim $(CONFIG) trim --corner tt --samples 20 $(if $(JOBS),-j $(JOBS))
+
+# Device probes, schematic only
+probe:
+	signoff sim records/probe.toml probe --schematic --corner $(CORNER)
+
+# Block benches with their real next stages
+blocks:
+	signoff sim records/crossings.toml lo_buffer trim_dac --corner $(CORNER)
+
+# Run the shortest benches at the three crossings and write their report
+crossings:
+	@mkdir -p build
+	@command="signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(or $(JOBS),2) --out build/crossings"; \
+	echo "== $$command" | tee build/crossings.log; \
+	$$command 2>&1 | tee -a build/crossings.log; \
+	tclsh scripts/wave.tcl crossings build/crossings signoff/shim_rail.limits.toml records/crossings.toml \
+	    build/crossings.log records/crossings.md $(CROSSING_FIGURES)
 
 unit:
 	tclsh tests/all.tcl
 
-# Sign off every configuration, then show what is still open
+# Sign off every configuration with its wall time, then show what is still open
 signoff:
 	@mkdir -p build
 	@status=0; : > build/verdicts; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config 2>&1 | tee build/signoff.log; \
+	    start=$$(date +%s); \
+	    signoff run $(if $(JOBS),-j $(JOBS)) $$config 2>&1 | tee build/signoff.log; \
 	    test $${PIPESTATUS[0]} -eq 0 || status=1; \
-	    echo "$$config: $$(tail -n 1 build/signoff.log)" >> build/verdicts; \
+	    seconds=$$(( $$(date +%s) - start )); \
+	    echo "== $$config took $$seconds s"; \
+	    echo "$$config: $$(tail -n 1 build/signoff.log) ($$seconds s)" >> build/verdicts; \
 	done; exit $$status
 
 pending:
@@ -45,15 +79,3 @@ test:
 # Coupling ten times larger must leave the noise estimate in place
 noise_coupling:
 	signoff sim $(CONFIG) noise --corner tt --at couple=10n,100n
-
-# Block benches, run with the kit's OSDI models
-KIT_OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
-
-blocks:
-	@mkdir -p build/blocks
-	@printf 'set num_threads=1\n' > build/blocks/.spiceinit
-	@for model in psp103 psp103_nqs r3_cmc mosvar; do \
-	    printf "osdi '%s/%s.osdi'\n" "$(KIT_OSDI)" $$model >> build/blocks/.spiceinit; \
-	done
-	SPICE_USERINIT_DIR=build/blocks ngspice -b benches/lo_buffer.sp
-	SPICE_USERINIT_DIR=build/blocks ngspice -b benches/trim_dac.sp

@@ -300,4 +300,63 @@ test noise-list-1.8 {the command writes an ngspice script, and none when a group
         $code [string match "*Error: noise list: no poly resistor*" $message] [file exists $bad]
 } -result {{*ng_script .control} .endc 1 1 0}
 
+# Crossing report
+set limitsPath [file join [file dirname $here] signoff shim_rail.limits.toml]
+set crossingConfig [file join $cases crossings.toml]
+
+proc write_runs {folder runs} {
+    foreach {bench corner log text} $runs {
+        file mkdir [file join $folder spec $bench $corner]
+        set channel [open [file join $folder spec $bench $corner $log] w]
+        puts $channel $text
+        close $channel
+    }
+}
+
+test crossing-1.1 {read the tables of one name, with numbers, strings and lists} -body {
+    set corners [wave::read_tables $crossingConfig corner]
+    set bench [lindex [wave::read_tables $crossingConfig bench] 0]
+    list [llength $corners] [dict get [lindex $corners 1] name] [dict get [lindex $corners 1] temp] \
+        [dict get $bench cell]
+} -result {2 cold -40.0 {lo_buffer gm_core}}
+
+test crossing-1.2 {a line that is no key and value fails} -body {
+    wave::read_tables [file join $cases garbled.toml] corner
+} -returnCodes error -match glob -result {*line 3 is not a key and value*}
+
+test crossing-1.3 {each crossing is judged against the rows that hold at every corner} -body {
+    set folder [makeDirectory crossing_runs]
+    write_runs $folder {
+        conv hot run.log "lo_delay_ps = 200"
+        conv hot post.log "gain_db = 11.9\nif_phase_deg = 40"
+        conv cold run.log "lo_delay_ps = 120"
+        conv cold post.log "gain_db = 12.1\nif_phase_deg = 95"
+        cmloop hot run.log "phase_margin_deg = 61"
+        cmloop cold run.log "phase_margin_deg = 59"
+    }
+    lassign [wave::crossing_report $folder $limitsPath $crossingConfig "signoff sim x" "Schematic of all" \
+        {conv.lo_delay_ps cmloop.phase_margin_deg}] text problems
+    list $problems [lsearch -all -inline -regexp [split $text \n] {^\| (function|gain|cm_stability|power|noise) }] \
+        [lsearch -inline [split $text \n] {| conv.lo_delay_ps *}]
+} -result [list {} [list \
+    {| function | conv.if_phase_deg | at most 90 deg | 40 | 95 | missed at cold |} \
+    {| gain | conv.gain_db | at least 12 dB | 11.9 | 12.1 | missed at hot |} \
+    {| cm_stability | cmloop.phase_margin_deg | at least 60 deg | 61 | 59 | missed at cold |}] \
+    {| conv.lo_delay_ps | 200 | 120 |}]
+
+test crossing-1.4 {a run with no log and a missing figure are reported, never passed} -body {
+    set folder [makeDirectory crossing_gaps]
+    write_runs $folder {
+        conv hot run.log "lo_delay_ps = 200"
+        conv hot post.log "if_phase_deg = 40"
+        conv cold run.log "lo_delay_ps = 120"
+        conv cold post.log "gain_db = 12.1\nif_phase_deg = 30"
+    }
+    lassign [wave::crossing_report $folder $limitsPath $crossingConfig "signoff sim x" "Schematic of all" \
+        {conv.lo_delay_ps cmloop.phase_margin_deg}] text problems
+    list [llength $problems] [lsearch -inline [split $text \n] {| gain *}] \
+        [lsearch -inline [split $text \n] {| cm_stability *}] [regexp {## Runs that gave no value} $text]
+} -result [list 5 {| gain | conv.gain_db | at least 12 dB | no value | 12.1 | no value at hot |} \
+    {| cm_stability | cmloop.phase_margin_deg | at least 60 deg | no value | no value | no value at hot, cold |} 1]
+
 cleanupTests

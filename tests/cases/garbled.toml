@@ -1,0 +1,3 @@
+[[corner]]
+name = "hot"
+this line is no key
