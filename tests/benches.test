@@ -21,13 +21,14 @@ foreach model {psp103 psp103_nqs r3_cmc} {
 close $channel
 
 # Write a deck from a template with the kit's typical models and the stand-in cells
-proc write_deck {folder title body parameters} {
+proc write_deck {folder title body parameters {standIn known_loop}} {
     global kit root
     set deck [open [file join $folder deck.sp] w]
     puts $deck $title
     puts $deck ".lib [file join $kit models cornerMOSlv.lib] mos_tt"
+    puts $deck ".lib [file join $kit models cornerRES.lib] res_typ"
     puts $deck ".param vdd=1.2 [join [lmap {name value} $parameters {string cat $name = $value}]]"
-    puts $deck ".include [file join $root tests cases known_loop.spice]"
+    puts $deck ".include [file join $root tests cases $standIn.spice]"
     puts $deck $body
     close $deck
     return [file join $folder deck.sp]
@@ -62,7 +63,7 @@ proc run_spice {deck} {
 
 # Run a project deck around the stand-in core and return what ngspice printed
 # The stand-in rests MID at 0.63 V and both outputs at 0.8 V unless told otherwise.
-proc run_deck {bench parameters {tag {}}} {
+proc run_deck {bench parameters {tag {}} {standIn known_loop}} {
     global root
     set folder [makeDirectory run_$bench$tag]
     set text [read [set channel [open [file join $root benches $bench.sp]]]][close $channel]
@@ -72,7 +73,7 @@ proc run_deck {bench parameters {tag {}}} {
         set line
     }]
     set settings [dict merge {mid_dc 0.63 if_dc 0.8 if_split 0} $parameters]
-    set deck [write_deck $folder [lindex $lines 0] [join $body \n] $settings]
+    set deck [write_deck $folder [lindex $lines 0] [join $body \n] $settings $standIn]
     return [run_spice $deck]
 }
 
@@ -213,5 +214,29 @@ test noise-1.2 {a core with no poly resistors stops the noise deck at its device
     list [expr {$lastCode != 0}] [regexp {no poly resistor below xdut\.xtop\.xbias} $output] \
         [catch {wave::figure $output rppd_in_nv}]
 } -result {1 1 1}
+
+# Resistance of the stand-in's rsil at the test temperature
+proc rsil_ohms {} {
+    set folder [makeDirectory run_rsil]
+    set deck [write_deck $folder "rsil alone" [join [list \
+        "V1 a 0 0.1" "XR a 0 0 rsil w=0.5u l=100u" \
+        ".control" "op" "let ohms = -0.1/i(v1)" "echo \"ohms = \$&ohms\"" ".endc" ".end"] \n] \
+        {mid_dc 0 if_dc 0 if_split 0 loop_gain 1}]
+    return [wave::figure [run_spice $deck] ohms]
+}
+
+test noise-1.3 {the rsil in the load cell reads its thermal noise, referred by the held gain} -body {
+    set output [run_deck noise {loop_gain 1} _poly poly_loop]
+    set kT [expr {1.380649e-23 * 300.15}]
+    set ohms [rsil_ohms]
+    set expected [expr {1e9 * sqrt(4 * $kT * $ohms)}]
+    set total [wave::figure $output output_nv]
+    list $lastCode [expr {$ohms > 500 && $ohms < 5000}] \
+        [wave::figure $output rsil_count] [wave::figure $output rppd_count] \
+        [expr {abs([wave::figure $output rsil_out_nv] / $expected - 1) < 0.03}] \
+        [expr {abs([wave::figure $output rsil_in_nv] * 10 / [wave::figure $output rsil_out_nv] - 1) < 1e-3}] \
+        [expr {abs([wave::figure $output rsil_share_pct] - 100 * ([wave::figure $output rsil_out_nv] / $total) ** 2) < 0.01}] \
+        [expr {[wave::figure $output rppd_in_nv] > 0}]
+} -result {0 1 1.0 1.0 1 1 1 1}
 
 cleanupTests
