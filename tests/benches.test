@@ -239,4 +239,26 @@ test noise-1.3 {the rsil in the load cell reads its thermal noise, referred by t
         [expr {[wave::figure $output rppd_in_nv] > 0}]
 } -result {0 1 1.0 1.0 1 1 1 1}
 
+test benches-1.1 {no bench that CI runs reads a device vector inside the macro} -body {
+    set found {}
+    set benches [wave::read_tables [file join $root signoff shim_rail.toml] bench]
+    foreach bench $benches {
+        if {[dict exists $bench deck]} {
+            set path [file join $root [dict get $bench deck]]
+        } else {
+            set path [file join $root [lindex [dict get $bench command] end]]
+        }
+        set text [read [set channel [open $path]]][close $channel]
+        foreach match [regexp -all -inline -nocase {@[a-z]*\.?xdut\.[^\s\[]*} $text] {
+            lappend found "[dict get $bench name]: $match"
+        }
+    }
+    list [llength $benches] $found
+} -result {4 {}}
+
+test benches-1.2 {the probe deck finds device vectors by the pattern that benches-1.1 refuses} -body {
+    set text [read [set channel [open [file join $root benches probe.sp]]]][close $channel]
+    expr {[llength [regexp -all -inline -nocase {@[a-z]*\.?xdut\.[^\s\[]*} $text]] > 4}
+} -result 1
+
 cleanupTests
