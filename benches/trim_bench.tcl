@@ -16,13 +16,13 @@ set temperature [wave::Number $env(SIGNOFF_TEMP) SIGNOFF_TEMP]
 
 # LO period, settling times and the length of each of the two averaging windows
 # The op starts from a held phase, and what is left of that decays with the IF pole (about
-# 5.5 ns). A reading first settles for 24 ns and is kept only if its windows agree within
+# 5.5 ns). A reading first settles for 28 ns and is kept only if its windows agree within
 # 0.05 mV, which bounds its error to about half that even with a slower extracted IF pole.
 # Otherwise it is taken again after 40 ns, and that reading faces the 0.1 mV check.
 set loFrequency 915e6
 set period [expr {1.0 / $loFrequency}]
 set window [expr {9 * $period}]
-set quickSettle 24e-9
+set quickSettle 28e-9
 set quickLimit 0.05e-3
 set fullSettle 40e-9
 set settleLimit 0.1e-3
