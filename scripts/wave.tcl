@@ -295,3 +295,348 @@ proc wave::read_setup {path names} {
     }
     return $setup
 }
+
+# Read the first point of every real vector in an ASCII raw file
+proc wave::read_raw {path} {
+    if {![file isfile $path]} {
+        error "raw file not found: $path" {} [list WAVE RAW]
+    }
+    set channel [open $path r]
+    try {
+        set lines [split [read $channel] \n]
+    } finally {
+        close $channel
+    }
+
+    # Find the variable count and the two sections
+    set count {}
+    set variablesAt {}
+    set valuesAt {}
+    set index 0
+    foreach line $lines {
+        if {[regexp {^No\. Variables:\s*(\d+)\s*$} $line -> count]} {
+        } elseif {$line eq "Variables:"} {
+            set variablesAt $index
+        } elseif {$line eq "Values:"} {
+            set valuesAt $index
+            break
+        } elseif {[regexp {^Flags:} $line] && ![regexp {real} $line]} {
+            error "$path holds complex vectors, only real ones are read" {} [list WAVE RAW]
+        }
+        incr index
+    }
+    if {$count eq "" || $variablesAt eq "" || $valuesAt eq "" || $count < 1} {
+        error "$path is not an ASCII raw file" {} [list WAVE RAW]
+    }
+
+    # Read the names, which can hold spaces, so split on tabs only
+    set names {}
+    foreach line [lrange $lines $variablesAt+1 $valuesAt-1] {
+        set fields [split [string trimleft $line \t] \t]
+        if {[llength $fields] < 3 || [lindex $fields 0] != [llength $names]} {
+            error "$path: garbled variable line \"$line\"" {} [list WAVE RAW]
+        }
+        lappend names [lindex $fields 1]
+    }
+    if {[llength $names] != $count} {
+        error "$path lists [llength $names] variables, its header says $count" {} [list WAVE RAW]
+    }
+
+    # Read the first point, which begins with its index
+    set values {}
+    foreach line [lrange $lines $valuesAt+1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {![llength $values]} {
+            if {[lindex $fields 0] ne "0" || [llength $fields] != 2} {
+                error "$path: the first point does not start with index 0" {} [list WAVE RAW]
+            }
+            set fields [lrange $fields 1 end]
+        } elseif {[llength $fields] != 1} {
+            break
+        }
+        lappend values [Number [lindex $fields 0] "$path value [expr {[llength $values] + 1}]"]
+        if {[llength $values] == $count} {
+            break
+        }
+    }
+    if {[llength $values] != $count} {
+        error "$path holds [llength $values] values for $count variables" {} [list WAVE RAW]
+    }
+
+    set vectors [dict create]
+    foreach name $names value $values {
+        dict set vectors $name $value
+    }
+    return $vectors
+}
+
+# List each kit poly resistor below a hierarchy prefix with its output noise density
+# The kit's rsil, rppd and rhigh hold one r3_cmc device named nr1, and that name survives
+# extraction, while the instance names above it do not.
+proc wave::resistor_noise {vectors prefix} {
+    set prefix [string tolower $prefix]
+    set found {}
+    dict for {name value} $vectors {
+        if {![regexp {^onoise_n\.(.+)\.nr1$} $name -> device]} {
+            continue
+        }
+        if {![string match $prefix.* $device]} {
+            continue
+        }
+        if {!($value > 0.0)} {
+            error "$device makes no noise ($value V/rtHz)" {} [list WAVE NOISE]
+        }
+        lappend found [list $device $value]
+    }
+    if {![llength $found]} {
+        error "no poly resistor below $prefix in the noise list" {} [list WAVE NOISE]
+    }
+    return [lsort -index 0 $found]
+}
+
+# Write ngspice commands that set each group's count, worst and root-sum-square density
+proc wave::noise_commands {vectors groups} {
+    set commands {}
+    foreach {label prefix} $groups {
+        set devices [resistor_noise $vectors $prefix]
+        set worst 0.0
+        set power 0.0
+        foreach pair $devices {
+            lassign $pair device value
+            lappend commands [format "echo \"noise list: %s %s %.4g V/rtHz\"" $label $device $value]
+            set worst [expr {max($worst, $value)}]
+            set power [expr {$power + $value * $value}]
+        }
+        lappend commands "let ${label}_count = [llength $devices]"
+        lappend commands [format "let %s_worst_out = %.6e" $label $worst]
+        lappend commands [format "let %s_total_out = %.6e" $label [expr {sqrt($power)}]]
+    }
+    return [join $commands \n]
+}
+
+# Read every [[NAME]] table of a TOML file whose values are numbers, strings or string lists
+proc wave::read_tables {path name} {
+    if {![file isfile $path]} {
+        error "TOML file not found: $path" {} [list WAVE TOML]
+    }
+    set channel [open $path r]
+    try {
+        set lines [split [read $channel] \n]
+    } finally {
+        close $channel
+    }
+    set tables {}
+    set current {}
+    set inside 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim [regsub {^([^"#]*("[^"]*"[^"#]*)*)#.*$} $line {\1}]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^\[\[(\S+)\]\]$} $line -> table] || [regexp {^\[(\S+)\]$} $line -> table]} {
+            if {$inside} {
+                lappend tables $current
+            }
+            set inside [expr {$line eq "\[\[$name\]\]"}]
+            set current [dict create]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key text]} {
+            error "$path line $number is not a key and value: \"$line\"" {} [list WAVE TOML]
+        }
+        if {[regexp {^"([^"]*)"$} $text -> value]} {
+        } elseif {[regexp {^\[(.*)\]$} $text -> items]} {
+            set value [regexp -all -inline {[^",\s][^",]*[^",\s]|[^",\s]} [regsub -all {"} $items { }]]
+        } elseif {$text in {true false}} {
+            set value [expr {$text eq "true"}]
+        } else {
+            set value [Number $text "$path line $number"]
+        }
+        dict set current $key $value
+    }
+    if {$inside} {
+        lappend tables $current
+    }
+    return $tables
+}
+
+# Collect the name = value figures of one bench run at one corner
+proc wave::run_text {folder bench corner} {
+    set text {}
+    set found 0
+    foreach log {run.log post.log command.log} {
+        set path [file join $folder spec $bench $corner $log]
+        if {[file isfile $path]} {
+            set channel [open $path r]
+            append text [read $channel] \n
+            close $channel
+            set found 1
+        }
+    }
+    if {!$found} {
+        error "no log of $bench at $corner under $folder" {} [list WAVE RUN]
+    }
+    return $text
+}
+
+# Look up BENCH.NAME at one crossing, noting a figure that is missing
+proc wave::Lookup {values figure crossing problemsVar} {
+    upvar 1 $problemsVar problems
+    lassign [split $figure .] bench name
+    if {[catch {figure [dict get $values $bench $crossing] $name} value]} {
+        lappend problems "$figure at $crossing: $value"
+        return {}
+    }
+    return $value
+}
+
+# Write the crossing report from the run folder, the limits and the crossings configuration
+proc wave::crossing_report {folder limitsPath configPath command view figures} {
+    set corners [read_tables $configPath corner]
+    set crossings [lmap corner $corners {dict get $corner name}]
+    set benches [lsort -unique [lmap figure $figures {lindex [split $figure .] 0}]]
+    set problems {}
+
+    # Read every figure once, and note each that is missing
+    set values [dict create]
+    foreach crossing $crossings {
+        foreach bench $benches {
+            if {[catch {run_text $folder $bench $crossing} text]} {
+                lappend problems $text
+                set text {}
+            }
+            dict set values $bench $crossing $text
+        }
+    }
+
+    set lines [list "# Crossing runs" ""]
+    lappend lines "Each bench below ran once at the three crossings, where one transistor extreme meets\
+        passives that do not cancel its spread. The file is generated by \`make crossings\`, which ran" ""
+    lappend lines "    $command" ""
+    lappend lines "Netlists, as signoff reported them: [string trimright $view .]." ""
+    lappend lines "| Crossing | MOS | Supply (V) | Temperature (C) | rsil and cap_cmim |" "|---|---|---|---|---|"
+    foreach corner $corners {
+        lappend lines [format "| %s | %s | %g | %g | %s |" [dict get $corner name] [dict get $corner process] \
+            [dict get $corner vdd] [dict get $corner temp] [dict get $corner res]]
+    }
+
+    # Judge the rows that hold at every corner
+    lappend lines "" "## Rows" ""
+    lappend lines "| Row | Figure | Limit | [join $crossings { | }] | Status |"
+    lappend lines "|---|---|---|[string repeat ---| [llength $crossings]]---|"
+    foreach row [read_tables $limitsPath spec] {
+        set figure [dict get $row figure]
+        if {[dict exists $row corners] || [dict exists $row samples]
+                || [lindex [split $figure .] 0] ni $benches} {
+            continue
+        }
+        set limit {}
+        if {[dict exists $row min]} {
+            lappend limit "at least [format %g [dict get $row min]]"
+        }
+        if {[dict exists $row max]} {
+            lappend limit "at most [format %g [dict get $row max]]"
+        }
+        set cells {}
+        set missed {}
+        set lacking {}
+        foreach crossing $crossings {
+            set value [Lookup $values $figure $crossing problems]
+            if {$value eq ""} {
+                lappend cells "no value"
+                lappend lacking $crossing
+                continue
+            }
+            lappend cells [format %.4g $value]
+            if {([dict exists $row min] && $value < [dict get $row min])
+                    || ([dict exists $row max] && $value > [dict get $row max])} {
+                lappend missed $crossing
+            }
+        }
+        set status [expr {[llength $missed] ? "missed at [join $missed {, }]" : "met"}]
+        if {[llength $lacking]} {
+            set status "no value at [join $lacking {, }]"
+        }
+        if {[dict exists $row stretch] && [dict get $row stretch]} {
+            append status " (stretch)"
+        }
+        set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
+        lappend lines "| [dict get $row name] | $figure | [join $limit { and }]$unit | [join $cells { | }] | $status |"
+    }
+
+    # List the other figures
+    lappend lines "" "## Bench figures" ""
+    lappend lines "| Figure | [join $crossings { | }] |" "|---|[string repeat ---| [llength $crossings]]"
+    foreach figure $figures {
+        set cells [lmap crossing $crossings {
+            set value [Lookup $values $figure $crossing problems]
+            expr {$value eq "" ? "no value" : [format %.4g $value]}
+        }]
+        lappend lines "| $figure | [join $cells { | }] |"
+    }
+    if {[llength $problems]} {
+        lappend lines "" "## Runs that gave no value" ""
+        foreach problem [lsort -unique $problems] {
+            lappend lines "- [string map {\n { }} $problem]"
+        }
+    }
+    return [list [join $lines \n] [lsort -unique $problems]]
+}
+
+# Run as a command: noise_list from a noise deck, crossings from make crossings
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]
+        && [lindex $argv 0] eq "crossings"} {
+    lassign $argv action folder limitsPath configPath logPath reportPath
+    if {$reportPath eq "" || [llength $argv] < 7} {
+        puts "usage: tclsh wave.tcl crossings RUNS LIMITS CONFIG SIMLOG REPORT FIGURE ..."
+        exit 2
+    }
+    set channel [open $logPath r]
+    set log [read $channel]
+    close $channel
+    if {![regexp -line {^Not a sign-off\. (.*?)(?:; runs in .*)?$} $log -> view]} {
+        puts "crossings: $logPath has no closing line naming the view"
+        exit 1
+    }
+    if {![regexp -line {^== (signoff sim .*)$} $log -> command]} {
+        puts "crossings: $logPath does not name its command"
+        exit 1
+    }
+    lassign [wave::crossing_report $folder $limitsPath $configPath $command $view [lrange $argv 6 end]] \
+        text problems
+    set channel [open $reportPath w]
+    puts $channel $text
+    close $channel
+    puts "crossings: wrote $reportPath"
+    foreach problem $problems {
+        puts "crossings: $problem"
+    }
+    exit [expr {[llength $problems] > 0}]
+}
+
+# Run from a noise deck: tclsh wave.tcl noise_list RAW COMMANDS LABEL PREFIX ...
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign $argv action rawPath commandPath
+    set groups [lrange $argv 3 end]
+    if {$action ne "noise_list" || $commandPath eq "" || ![llength $groups] || [llength $groups] % 2} {
+        puts "usage: tclsh wave.tcl noise_list RAW COMMANDS LABEL PREFIX ?LABEL PREFIX ...?"
+        exit 2
+    }
+    file delete $commandPath
+    if {[catch {wave::noise_commands [wave::read_raw $rawPath] $groups} commands]} {
+        puts "Error: noise list: $commands"
+        exit 1
+    }
+    set channel [open $commandPath w]
+    puts $channel "*ng_script\n.control\n$commands\n.endc"
+    close $channel
+    puts "noise list: [expr {[llength $groups] / 2}] groups written to $commandPath"
+}
