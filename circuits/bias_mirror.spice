@@ -11,11 +11,9 @@ XRBP IREF RFP VSS rppd w=0.5u l=20u  ; 10 kOhm, far above the 50 Ohm source half
 XRBN IREF RFN VSS rppd w=0.5u l=20u  ; as XRBP
 XCB IREF VSS cap_cmim w=20u l=20u  ; 0.6 pF holds VB against LO feedthrough from the gates
 
-* Ib sink from MID, two replica stacks
-XIB1 MID IREF NIB1 VSS sg13_lv_nmos w=2u l=0.75u  ; 10 uA, a copy of XREP
-XIS1 NIB1 VDD VSS VSS sg13_lv_nmos w=0.2u l=0.13u  ; copy of XRSW
-XIB2 MID IREF NIB2 VSS sg13_lv_nmos w=2u l=0.75u  ; 10 uA, a copy of XREP
-XIS2 NIB2 VDD VSS VSS sg13_lv_nmos w=0.2u l=0.13u  ; copy of XRSW
+* MID is left without an Ib sink, so the outputs sit at the absorbers' gate voltage. Any Ib
+* lifts them by Ib R/2 into the absorbers' headroom at the fast corner, and the swing is then
+* split about evenly between the absorbers there and the transconductors at the slow corner.
 
 * DAC reference sink, eight replica stacks in series
 * A series stack of equal devices behaves as one device of the summed length, so these carry

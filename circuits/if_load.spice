@@ -3,8 +3,8 @@
 .subckt if_load VDD VSS IFP IFN MID CMG
 
 * load resistors
-XRP IFP MID VSS rsil w=0.5u l=1100u  ; about 15 kOhm, so R with the device output resistance is near 7 kOhm
-XRN IFN MID VSS rsil w=0.5u l=1100u  ; as XRP
+XRP IFP MID VSS rsil w=0.5u l=900u  ; about 12 kOhm, carries no DC, so its length trims the gain alone
+XRN IFN MID VSS rsil w=0.5u l=900u  ; as XRP
 
 * zero beside the MID pole and 2fLO filter
 XCP IFP MID cap_cmim w=14u l=14u  ; 0.29 pF lifts the common-mode margin and keeps the IF pole above 20 MHz
