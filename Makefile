@@ -57,3 +57,11 @@ blocks:
 	done
 	SPICE_USERINIT_DIR=build/blocks ngspice -b benches/lo_buffer.sp
 	SPICE_USERINIT_DIR=build/blocks ngspice -b benches/trim_dac.sp
+
+# Record the transistor two-tone at three corners, about an hour on three cores
+TWOTONE_RUNS := build/signoff/twotone.sim.twotone/spec/twotone
+
+.PHONY: twotone
+twotone:
+	-signoff sim records/twotone.toml twotone --corner tt,slow,fast
+	tclsh scripts/twotone.tcl record $(TWOTONE_RUNS) records/twotone.md "make twotone"

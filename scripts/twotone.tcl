@@ -1,0 +1,232 @@
+# Two-tone intermodulation
+
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+namespace eval twotone {
+    namespace export dbm level slope corner record
+    variable corners {tt slow fast}
+    variable levels {low high}
+}
+
+# Convert a differential tone amplitude to dBm into 100 Ohm
+proc twotone::dbm {amplitude} {
+    set amplitude [wave::Number $amplitude "tone amplitude"]
+    if {$amplitude <= 0.0} {
+        error "tone amplitude must be positive, got $amplitude" {} [list TWOTONE AMPLITUDE]
+    }
+    return [expr {10.0 * log10($amplitude * $amplitude / 200.0 / 1e-3)}]
+}
+
+# Find the RF and IF frequencies of both tones and both IM3 products
+proc twotone::Plan {setup} {
+    foreach name {flo frf spacing t0 t1} {
+        if {![dict exists $setup $name]} {
+            error "setup has no $name" {} [list TWOTONE SETUP]
+        }
+        set $name [wave::Number [dict get $setup $name] "setup $name"]
+    }
+    if {$spacing <= 0.0} {
+        error "tone spacing must be positive, got $spacing" {} [list TWOTONE SETUP]
+    }
+    set if1 [expr {$frf - $flo}]
+    set if2 [expr {$if1 + $spacing}]
+    set imLow [expr {2.0 * $if1 - $if2}]
+    if {$imLow <= 0.0} {
+        error "lower IM3 product falls at $imLow Hz, the tones are too far apart for the IF" \
+            {} [list TWOTONE SETUP]
+    }
+    return [dict create rf1 $frf rf2 [expr {$frf + $spacing}] if1 $if1 if2 $if2 \
+        im_low $imLow im_high [expr {2.0 * $if2 - $if1}] t0 $t0 t1 $t1]
+}
+
+# Measure one level from a table of time, rfd and ifd
+proc twotone::level {table setup} {
+    set plan [Plan $setup]
+    dict with plan {}
+    foreach name {time rfd ifd} {
+        if {![dict exists $table $name]} {
+            error "waveform table has no $name column" {} [list TWOTONE TABLE]
+        }
+    }
+    set times [dict get $table time]
+    set rf [dict get $table rfd]
+    set if [dict get $table ifd]
+
+    # Take each tone over the whole window
+    set amplitudes [dict create]
+    foreach {name values freq} [list pin1 $rf $rf1 pin2 $rf $rf2 out1 $if $if1 out2 $if $if2 \
+            im_low $if $im_low im_high $if $im_high] {
+        dict set amplitudes $name [lindex [wave::tone $times $values $freq $t0 $t1] 0]
+    }
+    dict with amplitudes {}
+
+    # Refer each side's IM3 to the mean tone level
+    set pinDbm [expr {0.5 * ([dbm $pin1] + [dbm $pin2])}]
+    set fundamental [expr {0.5 * ([wave::db $out1] + [wave::db $out2])}]
+    set result [dict create pin1_mv [expr {1e3 * $pin1}] pin2_mv [expr {1e3 * $pin2}] \
+        out1_mv [expr {1e3 * $out1}] out2_mv [expr {1e3 * $out2}] \
+        im_low_mv [expr {1e3 * $im_low}] im_high_mv [expr {1e3 * $im_high}] \
+        pin_dbm $pinDbm fundamental_dbv $fundamental \
+        gain_db [expr {[wave::db [expr {($out1 + $out2) / ($pin1 + $pin2)}]]}]]
+    foreach side {low high} {
+        set im [wave::db [set im_$side]]
+        dict set result im_${side}_dbv $im
+        dict set result im_${side}_dbc [expr {$im - $fundamental}]
+        dict set result iip3_${side}_dbm [expr {$pinDbm + 0.5 * ($fundamental - $im)}]
+    }
+
+    # Keep the worse side
+    dict set result iip3_dbm [expr {min([dict get $result iip3_low_dbm], [dict get $result iip3_high_dbm])}]
+    return $result
+}
+
+# IM3 slope of each side between two levels, and the one furthest from 3
+proc twotone::slope {lower upper} {
+    if {[dict get $upper pin_dbm] < [dict get $lower pin_dbm]} {
+        lassign [list $upper $lower] lower upper
+    }
+    set step [expr {[dict get $upper pin_dbm] - [dict get $lower pin_dbm]}]
+    if {$step < 1.0} {
+        error [format "levels %.2f and %.2f dBm are not at least 1 dB apart" \
+            [dict get $lower pin_dbm] [dict get $upper pin_dbm]] {} [list TWOTONE SLOPE]
+    }
+    set result [dict create step_db $step \
+        fundamental [expr {([dict get $upper fundamental_dbv] - [dict get $lower fundamental_dbv]) / $step}]]
+    set worst {}
+    foreach side {low high} {
+        set value [expr {([dict get $upper im_${side}_dbv] - [dict get $lower im_${side}_dbv]) / $step}]
+        dict set result $side $value
+        if {$worst eq "" || abs($value - 3.0) > abs($worst - 3.0)} {
+            set worst $value
+        }
+    }
+    dict set result worst $worst
+    return $result
+}
+
+# Combine both levels of one corner, keeping the lower IIP3
+proc twotone::corner {lower upper} {
+    if {[dict get $upper pin_dbm] < [dict get $lower pin_dbm]} {
+        lassign [list $upper $lower] lower upper
+    }
+    set slopes [slope $lower $upper]
+    return [dict create low $lower high $upper slope $slopes \
+        iip3_dbm [expr {min([dict get $lower iip3_dbm], [dict get $upper iip3_dbm])}]]
+}
+
+# Analyse one run folder
+proc twotone::folder {path} {
+    set setup [wave::read_setup [file join $path twotone.setup] {flo frf spacing t0 t1 low high}]
+    set results {}
+    foreach name {low high} {
+        lappend results [level [wave::read_table [file join $path twotone_$name.data]] $setup]
+    }
+    return [corner {*}$results]
+}
+
+# Print a corner's figures as name = value lines
+proc twotone::figures {result} {
+    set lines {}
+    foreach name {low high} {
+        set level [dict get $result $name]
+        foreach key {pin_dbm gain_db im_low_dbc im_high_dbc iip3_dbm} {
+            lappend lines [format "%s_%s = %.3f" $name $key [dict get $level $key]]
+        }
+    }
+    lappend lines [format "im3_slope = %.3f" [dict get $result slope worst]]
+    lappend lines [format "iip3_dbm = %.3f" [dict get $result iip3_dbm]]
+    return [join $lines \n]
+}
+
+# Write the record of every corner, failures included
+proc twotone::record {folder path command} {
+    variable corners
+    set rows {}
+    set levelRows {}
+    set failures {}
+    foreach corner $corners {
+        set runFolder [file join $folder $corner]
+        if {[catch {folder $runFolder} result]} {
+            lappend rows [format "| %s | failed | | | |" $corner]
+            lappend failures [format "%s: %s" $corner [string map {\n " "} $result]]
+            continue
+        }
+        set slopes [dict get $result slope]
+        lappend rows [format "| %s | %.2f | %.2f | %.2f | %.2f |" $corner [dict get $result iip3_dbm] \
+            [dict get $slopes low] [dict get $slopes high] [dict get $slopes fundamental]]
+        foreach name {low high} {
+            set level [dict get $result $name]
+            lappend levelRows [format "| %s | %s | %.2f | %.2f | %.2f | %.3f | %.3f | %.1f | %.1f | %.2f | %.2f |" \
+                $corner $name [dict get $level pin_dbm] [dict get $level gain_db] \
+                [expr {0.5 * ([dict get $level out1_mv] + [dict get $level out2_mv])}] \
+                [dict get $level im_low_mv] [dict get $level im_high_mv] \
+                [dict get $level im_low_dbc] [dict get $level im_high_dbc] \
+                [dict get $level iip3_low_dbm] [dict get $level iip3_high_dbm]]
+        }
+    }
+
+    set revision unknown
+    catch {set revision [string trim [exec git rev-parse --short HEAD]]}
+    set state ""
+    catch {
+        if {[string trim [exec git status --porcelain -- circuits benches]] ne ""} {
+            set state ", with uncommitted changes to circuits or benches"
+        }
+    }
+
+    set text "# Transistor two-tone record
+
+This record is written by `$command` from the schematic view of every cell at revision $revision$state.
+Each corner runs the whole macro with tones at 920.0 and 920.4 MHz RF and the LO at 915 MHz, so the IF
+tones fall at 5.0 and 5.4 MHz and the IM3 products at 4.6 and 5.8 MHz. Each level is measured over 5 us
+after 200 ns of settling. Input power is per tone, from the differential pin voltage into 100 Ohm
+(P = V_peak^2 / 200). The IIP3 of a corner is the lower of its two levels and its two IM3 sides.
+
+## IIP3
+
+| Corner | IIP3 (dBm) | IM3 slope at 4.6 MHz | IM3 slope at 5.8 MHz | Fundamental slope |
+|---|---|---|---|---|
+[join $rows \n]
+
+## Levels
+
+| Corner | Level | Pin power per tone (dBm) | Gain (dB) | Fundamental (mV) | IM3 at 4.6 MHz (mV) | IM3 at 5.8 MHz (mV) | IM3 at 4.6 MHz (dBc) | IM3 at 5.8 MHz (dBc) | IIP3 from 4.6 MHz (dBm) | IIP3 from 5.8 MHz (dBm) |
+|---|---|---|---|---|---|---|---|---|---|---|
+[join $levelRows \n]
+"
+    if {[llength $failures]} {
+        append text "\n## Failures\n\n"
+        foreach failure $failures {
+            append text "- $failure\n"
+        }
+    }
+
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return [llength $failures]
+}
+
+# Run as the bench's post script or as the record writer
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    switch -- [lindex $argv 0] {
+        post {
+            set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+            puts [twotone::figures [twotone::folder $folder]]
+        }
+        record {
+            if {[llength $argv] != 4} {
+                puts stderr "usage: twotone.tcl record RUNS_FOLDER RECORD COMMAND"
+                exit 2
+            }
+            lassign $argv -> folder path command
+            set failed [twotone::record $folder $path $command]
+            puts "wrote $path, $failed corner(s) failed"
+            exit [expr {$failed > 0}]
+        }
+        default {
+            puts stderr "usage: twotone.tcl post | record RUNS_FOLDER RECORD COMMAND"
+            exit 2
+        }
+    }
+}
