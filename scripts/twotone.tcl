@@ -121,7 +121,22 @@ proc twotone::folder {path} {
     foreach name {low high} {
         lappend results [level [wave::read_table [file join $path twotone_$name.data]] $setup]
     }
-    return [corner {*}$results]
+    return [dict replace [corner {*}$results] setup $setup]
+}
+
+# Find the first ngspice error in a run log
+proc twotone::LogError {path} {
+    if {[catch {open $path r} channel]} {
+        return {}
+    }
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[string match -nocase *error* $line]} {
+            return [string trim $line]
+        }
+    }
+    return {}
 }
 
 # Print a corner's figures as name = value lines
@@ -148,8 +163,17 @@ proc twotone::record {folder path command} {
         set runFolder [file join $folder $corner]
         if {[catch {folder $runFolder} result]} {
             lappend rows [format "| %s | failed | | | |" $corner]
-            lappend failures [format "%s: %s" $corner [string map {\n " "} $result]]
+            set failure [format "%s: %s" $corner [string map {\n " "} $result]]
+            set logError [LogError [file join $runFolder run.log]]
+            if {$logError ne ""} {
+                append failure ". The run log says: $logError"
+            }
+            lappend failures $failure
             continue
+        }
+        if {![info exists plan]} {
+            set plan [Plan [dict get $result setup]]
+            set setup [dict get $result setup]
         }
         set slopes [dict get $result slope]
         lappend rows [format "| %s | %.2f | %.2f | %.2f | %.2f |" $corner [dict get $result iip3_dbm] \
@@ -177,20 +201,31 @@ proc twotone::record {folder path command} {
     set text "# Transistor two-tone record
 
 This record is written by `$command` from the schematic view of every cell at revision $revision$state.
-Each corner runs the whole macro with tones at 920.0 and 920.4 MHz RF and the LO at 915 MHz, so the IF
-tones fall at 5.0 and 5.4 MHz and the IM3 products at 4.6 and 5.8 MHz. Each level is measured over 5 us
-after 200 ns of settling. Input power is per tone, from the differential pin voltage into 100 Ohm
-(P = V_peak^2 / 200). The IIP3 of a corner is the lower of its two levels and its two IM3 sides.
+It runs `signoff sim records/twotone.toml twotone --corner [join $corners ,]`, which simulates the whole
+macro at each corner in its own ngspice process, and then analyses the saved waveforms.
+"
+    if {[info exists plan]} {
+        dict with plan {}
+        append text [format "Tones at %.1f and %.1f MHz RF with the LO at %.1f MHz put the IF tones at %.1f and %.1f MHz\
+and the lower and upper IM3 products at %.1f and %.1f MHz. Each level is measured over %.3g us after %.3g ns of settling,\
+which holds whole periods of the LO, both RF tones and every IF product. The two levels are set at %.0f and\
+%.0f dBm per tone at the source.\n" [expr {$rf1 / 1e6}] [expr {$rf2 / 1e6}] [expr {[dict get $setup flo] / 1e6}] \
+            [expr {$if1 / 1e6}] [expr {$if2 / 1e6}] [expr {$im_low / 1e6}] [expr {$im_high / 1e6}] \
+            [expr {($t1 - $t0) * 1e6}] [expr {$t0 * 1e9}] [dict get $setup low] [dict get $setup high]]
+    }
+    append text "Amplitudes are differential peak values. Input power is per tone, from the differential pin voltage into 100 Ohm (P = V_peak^2 / 200).
+The IIP3 of a corner is the lower of its two levels and its two IM3 sides. The specification's IIP3 limit
+of -4 dBm is held by the model, which must stay within 1 dB of these runs.
 
 ## IIP3
 
-| Corner | IIP3 (dBm) | IM3 slope at 4.6 MHz | IM3 slope at 5.8 MHz | Fundamental slope |
+| Corner | IIP3 (dBm) | Lower IM3 slope | Upper IM3 slope | Fundamental slope |
 |---|---|---|---|---|
 [join $rows \n]
 
 ## Levels
 
-| Corner | Level | Pin power per tone (dBm) | Gain (dB) | Fundamental (mV) | IM3 at 4.6 MHz (mV) | IM3 at 5.8 MHz (mV) | IM3 at 4.6 MHz (dBc) | IM3 at 5.8 MHz (dBc) | IIP3 from 4.6 MHz (dBm) | IIP3 from 5.8 MHz (dBm) |
+| Corner | Level | Pin power per tone (dBm) | Gain (dB) | Fundamental (mV) | Lower IM3 (mV) | Upper IM3 (mV) | Lower IM3 (dBc) | Upper IM3 (dBc) | IIP3, lower (dBm) | IIP3, upper (dBm) |
 |---|---|---|---|---|---|---|---|---|---|---|
 [join $levelRows \n]
 "
