@@ -169,6 +169,7 @@ proc twotone::record {folder path command} {
                 append failure ". The run log says: $logError"
             }
             lappend failures $failure
+            puts "failed $failure"
             continue
         }
         if {![info exists plan]} {
@@ -176,6 +177,7 @@ proc twotone::record {folder path command} {
             set setup [dict get $result setup]
         }
         set slopes [dict get $result slope]
+        puts [format "%s: IIP3 %.2f dBm, IM3 slope %.2f" $corner [dict get $result iip3_dbm] [dict get $slopes worst]]
         lappend rows [format "| %s | %.2f | %.2f | %.2f | %.2f |" $corner [dict get $result iip3_dbm] \
             [dict get $slopes low] [dict get $slopes high] [dict get $slopes fundamental]]
         foreach name {low high} {
