@@ -11,7 +11,7 @@ XCP IFP MID cap_cmim w=14u l=14u  ; 0.29 pF lifts the common-mode margin and kee
 XCN IFN MID cap_cmim w=14u l=14u  ; as XCP
 
 * common-mode absorbers
-XPP IFP CMG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8  ; 20 um2 for 6 mV offset sigma, wide for 0.6 V source-gate at 150 uA
+XPP IFP CMG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8  ; 20 um2 for 6 mV offset sigma, wider cuts the swing at the fast corner, narrower at the slow
 XPN IFN CMG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8  ; as XPP
 
 .ends if_load
