@@ -94,3 +94,11 @@ layout_png: layout
 	signoff extract signoff/gm_core.toml
 	signoff extract signoff/if_load.toml
 	$(PYTHON_EXE) layout/png.py
+
+# Record the transistor two-tone at three corners, about an hour on three cores
+TWOTONE_RUNS := build/signoff/twotone.sim.twotone/spec/twotone
+
+.PHONY: twotone
+twotone:
+	-signoff sim records/twotone.toml twotone --corner tt,slow,fast
+	tclsh scripts/twotone.tcl record $(TWOTONE_RUNS) records/twotone.md "make twotone"
