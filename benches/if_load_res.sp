@@ -9,9 +9,6 @@ VSUP vdd 0 {vdd}
 VTP ifp 0 dc {vcm} ac 0.5
 VTN ifn 0 dc {vcm} ac 0.5 180
 
-* Ib drawn from the joined MID and CMG, as the bias mirror draws it
-IB mid 0 20u
-
 XDUT vdd 0 ifp ifn mid mid if_load
 
 .control

@@ -8,16 +8,16 @@ XLOAD VDD VSS IFP IFN MID CMG if_load
 XBIAS VDD VSS IREF RFP RFN MID DACREF bias_mirror
 XDAC VDD VSS IFP IFN DACREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_dac
 
-* estimated wire loads
-CWDA DRVA VSS 8f
-CWDB DRVB VSS 8f
-CWIP IFP VSS 15f
-CWIN IFN VSS 15f
-CWRP RFP VSS 6f
-CWRN RFN VSS 6f
-CWMID MID VSS 5f
-CWCMG CMG VSS 5f
-CWREF DACREF VSS 4f
+* Routes between blocks, estimated
+* The wiring inside gm_core and if_load comes from their extraction. These stand for the
+* routes that join the blocks, none of which is drawn yet.
+CWDA DRVA VSS 8f  ; lo_buffer output to the gm_core switch gates
+CWDB DRVB VSS 8f  ; as CWDA
+CWIP IFP VSS 10f  ; gm_core and if_load to trim_dac and the IFP pin
+CWIN IFN VSS 10f  ; as CWIP
+CWRP RFP VSS 3f  ; RFP pin to the rppd bias resistor in bias_mirror
+CWRN RFN VSS 3f  ; as CWRP
+CWREF DACREF VSS 4f  ; bias_mirror to the trim_dac reference
 .ends shim_rail_core
 
 * The macro, with the common-mode loop closed

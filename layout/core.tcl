@@ -2,7 +2,7 @@
 
 # if_load sizes, per device
 set rsil_w 0.5
-set rsil_l 1100
+set rsil_l 900
 set rsil_segments 20
 set cap_w 14
 set cap_l 14
