@@ -122,12 +122,14 @@ proc apply_condition {newSupply newTemperature} {
 }
 
 # Run one transient and measure both windows after a settling time
+# A 40 ps step ceiling reads within about 1 uV of 20 ps, because the LO edges are breakpoints
+# of their PULSE sources and the error control sets the step there.
 proc transient {settle} {
     global window
     set middle [expr {$settle + $window}]
     set end [expr {$settle + 2 * $window}]
     send [list \
-        "tran 10p $end 0 20p" \
+        "tran 10p $end 0 40p" \
         "let difference = v(ifp)-v(ifn)" \
         "meas tran first avg difference from=$settle to=$middle" \
         "meas tran second avg difference from=$middle to=$end" \
