@@ -65,7 +65,7 @@ CLN ifn 0 0.3p
 
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref t5 t4 t3 t2 t1 t0 shim_rail
 
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 klu
 .save v(ifp) v(ifn) v(vdd)
 .end"
 close $channel
@@ -137,6 +137,17 @@ proc transient {settle} {
         "destroy all"]
 }
 
+# Report a singular matrix that no later stepping resolved
+# The extracted rsil segments leave inner nodes that the first op iteration finds singular, and
+# gmin or source stepping then converges. Only a warning with no completed stepping after it fails.
+proc unresolved_singular {text} {
+    set position [string last "singular matrix" [string tolower $text]]
+    if {$position < 0} {
+        return 0
+    }
+    return [expr {![regexp -nocase {stepping completed} [string range $text $position end]]}]
+}
+
 # Take both windows, the temperature and the supply of one reading
 proc attempt {settle} {
     set text [transient $settle]
@@ -149,7 +160,7 @@ proc attempt {settle} {
         set text [transient $settle]
         send [list "option method=trap"]
     }
-    if {[regexp -nocase {error|singular|timestep too small} $text]} {
+    if {[regexp -nocase {error|timestep too small} $text] || [unresolved_singular $text]} {
         error "ngspice failed during a reading: [string range $text end-1500 end]"
     }
     if {![regexp {Doing analysis at TEMP = ([-+0-9.eE]+)} $text -> used]} {

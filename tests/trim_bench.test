@@ -106,4 +106,13 @@ test trim-bench-3.4 {a reading whose windows move under 0.05 mV is kept} -body {
         [format %.2f [wave::figure $output offset_trimmed_mv]]
 } -result {0 0 6.0 1.43}
 
+test trim-bench-4.1 {a singular first op iteration that gmin stepping resolves is kept} -body {
+    lassign [run_bench singular_resolved] code output
+    list $code [wave::figure $output trim_code] [wave::figure $output offset_trimmed_mv]
+} -result {0 6.0 1.4}
+
+test trim-bench-4.2 {a singular matrix with no completed stepping stops the bench} -body {
+    run_bench singular_unresolved
+} -match glob -result {1 *ngspice failed during a reading*singular matrix*}
+
 cleanupTests

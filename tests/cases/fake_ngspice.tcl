@@ -1,7 +1,8 @@
 # Stand-in ngspice for the trim bench tests
 
 # Pick one slip: stuck_temperature, stuck_supply, drift, nan, stall_trap, stall_always,
-# slow_settle or small_drift (the last two move only readings that settle for under 30 ns)
+# slow_settle or small_drift (the last two move only readings that settle for under 30 ns),
+# singular_resolved or singular_unresolved
 set fault {}
 if {[info exists env(FAKE_FAULT)]} {
     set fault $env(FAKE_FAULT)
@@ -35,6 +36,13 @@ while {[gets stdin line] >= 0} {
     } elseif {[string match "tran *" $line]} {
         set reported [expr {$fault eq "stuck_temperature" ? 27.0 : $temperature}]
         puts [format "Doing analysis at TEMP = %f and TNOM = 27.000000" $reported]
+        if {$fault in {singular_resolved singular_unresolved}} {
+            puts "Warning: singular matrix:  check node xdut.xtop.xload.net_12_33_27_5"
+            puts "Note: Starting dynamic gmin stepping"
+            if {$fault eq "singular_resolved"} {
+                puts "Note: Dynamic gmin stepping completed"
+            }
+        }
         set stalled [expr {$fault eq "stall_always" || ($fault eq "stall_trap" && $method eq "trap")}]
         if {$stalled} {
             puts "doAnalyses: TRAN:  Timestep too small; time = 3.1e-09, timestep = 1.25e-22: trouble with node ifp"
