@@ -51,7 +51,7 @@ unit:
 	tclsh tests/all.tcl
 
 # Sign off every configuration with its wall time, then show what is still open
-signoff:
+signoff: layout
 	@mkdir -p build
 	@status=0; : > build/verdicts; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

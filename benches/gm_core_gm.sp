@@ -8,8 +8,7 @@ shim-rail gm_core held-phase transconductance
 VSUP vdd 0 {vdd}
 IREF vdd iref 10u
 
-* The mirror's own sinks need drain voltages. MID sits about 0.15 V under the IF common mode.
-VMID mid 0 {vcm-0.15}
+* The DAC reference sink needs a drain voltage
 VDREF dacref 0 {vdd-0.5}
 
 * RF gates at VB from the rppd resistors, with a 1 V differential test signal in series
@@ -25,7 +24,7 @@ VDA drva 0 {vdd}
 VDB drvb 0 0
 
 XDUT vdd 0 gp gn drva drvb hp hn gm_core
-XBIAS vdd 0 iref rfp rfn mid dacref bias_mirror
+XBIAS vdd 0 iref rfp rfn dacref bias_mirror
 
 .control
 set num_threads=1

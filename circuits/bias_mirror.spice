@@ -1,6 +1,6 @@
 * Transconductor bias
 
-.subckt bias_mirror VDD VSS IREF RFP RFN MID DACREF
+.subckt bias_mirror VDD VSS IREF RFP RFN DACREF
 
 * replica of one finger of an on transconductor and its switch
 XREP IREF IREF NREP VSS sg13_lv_nmos w=2u l=0.75u  ; one 2 um finger of twelve, 10 uA sets 120 uA per transconductor
@@ -10,10 +10,6 @@ XRSW NREP VDD VSS VSS sg13_lv_nmos w=0.2u l=0.13u  ; 50 uA/um, the real switch's
 XRBP IREF RFP VSS rppd w=0.5u l=20u  ; 10 kOhm, far above the 50 Ohm source half at 920 MHz
 XRBN IREF RFN VSS rppd w=0.5u l=20u  ; as XRBP
 XCB IREF VSS cap_cmim w=20u l=20u  ; 0.6 pF holds VB against LO feedthrough from the gates
-
-* MID is left without an Ib sink, so the outputs sit at the absorbers' gate voltage. Any Ib
-* lifts them by Ib R/2 into the absorbers' headroom at the fast corner, and the swing is then
-* split about evenly between the absorbers there and the transconductors at the slow corner.
 
 * DAC reference sink, eight replica stacks in series
 * A series stack of equal devices behaves as one device of the summed length, so these carry

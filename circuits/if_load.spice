@@ -11,6 +11,8 @@ XCP IFP MID cap_cmim w=14u l=14u  ; 0.29 pF lifts the common-mode margin and kee
 XCN IFN MID cap_cmim w=14u l=14u  ; as XCP
 
 * common-mode absorbers
+* Nothing draws current from MID, so the outputs sit at the absorbers' gate voltage. Each output
+* can then rise a full |V_T| before its absorber leaves saturation, even hot with wcs rsil.
 XPP IFP CMG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8  ; 20 um2 for 6 mV offset sigma, wider cuts the swing at the fast corner, narrower at the slow
 XPN IFN CMG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8  ; as XPP
 

@@ -5,7 +5,7 @@
 XLO VDD VSS LOP LON DRVA DRVB lo_buffer
 XCORE VDD VSS RFP RFN DRVA DRVB IFP IFN gm_core
 XLOAD VDD VSS IFP IFN MID CMG if_load
-XBIAS VDD VSS IREF RFP RFN MID DACREF bias_mirror
+XBIAS VDD VSS IREF RFP RFN DACREF bias_mirror
 XDAC VDD VSS IFP IFN DACREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_dac
 
 * Routes between blocks, estimated
