@@ -1,15 +1,26 @@
 shim-rail if_load resistance from each output to MID
 
+.include circuits/gm_core.spice
+.include circuits/bias_mirror.spice
+
 .csparam supply={vdd}
 
-* supply
+* supply and reference
 VSUP vdd 0 {vdd}
+IREF vdd iref 10u
 
 * outputs held at the IF common mode of the corner, driven differentially
 VTP ifp 0 dc {vcm} ac 0.5
 VTN ifn 0 dc {vcm} ac 0.5 180
 
+* pair A on, its gates at VB from the bias mirror with the RF quiet
+VDA drva 0 {vdd}
+VDB drvb 0 0
+VDREF dacref 0 {vdd-0.5}
+
 XDUT vdd 0 ifp ifn mid mid if_load
+XCORE vdd 0 rfp rfn drva drvb ifp ifn gm_core
+XBIAS vdd 0 iref rfp rfn dacref bias_mirror
 
 .control
 set num_threads=1
@@ -17,12 +28,10 @@ set num_threads=1
 * operating point of the absorbers
 op
 let mid_v = v(mid)
-let absorber_ua = -1e6*i(vsup)/2
 echo "mid_v = $&mid_v"
-echo "absorber_ua = $&absorber_ua"
 
-* MID stays still under a differential drive, so each output sees its own
-* resistor in parallel with its absorber's output resistance
+* MID stays still under a differential drive, so each output sees its own resistor in
+* parallel with its absorber's and the on transconductor's output resistance
 ac lin 1 1k 1k
 let r_ifp_kohm = 1e-3*real(v(ifp)/(-i(vtp)))
 let r_ifn_kohm = 1e-3*real(v(ifn)/(-i(vtn)))
