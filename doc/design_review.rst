@@ -43,8 +43,9 @@ Findings of the first review
        common-mode margin.
      - major
      - A 0.29 pF cap_cmim across each load resistor.
-     - ``cmloop`` at every corner, with ``if_pole_mhz`` printed beside the margin. The
-       extracted ``if_load`` is not drawn yet, so only the schematic is covered.
+     - ``cmloop`` at every corner in ``signoff run``, on the extracted ``if_load`` and
+       ``gm_core``, with ``if_pole_mhz`` printed beside the margin, and at the three crossings
+       in ``make crossings`` (``records/crossings.md``).
    * - R4
      - With small coupling capacitors the held-phase noise counts rppd noise and a coupling
        loss that the running mixer never sees.
@@ -52,13 +53,15 @@ Findings of the first review
      - The noise bench couples through 10 nF and refers the density to the differential pin
        voltage.
      - ``noise`` at every corner. ``make noise_coupling`` runs it at tt with 10 nF and 100 nF,
-       and both read 12.73 nV/rtHz (schematic). The rppd entry of the device noise list is not
-       printed yet.
+       and both read 12.73 nV/rtHz (schematic, before the output stage lost its Ib). The noise
+       bench prints the rppd and rsil entries of the device noise list (``rppd_in_nv``,
+       ``rsil_in_nv``) at every corner, and fails when either group is missing or silent
+       (``tests/wave.test``).
    * - R5
      - At 25 mV untrimmed sigma the held offset reaches the 15 mV row.
      - major
-     - Transconductors of 18 um2 and absorbers of 20 um2. The trim bench reads an untrimmed
-       sigma of 14.7 mV over its 20 samples (``signoff run``, schematic).
+     - Transconductors of 18 um2 and absorbers of 20 um2. The README gives the untrimmed sigma
+       of the last ``signoff run`` over the 20 samples, on the extracted core.
      - ``trim`` bench, 20 fixed-seed samples at tt in ``signoff run``. It prints each
        sample's untrimmed, trimmed and held offsets.
    * - R6
@@ -73,8 +76,10 @@ Findings of the first review
      - major
      - The slow corner takes bcs passives and the fast corner wcs passives (the limits file's
        corners).
-     - ``conv`` and ``cmloop`` at every corner in ``signoff run``. The absorber drain-source
-       margin at the fast corner and the three crossing runs are not run yet.
+     - ``conv`` and ``cmloop`` at every corner in ``signoff run``. ``cmloop`` prints the
+       absorbers' drain-source margin (``absorber_margin_p_mv``, ``absorber_margin_n_mv``) and
+       upward swing at every corner, from nets. ``make crossings`` runs the shortest benches at
+       the three crossings (``records/crossings.md``).
    * - R8
      - A four-stage LO chain reaches about 350 ps at the slow corner and leaves the phase row
        little margin.
@@ -86,13 +91,16 @@ Findings of the first review
        current density.
      - minor
      - The replica switch (0.2 um at 10 uA) runs at the real switch's 50 uA/um.
-     - ``conv`` prints ``id_on_ua``, the on transconductor's drain current, at every corner.
+     - ``make probe`` prints ``id_on_ua``, the on transconductor's drain current, on the
+       schematic at one corner (123.5, 117.1 and 130.8 uA at tt, slow and fast, with ``CORNER`` set). It left conv
+       because the extraction renames the device (L1).
    * - R10
      - The trim bench would cost 14 to 17 minutes on 8 cores.
      - minor
-     - One ngspice process per sample driven by the trim procedure, readings of 20 ns after
-       40 ns of settling.
-     - The ``signoff run`` log in CI gives the spec check's time.
+     - One ngspice process per sample driven by the trim procedure. Each reading averages two
+       windows of 9 LO periods after 28 ns of settling and is taken again after 40 ns when the
+       windows differ by more than 0.05 mV. Trap integration and the KLU solver (L4).
+     - ``make test`` prints each configuration's wall time in the CI log.
    * - R11
      - The IF common mode was quoted as 0.6 V at every corner.
      - minor
@@ -120,3 +128,69 @@ Cases of the second review
        point at the same corner, and the model bench must compare that common mode with the
        transistors' ``if_cm_v``.
      - Not run yet. The model is not built, and the case stands in ``signoff/pending``.
+
+Cases of the review of the layout, model and datasheet plan
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - ``conv`` read ``id_on_ua`` from a device inside ``gm_core``. The extraction renames
+       and splits that device, so the run would be void at every corner.
+     - blocking
+     - Decks that CI runs read nets only. The device probe moved to ``benches/probe.sp``,
+       which ``make probe`` runs on the schematic through ``records/probe.toml``, outside CI.
+     - ``tests/benches.test`` fails when a bench of ``signoff/shim_rail.toml`` reads a device
+       vector inside the macro. ``conv`` runs on the extracted ``gm_core`` and ``if_load`` in
+       ``signoff run`` at every corner.
+   * - L2
+     - At the fast corner the absorbers kept only tens of mV of upward swing, because Ib R/2
+       lifted the outputs toward their triode edge. conv lost 0.52 dB at 31 mV of pin voltage
+       and 3.2 dB at 99 mV there, and a transconductor-only model would have hidden it.
+     - major
+     - The Ib sink is removed, so the outputs sit at the absorbers' gate voltage, and rsil is
+       shortened to 900 um to keep the gain. This changes the architecture, and its review
+       follows in the next table.
+     - ``make twotone`` (``records/twotone.md``, schematic): IIP3 +1.77, +1.86 and -1.76 dBm
+       at tt, slow and fast, IM3 slope 3.04 to 3.34. conv compression with the RF raised 10 dB
+       at fast: 0.04 dB (``signoff sim ... conv --corner fast --at arf=5m,15.8m,50m``,
+       schematic). ``cmloop`` prints the absorbers' margin at every corner. The model side waits
+       for the model.
+   * - L3
+     - A model-figure fault in the bias replica moves the model and the transistors together
+       and is not caught.
+     - major
+     - The fault goes where the fit and the mixer differ (fewer fingers in the pair that the fit
+       does not sweep, in schematic and layout alike).
+     - Not built yet. The model and its fault wait, and ``signoff/pending`` lists them.
+   * - L4
+     - With the core extracted, a trim sample grows to about 8 minutes and CI passes
+       30 minutes.
+     - major
+     - The trim reading settles for 28 ns instead of 40 ns, with a retake when its windows
+       differ by more than 0.05 mV, under trap integration, and the trim and conv decks use the
+       KLU solver. The 20 samples and the 0.1 mV settling check are unchanged.
+     - The CI log gives each configuration's wall time (``make test``). On the extracted core
+       two trim samples run in parallel took 2 min 52 s, and conv at tt 3.0 minutes
+       (``signoff sim``, tt).
+   * - L5
+     - The model's RF pins float at DC.
+     - minor
+     - Each RF pin returns to an internal V_B through 10 kOhm.
+     - Not built yet. The model waits, and ``signoff/pending`` lists it.
+   * - L6
+     - The block benches named the kit by a machine path and loaded the LO buffer with a
+       copied 4 um switch.
+     - minor
+     - ``benches/lo_buffer.sp`` and ``benches/trim_dac.sp`` take their models and corner from
+       signoff. The LO buffer drives the real ``gm_core``, biased by ``bias_mirror``, with its
+       outputs on ``if_load``, and the DAC drives the real ``if_load`` and core drains.
+     - ``make blocks`` at one corner and ``make crossings`` at the three crossings, through
+       ``records/crossings.toml`` (``records/crossings.md``).

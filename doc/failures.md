@@ -35,7 +35,9 @@ expressions call the function `ln`. Bench parameters now use whole words.
 In the first `signoff run` on the schematic, three of the 20 trim samples stopped because their two averaging windows differed by just over
 0.1 mV. The IF offset settles with a time constant near 5.5 ns after the transient starts from
 the operating point with the LO still, so 20 ns of settling left about 0.1 mV of drift between
-the windows. Settling is now 40 ns, which leaves about 2 uV, and the 0.1 mV check is unchanged.
+the windows. Settling became 40 ns, which leaves about 2 uV, and the 0.1 mV check is unchanged.
+That reading was later cut to 28 ns, kept only when its windows agree within 0.05 mV and taken
+again after 40 ns otherwise (see the note on trim bench time below).
 
 ## Slow source-node rise behind a 3 um switch PMOS
 
@@ -76,3 +78,81 @@ In the trim_dac block bench (schematic), with 3 um units the full-scale current 
 at ss, 85 C and 1.08 V, because the switch and steering drop pushed the units into triode. The
 units are now 2.5 um long, which gives 1.67 percent and raises the MSB step sigma from 0.117 to
 0.139 LSB over 40 mismatch seeds at tt.
+
+## Absorbers at the edge of triode at the fast corner
+
+On the first schematic, `signoff sim signoff/shim_rail.toml conv --corner fast --at arf=5m,15.8m,50m`
+lost 0.52 dB of gain at 31 mV of pin voltage and 3.2 dB at 99 mV, and the absorbers had 49 mV
+of drain-source margin (cmloop at fast). The 20 uA Ib drawn from MID lifted the outputs by
+Ib R/2, about 0.2 V hot with wcs rsil, out of the |V_T| of upward swing that an absorber has.
+The Ib sink is removed, so the outputs sit at the absorbers' gate voltage. The same conv run now
+loses 0.04 and 0.64 dB, and `make twotone` reads an IIP3 of -1.76 dBm at fast (schematic).
+
+## Gain up 1 dB after the Ib sink was removed
+
+With no Ib the absorbers sat deeper in saturation, their output resistance rose, and conv read
+17.39 dB at fast (schematic) with 0.88 dB of compression at 99 mV. The rsil loads are shortened
+from 1100 um to 900 um, which brings the gain back to 15.71, 14.40 and 16.55 dB at tt, slow and
+fast (`signoff sim ... conv`, schematic).
+
+## Wider or longer absorbers gave no more swing
+
+In operating-point sweeps of the macro (schematic), absorbers of 80 um by 0.5 um cut the upward
+room at fast to 0.231 V, and 40 um by 1 um cut the downward room at the ss-hot crossing to
+0.176 V. 80 um by 1 um matched the present 40 um by 0.5 um, which is kept.
+
+## Trim settling of 24 ns read twice as often as it saved
+
+With 24 ns of settling, 20 of about 100 trim readings (schematic) had windows 0.055 to 0.081 mV
+apart and were read again after 40 ns, which cost more than the shorter reading saved. The
+held-phase operating point leaves a few mV that decay with the IF pole near 5.5 ns. Settling is
+28 ns, and two readings in 200 are taken again.
+
+## Trim bench void on the extracted load
+
+The first trim run with the drawn cells (`signoff sim ... trim --samples 2`) stopped at 1.32 V
+and -40 C. The extracted rsil segments leave inner nodes that the first operating-point
+iteration finds singular, ngspice warned of a singular matrix, and the bench took any such
+warning for a failure, although gmin stepping then converged. The bench now fails only on a
+singular matrix that no completed gmin or source stepping follows, and tests cover both cases.
+
+## Extracted core six times slower to simulate
+
+The same trim reading at 1.32 V and -40 C took 9.7 s on the schematic and 65 s with the drawn
+cells extracted. The 64 transconductor and switch fingers double the device load time, and
+the extracted capacitance and rsil segments made the default sparse solver's factoring about
+twenty times slower. The trim and conv decks now use KLU, which brought that reading to 18 s
+and conv at tt from 5.0 to 3.0 minutes with the same figures. The noise deck keeps the default
+solver, because KLU breaks .noise.
+
+## rsil snake extracted as one shorted resistor
+
+The rsil drawn by the kit's generator as a snake extracted as one rsil of l = 2.2 mm with both
+ends on one net. Each load resistor is now drawn as straight segments joined by metal turns,
+which LVS merges back into one resistor in series.
+
+## Layout rule errors from the generators' guard rings
+
+KLayout's DRC flagged pSD.i (pSD enclosure of a PMOS gate) on every PMOS drawn with `guard 1`,
+because the generated n-tap ring sits too close to the gate ends, and EXTB.c (EXTBlock to pSD)
+on the rsil generator's own ring. Both are drawn with `guard 0`, with the well, a 1 um n-tap and
+p-taps 2 um from the resistors placed by the script.
+
+## Absorber dummies counted as a third PMOS
+
+LVS of if_load found a third PMOS, because the dummies' gates were joined to CMG through the
+generator's gate strap, so they were not dropped as shorted dummies. Each dummy gate now ties to
+its outer VDD strip, and the active gates are joined on Metal3.
+
+## Metal2 notches at the switch gate straps
+
+DRC flagged M2.b on the inverter gate bars, because the PMOS generator's origin is not the
+centre of its bounding box and the strap left notches at the gate pads. Devices are placed by
+their own origin, and the strap covers the gate pads whole.
+
+## Planted layout fault shorted the outputs
+
+In the first run of the planted drain-strap fault, IFP and IFN came out shorted instead of one
+strap moving, because Magic's `load` read the previous run's cells and the script painted over
+them. `layout/core.tcl` now empties `build/layout` before it draws.
+
