@@ -59,10 +59,11 @@ echo "input_nv = $&input_nv"
 
 * Pick the poly resistors out of the device list by the cell above them, because extraction
 * renames every device inside a drawn cell. The helper writes no command file when a group
-* is missing or silent, and the source line then stops the run.
+* is missing or a resistor is silent, and the source line then stops the run. Only a resistor
+* that cells.spice shows with both ends on one net (a drawn dummy) may be silent.
 set filetype=ascii
 write noise_devices.raw
-shell tclsh $ROOT/scripts/wave.tcl noise_list noise_devices.raw noise_list.cmd rppd xdut.xtop.xbias rsil xdut.xtop.xload
+shell tclsh $ROOT/scripts/wave.tcl noise_list noise_devices.raw noise_list.cmd cells.spice rppd xdut.xtop.xbias rsil xdut.xtop.xload
 source noise_list.cmd
 
 * rppd worst single device, rsil both together, referred to the pins in the held phase
@@ -77,6 +78,7 @@ echo "rppd_out_nv = $&rppd_out_nv"
 echo "rppd_in_nv = $&rppd_in_nv"
 echo "rppd_share_pct = $&rppd_share_pct"
 echo "rsil_count = $&rsil_count"
+echo "rsil_dummies = $&rsil_dummies"
 echo "rsil_out_nv = $&rsil_out_nv"
 echo "rsil_in_nv = $&rsil_in_nv"
 echo "rsil_share_pct = $&rsil_share_pct"

@@ -4,7 +4,9 @@ shim-rail two-tone intermodulation
 
 * Tones at frf and frf+spacing, per-tone source amplitude for each level in dBm at the pins
 .param flo=915e6 frf=920e6 spacing=0.4e6
-.param low=-30 high=-20 level={low}
+* At -25 dBm per tone the envelope peak stays about 100 mV inside the absorbers' saturation
+* margin at the fast corner, the tightest, so both levels sit in the weakly nonlinear range.
+.param low=-35 high=-25 level={low}
 .param tlo={1/flo} tedge=40p
 .param tsettle=200n twindow=5u tstep=10p
 .param arf={sqrt(200*1e-3*pwr(10, level/10))/2}

@@ -373,17 +373,43 @@ proc wave::read_raw {path} {
     return $vectors
 }
 
+# Name every kit poly resistor in a netlist whose two ends are one net
+# An extracted cell holds such shorted dummies, which make no noise by construction.
+proc wave::shorted_resistors {path} {
+    if {![file isfile $path]} {
+        error "netlist not found: $path" {} [list WAVE NETLIST]
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $fields] >= 5 && [lindex $fields 4] in {rsil rppd rhigh}
+                && [lindex $fields 1] eq [lindex $fields 2]} {
+            lappend names [lindex $fields 0]
+        }
+    }
+    return [lsort -unique $names]
+}
+
 # List each kit poly resistor below a hierarchy prefix with its output noise density
 # The kit's rsil, rppd and rhigh hold one r3_cmc device named nr1, and that name survives
-# extraction, while the instance names above it do not.
-proc wave::resistor_noise {vectors prefix} {
+# extraction, while the instance names above it do not. A silent device fails unless the
+# netlist shows it as a shorted dummy, and dummies are returned apart.
+proc wave::resistor_noise {vectors prefix {dummies {}}} {
     set prefix [string tolower $prefix]
     set found {}
+    set skipped {}
     dict for {name value} $vectors {
         if {![regexp {^onoise_n\.(.+)\.nr1$} $name -> device]} {
             continue
         }
         if {![string match $prefix.* $device]} {
+            continue
+        }
+        if {$value == 0.0 && [lindex [split $device .] end] in $dummies} {
+            lappend skipped $device
             continue
         }
         if {!($value > 0.0)} {
@@ -394,14 +420,17 @@ proc wave::resistor_noise {vectors prefix} {
     if {![llength $found]} {
         error "no poly resistor below $prefix in the noise list" {} [list WAVE NOISE]
     }
-    return [lsort -index 0 $found]
+    return [list [lsort -index 0 $found] [lsort $skipped]]
 }
 
 # Write ngspice commands that set each group's count, worst and root-sum-square density
-proc wave::noise_commands {vectors groups} {
+proc wave::noise_commands {vectors groups {dummies {}}} {
     set commands {}
     foreach {label prefix} $groups {
-        set devices [resistor_noise $vectors $prefix]
+        lassign [resistor_noise $vectors $prefix $dummies] devices skipped
+        foreach device $skipped {
+            lappend commands "echo \"noise list: $label $device is a shorted dummy and makes no noise\""
+        }
         set worst 0.0
         set power 0.0
         foreach pair $devices {
@@ -411,6 +440,7 @@ proc wave::noise_commands {vectors groups} {
             set power [expr {$power + $value * $value}]
         }
         lappend commands "let ${label}_count = [llength $devices]"
+        lappend commands "let ${label}_dummies = [llength $skipped]"
         lappend commands [format "let %s_worst_out = %.6e" $label $worst]
         lappend commands [format "let %s_total_out = %.6e" $label [expr {sqrt($power)}]]
     }
@@ -622,16 +652,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     exit [expr {[llength $problems] > 0}]
 }
 
-# Run from a noise deck: tclsh wave.tcl noise_list RAW COMMANDS LABEL PREFIX ...
+# Run from a noise deck: tclsh wave.tcl noise_list RAW COMMANDS NETLIST LABEL PREFIX ...
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv action rawPath commandPath
-    set groups [lrange $argv 3 end]
-    if {$action ne "noise_list" || $commandPath eq "" || ![llength $groups] || [llength $groups] % 2} {
-        puts "usage: tclsh wave.tcl noise_list RAW COMMANDS LABEL PREFIX ?LABEL PREFIX ...?"
+    lassign $argv action rawPath commandPath netlistPath
+    set groups [lrange $argv 4 end]
+    if {$action ne "noise_list" || $netlistPath eq "" || ![llength $groups] || [llength $groups] % 2} {
+        puts "usage: tclsh wave.tcl noise_list RAW COMMANDS NETLIST LABEL PREFIX ?LABEL PREFIX ...?"
         exit 2
     }
     file delete $commandPath
-    if {[catch {wave::noise_commands [wave::read_raw $rawPath] $groups} commands]} {
+    if {[catch {wave::noise_commands [wave::read_raw $rawPath] $groups \
+            [wave::shorted_resistors $netlistPath]} commands]} {
         puts "Error: noise list: $commands"
         exit 1
     }

@@ -31,6 +31,9 @@ proc write_deck {folder title body parameters {standIn known_loop}} {
     puts $deck ".include [file join $root tests cases $standIn.spice]"
     puts $deck $body
     close $deck
+
+    # Put the stand-in beside the deck as cells.spice, where signoff puts the cells
+    file copy -force [file join $root tests cases $standIn.spice] [file join $folder cells.spice]
     return [file join $folder deck.sp]
 }
 

@@ -291,14 +291,31 @@ test noise-list-1.8 {the command writes an ngspice script, and none when a group
     set script [file join [file dirname $here] scripts wave.tcl]
     set good [file join $folder good.cmd]
     set bad [file join $folder bad.cmd]
-    exec tclsh $script noise_list $listRaw $good {*}$groups
+    set netlist [file join $cases noise_dummy.spice]
+    exec tclsh $script noise_list $listRaw $good $netlist {*}$groups
     set channel [open $good]
     set lines [split [read $channel] \n]
     close $channel
-    set code [catch {exec tclsh $script noise_list $listRaw $bad rppd xdut.xtop.xcore} message]
+    set code [catch {exec tclsh $script noise_list $listRaw $bad $netlist rppd xdut.xtop.xcore} message]
     list [lrange $lines 0 1] [lindex [lsearch -all -inline $lines .endc] 0] \
         $code [string match "*Error: noise list: no poly resistor*" $message] [file exists $bad]
 } -result {{*ng_script .control} .endc 1 1 0}
+
+test noise-list-1.9 {a silent resistor that the netlist shows shorted is counted as a dummy} -body {
+    set dummies [wave::shorted_resistors [file join $cases noise_dummy.spice]]
+    set text [wave::noise_commands [wave::read_raw [file join $cases noise_dummy.raw]] $groups $dummies]
+    list $dummies [format %.4g [command_value $text rsil_count]] \
+        [format %.4g [command_value $text rsil_dummies]] [format %.4g [command_value $text rsil_total_out]]
+} -result {x15 1 1 4e-09}
+
+test noise-list-1.10 {the same silent resistor fails when its ends are two nets} -body {
+    set dummies [wave::shorted_resistors [file join $cases noise_nodummy.spice]]
+    wave::noise_commands [wave::read_raw [file join $cases noise_dummy.raw]] $groups $dummies
+} -returnCodes error -match glob -result {xdut.xtop.xload.x15 makes no noise*}
+
+test noise-list-1.11 {a missing netlist fails} -body {
+    wave::shorted_resistors [file join $cases no_such.spice]
+} -returnCodes error -match glob -result {netlist not found:*}
 
 # Crossing report
 set limitsPath [file join [file dirname $here] signoff shim_rail.limits.toml]
