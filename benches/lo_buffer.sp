@@ -8,7 +8,8 @@ LO buffer driving the real core
 .param period={1/915e6}
 .param edge=40p
 .param width={period/2-edge}
-.options method=gear reltol=1e-4
+* KLU keeps the extracted core fast to factor
+.options method=gear reltol=1e-4 klu
 
 * Give the buffer and the core their own supplies, so buffer power and the source-node charge
 * drawn by the switch inverters are read apart. Both sit at vdd.
