@@ -194,3 +194,63 @@ Cases of the review of the layout, model and datasheet plan
        outputs on ``if_load``, and the DAC drives the real ``if_load`` and core drains.
      - ``make blocks`` at one corner and ``make crossings`` at the three crossings, through
        ``records/crossings.toml`` (``records/crossings.md``).
+
+Review of the output stage without Ib
+-------------------------------------
+
+The fix for L2 changes the architecture. The Ib sink from MID is removed, so no DC current
+flows in the load resistors and the outputs sit at the absorbers' gate voltage, and rsil is
+shortened from 1100 um to 900 um. One reviewer who had no part in the change worked cases
+through it by hand and with schematic runs of its own (operating points, a DAC step deck, cmloop
+and noise at the crossings, conv at slow and at the ff-cold crossing, short two-tones at the
+crossings, and supply ramps with the LO running and stopped). The 20-sample trim bench, the
+extraction and the model were not part of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - At -20 dBm per tone the two-tone's envelope peak per output (287 mV at fast) passes the
+       absorbers' saturation margin (264 mV) by 23 mV, at the ff-hot crossing by 2 mV, and at
+       the ss-hot crossing it meets the transconductors' margin (253 mV). The IM3 slope reads
+       3.3 to 3.5 there, and the -20 dBm IIP3 falls 1.4 to 2.4 dB below the -30 dBm one. The
+       IIP3 still meets -4 dBm by 2.2 dB.
+     - major
+     - The two-tone levels are -35 and -25 dBm per tone, where the envelope peak at fast stays
+       about 100 mV inside the absorbers' margin and the IM3 slope is that of the weakly
+       nonlinear range. The hot-corner gain is not lowered.
+     - ``make twotone`` (``records/twotone.md``) at tt, slow and fast. ``cmloop`` prints the
+       absorbers' margin at every corner, and ``make crossings`` at the crossings. The
+       reviewer's short two-tones at -20 dBm read -1.35, +1.53 and -1.09 dBm at the ss-hot,
+       ff-cold and ff-hot crossings (schematic).
+   * - C2
+     - The results, the IF common-mode range and the bias mirror's MID port still described the
+       circuit with Ib. The trim procedure's nominal LSB is 3.5 mV while the DAC now gives
+       2.71 mV at tt.
+     - minor
+     - The README gives the figures of the drawn and extracted core, and ``bias_mirror`` has no
+       MID port. The nominal LSB stays 3.5 mV, because the MSB step lies within 0.55 to 1.00 of
+       16 nominal LSB at every corner and crossing, inside the 0.5 to 1.5 window.
+     - ``signoff run`` in CI for the figures. The reviewer's DAC step deck for the MSB window
+       (schematic), and ``make crossings`` (``dac_msb_step_lsb``, ``dac_lsb_mv``).
+   * - C3
+     - The IF common mode follows VDD less the absorbers' V_SG, 0.49 V at slow to 0.84 V at
+       fast, so neither a plain NMOS nor a plain PMOS input pair can be DC-coupled over the
+       whole range.
+     - minor
+     - The README's port table gives the range and asks for AC coupling, or a PMOS input with
+       V_SG under about 0.35 V at fast.
+     - ``conv`` prints ``if_cm_v`` at every corner, and ``make crossings`` at the crossings.
+
+The reviewer also worked cases that did not fail. Start-up from a supply ramp with the LO running
+or stopped in either phase settles at the same common mode as the operating point at slow, fast
+and the ss-hot crossing. The common-mode loop has 27 to 28 dB of low-frequency gain and 97 to 99
+degrees of margin at the crossings. With the mismatch and trim currents feeding the same two
+nodes, the held offset keeps its drift near 22 percent of the untrimmed offset (hand
+calculation).

@@ -30,16 +30,21 @@ proc wave::Number {text what} {
     return $value
 }
 
-proc wave::read_table {path} {
+# Read a whole file as text, or fail naming what it should have held
+proc wave::Text {path what tag} {
     if {![file isfile $path]} {
-        error "wrdata file not found: $path" {} [list WAVE TABLE]
+        error "$what not found: $path" {} [list WAVE $tag]
     }
     set channel [open $path r]
     try {
-        set text [read $channel]
+        return [read $channel]
     } finally {
         close $channel
     }
+}
+
+proc wave::read_table {path} {
+    set text [Text $path "wrdata file" TABLE]
 
     # Read the vector names
     set lines [split $text \n]
@@ -262,15 +267,7 @@ proc wave::figure {text name} {
 
 # Read the "name value" lines that a deck echoes beside its waveforms
 proc wave::read_setup {path names} {
-    if {![file isfile $path]} {
-        error "setup file not found: $path" {} [list WAVE SETUP]
-    }
-    set channel [open $path r]
-    try {
-        set lines [split [read $channel] \n]
-    } finally {
-        close $channel
-    }
+    set lines [split [Text $path "setup file" SETUP] \n]
 
     set setup [dict create]
     foreach line $lines {
@@ -298,15 +295,7 @@ proc wave::read_setup {path names} {
 
 # Read the first point of every real vector in an ASCII raw file
 proc wave::read_raw {path} {
-    if {![file isfile $path]} {
-        error "raw file not found: $path" {} [list WAVE RAW]
-    }
-    set channel [open $path r]
-    try {
-        set lines [split [read $channel] \n]
-    } finally {
-        close $channel
-    }
+    set lines [split [Text $path "raw file" RAW] \n]
 
     # Find the variable count and the two sections
     set count {}
@@ -376,14 +365,8 @@ proc wave::read_raw {path} {
 # Name every kit poly resistor in a netlist whose two ends are one net
 # An extracted cell holds such shorted dummies, which make no noise by construction.
 proc wave::shorted_resistors {path} {
-    if {![file isfile $path]} {
-        error "netlist not found: $path" {} [list WAVE NETLIST]
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set names {}
-    foreach line [split $text \n] {
+    foreach line [split [Text $path netlist NETLIST] \n] {
         set fields [regexp -all -inline {\S+} [string tolower $line]]
         if {[llength $fields] >= 5 && [lindex $fields 4] in {rsil rppd rhigh}
                 && [lindex $fields 1] eq [lindex $fields 2]} {
@@ -449,15 +432,7 @@ proc wave::noise_commands {vectors groups {dummies {}}} {
 
 # Read every [[NAME]] table of a TOML file whose values are numbers, strings or string lists
 proc wave::read_tables {path name} {
-    if {![file isfile $path]} {
-        error "TOML file not found: $path" {} [list WAVE TOML]
-    }
-    set channel [open $path r]
-    try {
-        set lines [split [read $channel] \n]
-    } finally {
-        close $channel
-    }
+    set lines [split [Text $path "TOML file" TOML] \n]
     set tables {}
     set current {}
     set inside 0
