@@ -29,10 +29,10 @@ Netlists, as signoff reported them: Schematic of lo_buffer, bias_mirror, trim_da
 | conv.lo_delay_ps | 147.1 | 96.2 | 97.3 |
 | conv.power_mw | 0.5363 | 0.5602 | 0.571 |
 | conv.if_cm_v | 0.5295 | 0.5816 | 0.6186 |
-| noise.rppd_in_nv | no value | no value | no value |
-| noise.rppd_share_pct | no value | no value | no value |
-| noise.rsil_in_nv | no value | no value | no value |
-| noise.rsil_share_pct | no value | no value | no value |
+| noise.rppd_in_nv | 0.06565 | 0.05896 | 0.06563 |
+| noise.rppd_share_pct | 0.00902 | 0.01734 | 0.009615 |
+| noise.rsil_in_nv | 1.357 | 1.047 | 1.3 |
+| noise.rsil_share_pct | 1.93 | 2.736 | 1.886 |
 | cmloop.absorber_margin_p_mv | 356.3 | 346.9 | 260.7 |
 | cmloop.absorber_margin_n_mv | 356.3 | 346.9 | 260.7 |
 | cmloop.absorber_swing_mv | 356.4 | 347.1 | 260.8 |
@@ -56,18 +56,3 @@ Netlists, as signoff reported them: Schematic of lo_buffer, bias_mirror, trim_da
 | trim_dac.dac_zero_na | 0.05881 | 0.003909 | 2.075 |
 | trim_dac.dac_compliance_pct | 0.4099 | 0.2637 | 0.8557 |
 | trim_dac.dac_cout_ff | 5.338 | 9.018 | 14.33 |
-
-## Runs that gave no value
-
-- noise.rppd_in_nv at ff_bcs_cold: figure rppd_in_nv is missing
-- noise.rppd_in_nv at ff_wcs_hot: figure rppd_in_nv is missing
-- noise.rppd_in_nv at ss_wcs_hot: figure rppd_in_nv is missing
-- noise.rppd_share_pct at ff_bcs_cold: figure rppd_share_pct is missing
-- noise.rppd_share_pct at ff_wcs_hot: figure rppd_share_pct is missing
-- noise.rppd_share_pct at ss_wcs_hot: figure rppd_share_pct is missing
-- noise.rsil_in_nv at ff_bcs_cold: figure rsil_in_nv is missing
-- noise.rsil_in_nv at ff_wcs_hot: figure rsil_in_nv is missing
-- noise.rsil_in_nv at ss_wcs_hot: figure rsil_in_nv is missing
-- noise.rsil_share_pct at ff_bcs_cold: figure rsil_share_pct is missing
-- noise.rsil_share_pct at ff_wcs_hot: figure rsil_share_pct is missing
-- noise.rsil_share_pct at ss_wcs_hot: figure rsil_share_pct is missing
