@@ -158,10 +158,10 @@ Cases of the review of the layout, model and datasheet plan
      - The Ib sink is removed, so the outputs sit at the absorbers' gate voltage, and rsil is
        shortened to 900 um to keep the gain. This changes the architecture, and its review
        follows in the next table.
-     - ``make twotone`` (``records/twotone.md``, schematic): IIP3 +1.77, +1.86 and -1.76 dBm
-       at tt, slow and fast, IM3 slope 3.04 to 3.34. conv compression with the RF raised 10 dB
-       at fast: 0.04 dB (``signoff sim ... conv --corner fast --at arf=5m,15.8m,50m``,
-       schematic). ``cmloop`` prints the absorbers' margin at every corner. The model side waits
+     - ``make twotone`` (``records/twotone.md``, schematic, -35 and -25 dBm per tone): IIP3
+       +2.09, +2.15 and -0.31 dBm at tt, slow and fast, IM3 slope 3.00 to 3.09. conv
+       compression with the RF raised 10 dB at fast: 0.04 dB (``signoff sim ... conv --corner
+       fast --at arf=5m,15.8m,50m``, schematic). ``cmloop`` prints the absorbers' margin at every corner. The model side waits
        for the model.
    * - L3
      - A model-figure fault in the bias replica moves the model and the transistors together
@@ -177,9 +177,10 @@ Cases of the review of the layout, model and datasheet plan
      - The trim reading settles for 28 ns instead of 40 ns, with a retake when its windows
        differ by more than 0.05 mV, under trap integration, and the trim and conv decks use the
        KLU solver. The 20 samples and the 0.1 mV settling check are unchanged.
-     - The CI log gives each configuration's wall time (``make test``). On the extracted core
-       two trim samples run in parallel took 2 min 52 s, and conv at tt 3.0 minutes
-       (``signoff sim``, tt).
+     - The CI log gives each configuration's wall time (``make test``). A clean-clone
+       ``.ci/run`` with the extracted core took 787 s on 8 cores, of which the shim_rail spec
+       check took 642 s, while a three-core two-tone run shared the machine. One trim sample
+       takes about 3 minutes there, and 23 of its 200 readings were taken again after 40 ns.
    * - L5
      - The model's RF pins float at DC.
      - minor
@@ -225,8 +226,9 @@ extraction and the model were not part of that review.
      - The two-tone levels are -35 and -25 dBm per tone, where the envelope peak at fast stays
        about 100 mV inside the absorbers' margin and the IM3 slope is that of the weakly
        nonlinear range. The hot-corner gain is not lowered.
-     - ``make twotone`` (``records/twotone.md``) at tt, slow and fast. ``cmloop`` prints the
-       absorbers' margin at every corner, and ``make crossings`` at the crossings. The
+     - ``make twotone`` (``records/twotone.md``) at tt, slow and fast reads IM3 slopes of 3.00
+       to 3.09 at the new levels. ``cmloop`` prints the absorbers' margin at every corner (264 mV
+       at fast on the extraction), and ``make crossings`` at the crossings. The
        reviewer's short two-tones at -20 dBm read -1.35, +1.53 and -1.09 dBm at the ss-hot,
        ff-cold and ff-hot crossings (schematic).
    * - C2

@@ -12,54 +12,98 @@ both outputs equally and cancels in the differential IF. A 920 MHz input comes o
  LOP,LON --->| lo_buffer |---------->|     gm_core     |------+------------> IFP,IFN
              +-----------+           | quad + switches |      |             (0.3 pF each)
  RFP,RFN ----------------+---------->|                 |  +---------+
-                         |           +-----------------+  | if_load |<--+
+                         |           +-----------------+  | if_load |---+ MID
                          | VB via rppd                    +---------+   |
- IREF ------------>+-------------+                   MID   |  CMG       |
-                   | bias_mirror |<------------------------+--(joined)--+
+ IREF ------------>+-------------+                        CMG |<--------+ (joined)
+                   | bias_mirror |
                    +-------------+ DACREF  +----------+
                           +--------------->| trim_dac |------------------> IFP,IFN
  TRIM5..TRIM0 ---------------------------->+----------+
 ```
 
+The PMOS absorbers in if_load take the common-mode current of the pairs, with their gates on the
+midpoint of the two rsil load resistors. No current is drawn from that midpoint, so the outputs
+sit at the absorbers' gate voltage and can rise a full PMOS threshold before an absorber leaves
+saturation. That keeps the output swing at the fast corner, where hot wcs rsil and the lowest PMOS
+threshold meet.
+
 ## Results
 
-All figures are on the schematic, with every block as transistors and estimated wire loads
-between the blocks. They come from `signoff run signoff/shim_rail.toml`, which `make test` runs
-in CI, except where a row names another run. Corners are those of the specification: tt (1.2 V,
-27 C), slow (ss, 1.08 V, -40 C, bcs passives) and fast (ff, 1.32 V, 85 C, wcs passives).
+The figures below come from `signoff run signoff/shim_rail.toml` in a clean-clone run of
+`.ci/run`, with gm_core and if_load drawn by `layout/core.tcl` and simulated from their C-only
+extraction (marked extracted). lo_buffer, bias_mirror and trim_dac are not drawn and are simulated
+from their schematics with estimated route loads between the blocks. signoff's own table calls
+these runs "on the schematic", because three of the five blocks have no layout, while its log
+names gm_core and if_load as extracted by Magic. Corners are those of the specification: tt
+(1.2 V, 27 C), slow (ss, 1.08 V, -40 C, bcs passives) and fast (ff, 1.32 V, 85 C, wcs passives).
 
 | Row | Figure | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| function_tt, function | IF phase against RF times LO (deg) | at most 90 | 21.8 | 37.6 | 14.9 | met, schematic |
-| gain | conversion gain from the RF pin voltage (dB) | at least 12 | 16.47 | 15.55 | 15.19 | met, schematic |
-| power | supply power, LO buffer and IREF included (mW) | at most 0.85 at tt | 0.592 | 0.472 | 0.722 | met, schematic |
-| noise | input-referred noise at 5 MHz, estimate (nV/rtHz) | at most 25 (stretch 15) | 12.7 | 10.5 | 14.9 | met, schematic |
-| cm_stability | common-mode loop phase margin (deg) | at least 60 | 100.3 | 97.8 | 103.9 | met, schematic |
-| offset_trimmed | worst trimmed offset of 20 samples (mV) | at most 3 | 1.34 | | | met, schematic |
-| offset_held | worst held offset of 20 samples (mV) | at most 15 | 5.19 | | | met, schematic |
+| function_tt, function | IF phase against RF times LO (deg) | at most 90 | 30.0 | 49.1 | 19.0 | met, extracted |
+| gain | conversion gain from the RF pin voltage (dB) | at least 12 | 15.87 | 14.51 | 16.69 | met, extracted |
+| power | supply power, LO buffer and IREF included (mW) | at most 0.85 at tt | 0.673 | 0.528 | 0.824 | met, extracted |
+| noise | input-referred noise at 5 MHz, estimate (nV/rtHz) | at most 25 (stretch 15) | 12.59 | 10.37 | 14.70 | met, extracted |
+| cm_stability | common-mode loop phase margin (deg) | at least 60 | 100.5 | 97.1 | 101.8 | met, extracted |
+| offset_trimmed | worst trimmed offset of 20 samples (mV) | at most 3 | 1.48 | | | met, extracted |
+| offset_held | worst held offset of 20 samples (mV) | at most 15 | 6.95 | | | met, extracted |
 | iip3, model_gain | model IIP3 and model gain error | at least -4 dBm, at most 0.5 dB | | | | not built |
 
 The benches print more than their rows judge. These figures come from the same run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| LO path from the LOP pin to SRCA (ps) | 79.6 | 119.9 | 59.5 |
-| on transconductor drain current (uA) | 127.6 | 120.0 | 135.7 |
-| IF common mode (V) | 0.798 | 0.574 | 1.044 |
-| held-phase gain at 5 MHz (V/V) | 10.27 | 9.18 | 8.97 |
-| common-mode loop gain at 10 kHz (dB) | 26.3 | 27.5 | 22.5 |
-| common-mode loop crossover (MHz) | 184 | 198 | 172 |
-| IF pole with 0.3 pF per output (MHz) | 29.8 | 40.1 | 29.3 |
+| LO path from the LOP pin to SRCA (ps) | 96.4 | 145.6 | 72.3 |
+| IF common mode (V) | 0.664 | 0.496 | 0.848 |
+| held-phase gain at 5 MHz (V/V) | 9.55 | 8.20 | 10.49 |
+| absorber saturation margin, from nets (mV) | 354.6 | 440.0 | 264.1 |
+| common-mode loop gain at 10 kHz (dB) | 27.8 | 28.1 | 27.9 |
+| common-mode loop crossover (MHz) | 165 | 179 | 163 |
+| IF pole with 0.3 pF per output (MHz) | 29.1 | 40.8 | 22.7 |
+| worst rppd, referred to the pins (nV/rtHz) | 0.063 | 0.059 | 0.066 |
+| both rsil loads, referred to the pins (nV/rtHz) | 1.18 | 1.09 | 1.25 |
 
-Over the 20 mismatch samples at tt the untrimmed offset has a mean of -2.6 mV and a sigma of
-14.7 mV, and the worst untrimmed sample reads -35.2 mV.
+Over the 20 mismatch samples at tt the untrimmed offset has a mean of -2.05 mV and a sigma of
+10.55 mV, and the worst untrimmed sample reads 34.84 mV. The chosen codes set TRIM5 on 14 of the
+samples and a magnitude of at most 12. The
+noise figure is an estimate from .noise with the switches held in one LO phase and the voltage
+density scaled by pi/2, because ngspice has no periodic noise analysis. The on transconductor's
+drain current is a device probe, so it comes from `make probe` on the schematic (123.5, 117.1
+and 130.8 uA at tt, slow and fast), outside CI.
 
-The noise figure is an estimate from .noise with the switches held in one LO phase and the
-voltage density scaled by pi/2, because ngspice has no periodic noise analysis.
+The rows for IIP3 and model gain wait for the Verilog-A model. `signoff/pending` lists every open
+row and every part that is not built, with its reason.
 
-The rows for IIP3 and model gain wait for the Verilog-A model, and no block is drawn yet, so the
-rows that the specification holds on the extracted core stand on the schematic for now.
-`signoff/pending` lists every open row and every part that is not built, with its reason.
+### Drawn cells
+
+`layout/core.tcl` draws both cells from the kit's device generators. Each has its own sign-off
+configuration of kind analog, with zero DRC errors in the kit's KLayout deck, an LVS match, and
+one row on its own extraction, from the same CI run.
+
+| Cell | Area (um2) | Wiring (fF) | Row | Limit | tt | slow | fast |
+|---|---|---|---|---|---|---|---|
+| gm_core | 1259.4 | 133.8 | held-phase gm of one on transconductor, drains at the IF common mode (mS) | at least 1.0 | 1.379 | 1.590 | 1.232 |
+| if_load | 3017.4 | 337.9 | resistance from each output to MID with the absorber's and the on pair's output conductance (kOhm) | at least 5.0 | 7.11 | 5.28 | 8.79 |
+
+gm_core places the 48 transconductor fingers of 2 um by 0.75 um in two rows in common centroid,
+with a dummy at each row end and each switch inverter beside its own pair's source bus.
+if_load holds the two rsil loads as interleaved segments with dummies, the two cap_cmim across
+them and the absorbers as one interdigitated pair. The planted fault `tests/faults/mb1_drain_on_ifn.patch`
+moves one IF drain strap of MB1 to IFN and is caught by LVS.
+
+![gm_core layout](doc/gm_core.png)
+
+![if_load layout](doc/if_load.png)
+
+The pictures are made by `make layout_png` from the GDS that `signoff extract` writes.
+
+### Records
+
+Runs too long for CI are make targets that write a committed record naming its command.
+
+| Record | Command | Result |
+|---|---|---|
+| `records/twotone.md` | `make twotone` | the whole macro on the schematic, tones at 920.0 and 920.4 MHz, -35 and -25 dBm per tone. IIP3 +2.09, +2.15 and -0.31 dBm at tt, slow and fast, IM3 slope 3.00 to 3.09, so the transistors meet the -4 dBm row with 3.7 dB to spare at the worst corner |
+| `records/crossings.md` | `make crossings` | conv, noise, cmloop and the lo_buffer and trim_dac block benches at the three crossings, on the extracted core. Gain 15.47, 14.99 and 15.91 dB, IF phase 46.3, 32.3 and 28.9 deg, noise 15.35, 9.94 and 14.87 nV/rtHz, phase margin 100.9, 98.0 and 101.6 deg at ss_wcs_hot, ff_bcs_cold and ff_wcs_hot, every row met |
 
 ## Ports
 
@@ -68,18 +112,21 @@ rows that the specification holds on the extracted core stand on the schematic f
 | VDD, VSS | supply | 1.2 V nominal, 1.08 V to 1.32 V |
 | RFP, RFN | input | RF, biased inside at VB through rppd resistors, so the driver must be AC-coupled |
 | LOP, LON | input | complementary rail-to-rail LO squares |
-| IFP, IFN | output | IF, specified with 0.3 pF on each |
+| IFP, IFN | output | IF, specified with 0.3 pF on each, common mode 0.50 V (slow) to 0.85 V (fast) |
 | IREF | input | 10 uA reference current flowing into the pin |
 | TRIM5 | input | trim sign, static CMOS level, 1 raises V(IFP) - V(IFN) |
 | TRIM4..TRIM0 | input | trim magnitude, binary, TRIM4 is the MSB |
 
-The IF common mode measured by the conv bench is 0.57 V at slow, 0.80 V at typical and 1.04 V
-at fast, which is above the 0.9 V that the plan quoted for the fast corner.
+The IF common mode follows VDD less the absorbers' source-gate voltage, 0.50 V at slow, 0.66 V at
+typical and 0.85 V at fast (conv, extracted), and 0.53 to 0.62 V at the crossings. Neither a plain
+NMOS nor a plain PMOS input pair can be DC-coupled over that whole range, so the next stage should
+be AC-coupled, or use a PMOS input whose source-gate voltage stays under about 0.35 V at the fast
+corner.
 
 ## Using it
 
-The sign-off tool `signoff` must be installed on the machine, together with ngspice and the
-IHP SG13G2 PDK under `$PDK_ROOT`. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN
+The sign-off tool `signoff` must be installed on the machine, together with ngspice, Magic,
+netgen, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`.
 
 | Command | What it runs |
@@ -89,8 +136,18 @@ means that everything that failed stands in `signoff/pending`.
 | `make noise`, `make cmloop` | the noise and common-mode loop benches at one corner |
 | `make trim` | the trim bench over its 20 mismatch samples |
 | `make noise_coupling` | the noise bench at typical with 10 nF and 100 nF of coupling |
-| `make blocks` | the lo_buffer and trim_dac block benches at typical |
+| `make blocks` | the lo_buffer and trim_dac block benches at one corner, through `records/crossings.toml` |
+| `make probe` | the device probes (on transconductor and absorber currents) on the schematic at one corner |
+| `make layout` | draws gm_core and if_load into `build/layout/` (`make test` runs it first) |
+| `make layout_png` | the layout pictures in `doc/` |
+| `make crossings` | the shortest benches at the three crossings, writing `records/crossings.md` |
+| `make twotone` | the transistor two-tone at tt, slow and fast, writing `records/twotone.md` (about 45 minutes on three cores) |
 | `make unit` | the tcltest suites alone |
+
+In the clean-clone run behind the figures above, `.ci/run` took 787 s on 8 cores while a
+three-core two-tone run shared the machine. The shim_rail spec check took 642 s, its planted
+fault 126 s, and the gm_core and if_load configurations 9 s and 5 s. `make test` prints each
+configuration's time.
 
 The trim procedure is `trim/trim.tcl`. It reads the offset at code 0, picks the sign, sets the
 magnitude from TRIM4 down and judges every trial by its signed change, so a reversed sign or bit
@@ -106,5 +163,7 @@ sample.
 | `trim/` | the production trim procedure |
 | `scripts/` | waveform and figure measurements |
 | `signoff/` | the sign-off configuration, the copy of the specification's limits and the pending list |
-| `tests/` | tcltest suites, their cases and the planted fault |
-| `doc/` | the design review table and the design failure notes |
+| `layout/` | the Magic script that draws gm_core and if_load, and the picture script |
+| `records/` | the two-tone and crossing records and the configurations that make them outside CI |
+| `tests/` | tcltest suites, their cases and the planted faults |
+| `doc/` | the design review table, the design failure notes and the layout pictures |

@@ -86,7 +86,8 @@ lost 0.52 dB of gain at 31 mV of pin voltage and 3.2 dB at 99 mV, and the absorb
 of drain-source margin (cmloop at fast). The 20 uA Ib drawn from MID lifted the outputs by
 Ib R/2, about 0.2 V hot with wcs rsil, out of the |V_T| of upward swing that an absorber has.
 The Ib sink is removed, so the outputs sit at the absorbers' gate voltage. The same conv run now
-loses 0.04 and 0.64 dB, and `make twotone` reads an IIP3 of -1.76 dBm at fast (schematic).
+loses 0.04 and 0.64 dB, and `make twotone` reads an IIP3 of -0.31 dBm at fast (schematic, -35 and
+-25 dBm per tone).
 
 ## Gain up 1 dB after the Ib sink was removed
 
@@ -156,3 +157,11 @@ In the first run of the planted drain-strap fault, IFP and IFN came out shorted 
 strap moving, because Magic's `load` read the previous run's cells and the script painted over
 them. `layout/core.tcl` now empties `build/layout` before it draws.
 
+
+## Two-tone levels past the weakly nonlinear range
+
+The first record of `make twotone` took -30 and -20 dBm per tone. At -20 dBm the envelope peak
+per output at fast (287 mV) passed the absorbers' 264 mV saturation margin, and at the ss-hot
+crossing it met the transconductors' margin, so the IM3 slope read 3.3 to 3.5 and the -20 dBm
+IIP3 fell up to 2.4 dB below the -30 dBm one. The levels are now -35 and -25 dBm, where the peak
+stays about 100 mV inside the margin and the slopes read 3.00 to 3.09.
