@@ -58,7 +58,7 @@ echo "output_nv = $&output_nv"
 echo "input_nv = $&input_nv"
 
 * Pick the poly resistors out of the device list by the cell above them, because extraction
-* renames every device inside a drawn cell. The helper writes no command file when a group
+* renames every device inside a drawn cell. wave.tcl writes no command file when a group
 * is missing or a resistor is silent, and the source line then stops the run. Only a resistor
 * that cells.spice shows with both ends on one net (a drawn dummy) may be silent.
 set filetype=ascii
