@@ -480,9 +480,7 @@ proc wave::run_text {folder bench corner} {
     foreach log {run.log post.log command.log} {
         set path [file join $folder spec $bench $corner $log]
         if {[file isfile $path]} {
-            set channel [open $path r]
-            append text [read $channel] \n
-            close $channel
+            append text [Text $path log RUN] \n
             set found 1
         }
     }
@@ -604,9 +602,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts "usage: tclsh wave.tcl crossings RUNS LIMITS CONFIG SIMLOG REPORT FIGURE ..."
         exit 2
     }
-    set channel [open $logPath r]
-    set log [read $channel]
-    close $channel
+    set log [wave::Text $logPath "crossing log" RUN]
     if {![regexp -line {^Not a sign-off\. (.*?)(?:; runs in .*)?$} $log -> view]} {
         puts "crossings: $logPath has no closing line naming the view"
         exit 1
