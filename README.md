@@ -118,7 +118,8 @@ Runs too long for CI are make targets that write a committed record naming its c
 | TRIM4..TRIM0 | input | trim magnitude, binary, TRIM4 is the MSB |
 
 The IF common mode follows VDD less the absorbers' source-gate voltage, 0.50 V at slow, 0.66 V at
-typical and 0.85 V at fast (conv, extracted), and 0.53 to 0.62 V at the crossings. Neither a plain
+typical and 0.85 V at fast (conv, extracted), and 0.53 to 0.62 V at the crossings (`make crossings`,
+extracted). Neither a plain
 NMOS nor a plain PMOS input pair can be DC-coupled over that whole range, so the next stage should
 be AC-coupled, or use a PMOS input whose source-gate voltage stays under about 0.35 V at the fast
 corner.
