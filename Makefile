@@ -21,11 +21,24 @@ CROSSING_FIGURES := conv.lo_delay_ps conv.power_mw conv.if_cm_v \
 export OMP_NUM_THREADS := 1
 SHELL := /bin/bash
 
-.PHONY: conv noise cmloop trim probe blocks crossings unit signoff pending test noise_coupling layout layout_png
+.PHONY: conv noise cmloop model model_bench trim probe blocks crossings unit signoff pending test noise_coupling layout layout_png
 
 # Run one bench at one corner while designing
 conv noise cmloop:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Fit the model and check it against the transistors at one corner
+model_bench: model
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# Compile the Verilog-A model
+MODEL := build/model/shim_rail.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/shim_rail.va
+	@mkdir -p $(dir $@)
+	openvaf model/shim_rail.va -o $@
 
 trim:
 	signoff sim $(CONFIG) trim --corner tt --samples 20 $(if $(JOBS),-j $(JOBS))
@@ -51,7 +64,7 @@ unit:
 	tclsh tests/all.tcl
 
 # Sign off every configuration with its wall time, then show what is still open
-signoff: layout
+signoff: layout model
 	@mkdir -p build
 	@status=0; : > build/verdicts; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

@@ -137,17 +137,6 @@ proc transient {settle} {
         "destroy all"]
 }
 
-# Report a singular matrix that no later stepping resolved
-# The extracted rsil segments leave inner nodes that the first op iteration finds singular, and
-# gmin or source stepping then converges. Only a warning with no completed stepping after it fails.
-proc unresolved_singular {text} {
-    set position [string last "singular matrix" [string tolower $text]]
-    if {$position < 0} {
-        return 0
-    }
-    return [expr {![regexp -nocase {stepping completed} [string range $text $position end]]}]
-}
-
 # Take both windows, the temperature and the supply of one reading
 proc attempt {settle} {
     set text [transient $settle]
@@ -160,7 +149,7 @@ proc attempt {settle} {
         set text [transient $settle]
         send [list "option method=trap"]
     }
-    if {[regexp -nocase {error|timestep too small} $text] || [unresolved_singular $text]} {
+    if {[regexp -nocase {error|timestep too small} $text] || [wave::unresolved_singular $text]} {
         error "ngspice failed during a reading: [string range $text end-1500 end]"
     }
     if {![regexp {Doing analysis at TEMP = ([-+0-9.eE]+)} $text -> used]} {

@@ -265,6 +265,34 @@ proc wave::figure {text name} {
     return [lindex $found 0]
 }
 
+# Report a singular matrix that no later stepping resolved
+# The extracted rsil segments leave inner nodes that the first op iteration finds singular, and
+# gmin or source stepping then converges. Only a warning with no completed stepping after it fails.
+proc wave::unresolved_singular {text} {
+    set position [string last "singular matrix" [string tolower $text]]
+    if {$position < 0} {
+        return 0
+    }
+    return [expr {![regexp -nocase {stepping completed} [string range $text $position end]]}]
+}
+
+# First line of an ngspice log that voids its results, or nothing
+# A strict check also refuses any stepping or the transient fallback of a failed op.
+proc wave::simulation_problem {text {strict 0}} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {error|timestep too small} $line]} {
+            return [string trim $line]
+        }
+        if {$strict && [regexp -nocase {transient op|gmin stepping|source stepping} $line]} {
+            return [string trim $line]
+        }
+    }
+    if {[unresolved_singular $text]} {
+        return "singular matrix with no completed stepping"
+    }
+    return {}
+}
+
 # Read the "name value" lines that a deck echoes beside its waveforms
 proc wave::read_setup {path names} {
     set lines [split [Text $path "setup file" SETUP] \n]
