@@ -21,7 +21,7 @@ CROSSING_FIGURES := conv.lo_delay_ps conv.power_mw conv.if_cm_v \
 export OMP_NUM_THREADS := 1
 SHELL := /bin/bash
 
-.PHONY: conv noise cmloop trim probe blocks crossings unit signoff pending test noise_coupling layout layout_png
+.PHONY: conv noise cmloop trim trim_report probe blocks crossings unit trim_unit signoff pending test noise_coupling layout layout_png
 
 # Run one bench at one corner while designing
 conv noise cmloop:
@@ -29,6 +29,15 @@ conv noise cmloop:
 
 trim:
 	signoff sim $(CONFIG) trim --corner tt --samples 20 $(if $(JOBS),-j $(JOBS))
+
+# Report the trim samples of a full sign-off run, or of make trim with its folder as TRIM_RUNS
+TRIM_RUNS ?= build/signoff/shim_rail/spec/trim
+TRIM_COMMAND ?= $(if $(findstring shim_rail.sim.trim,$(TRIM_RUNS)),make trim,signoff run $(CONFIG))
+
+trim_report:
+	@mkdir -p build
+	tclsh scripts/trim_report.tcl record $(TRIM_RUNS) records/trim_report.md "$(TRIM_COMMAND)" 20
+	tclsh scripts/trim_report.tcl table $(TRIM_RUNS) build/trim_report.data 20
 
 # Device probes, schematic only
 probe:
