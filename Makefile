@@ -59,6 +59,10 @@ crossings:
 unit:
 	tclsh tests/all.tcl
 
+# The trim procedure's suite alone, which the trim fault runs
+trim_unit:
+	tclsh tests/all.tcl -file trim.test
+
 # Sign off every configuration with its wall time, then show what is still open
 signoff: layout
 	@mkdir -p build

@@ -29,10 +29,23 @@ foreach line [split [read $channel] \n] {
 }
 close $channel
 
+# Take an optional -file pattern, as tcltest's own runner does
+set pattern *.test
+set at [lsearch -exact $argv -file]
+if {$at >= 0} {
+    set pattern [lindex $argv $at+1]
+    set argv [lreplace $argv $at $at+1]
+}
+set testFiles [lsort [glob -nocomplain -directory $here $pattern]]
+if {![llength $testFiles]} {
+    puts stderr "all.tcl: no test file matches $pattern"
+    exit 2
+}
+
 set passed {}
 set failed {}
 
-foreach testFile [lsort [glob -nocomplain -directory $here *.test]] {
+foreach testFile $testFiles {
     set label [file tail $testFile]
     puts "running $label"
     flush stdout
