@@ -121,10 +121,8 @@ layout_png: layout
 	signoff extract signoff/if_load.toml
 	$(PYTHON_EXE) layout/png.py
 
-# Record the transistor two-tone at three corners, about an hour on three cores
-TWOTONE_RUNS := build/signoff/twotone.sim.twotone/spec/twotone
-
+# Record the transistor two-tone at three corners beside the model's, about 45 minutes on three cores
 .PHONY: twotone
-twotone:
-	-signoff sim records/twotone.toml twotone --corner tt,slow,fast
-	tclsh scripts/twotone.tcl record $(TWOTONE_RUNS) records/twotone.md "make twotone"
+twotone: model
+	-signoff sim records/twotone.toml twotone model --corner tt,slow,fast -j 3 --out build/twotone
+	tclsh scripts/twotone.tcl record build/twotone records/twotone.md "make twotone"

@@ -153,14 +153,28 @@ proc twotone::figures {result} {
     return [join $lines \n]
 }
 
+# Read the model bench's figures at one corner
+proc twotone::model_figures {folder corner} {
+    set text [wave::run_text $folder model $corner]
+    set figures [dict create]
+    foreach name {iip3_dbm im3_slope gain_db transistor_gain_db gain_error_db} {
+        dict set figures $name [wave::figure $text $name]
+    }
+    return $figures
+}
+
 # Write the record of every corner, failures included
+# The model must lie within 1 dB of the transistors at tt. The other corners are reported only.
 proc twotone::record {folder path command} {
     variable corners
     set rows {}
     set levelRows {}
+    set modelRows {}
     set failures {}
+    set missed 0
+    set transistorIip3s [dict create]
     foreach corner $corners {
-        set runFolder [file join $folder $corner]
+        set runFolder [file join $folder spec twotone $corner]
         if {[catch {folder $runFolder} result]} {
             lappend rows [format "| %s | failed | | | |" $corner]
             set failure [format "%s: %s" $corner [string map {\n " "} $result]]
@@ -176,6 +190,7 @@ proc twotone::record {folder path command} {
             set plan [Plan [dict get $result setup]]
             set setup [dict get $result setup]
         }
+        dict set transistorIip3s $corner [format %.2f [dict get $result iip3_dbm]]
         set slopes [dict get $result slope]
         puts [format "%s: IIP3 %.2f dBm, IM3 slope %.2f" $corner [dict get $result iip3_dbm] [dict get $slopes worst]]
         lappend rows [format "| %s | %.2f | %.2f | %.2f | %.2f |" $corner [dict get $result iip3_dbm] \
@@ -191,6 +206,42 @@ proc twotone::record {folder path command} {
         }
     }
 
+    # Set the model beside the transistors
+    foreach corner $corners {
+        set transistorIip3 [expr {[dict exists $transistorIip3s $corner] ? [dict get $transistorIip3s $corner] : ""}]
+        if {[catch {model_figures $folder $corner} model]} {
+            lappend modelRows [format "| %s | %s | failed | | | |" $corner \
+                [expr {$transistorIip3 eq "" ? "failed" : $transistorIip3}]]
+            lappend failures [format "%s, model: %s" $corner [string map {\n " "} $model]]
+            puts "failed model at $corner: $model"
+            if {$corner eq "tt"} {
+                set missed 1
+            }
+            continue
+        }
+        set modelIip3 [dict get $model iip3_dbm]
+        if {$transistorIip3 eq ""} {
+            set difference ""
+            set verdict "no transistor run"
+            if {$corner eq "tt"} {
+                set missed 1
+            }
+        } else {
+            set difference [format %.2f [expr {$modelIip3 - $transistorIip3}]]
+            set within [expr {abs($difference) <= 1.0}]
+            if {$corner eq "tt"} {
+                set verdict [expr {$within ? "met" : "missed"}]
+                set missed [expr {!$within}]
+            } else {
+                set verdict [expr {$within ? "within 1 dB" : "outside 1 dB"}]
+            }
+        }
+        puts [format "%s: model IIP3 %.2f dBm, %s" $corner $modelIip3 $verdict]
+        lappend modelRows [format "| %s | %s | %.2f | %s | %s | %.3f |" $corner \
+            [expr {$transistorIip3 eq "" ? "failed" : $transistorIip3}] $modelIip3 $difference $verdict \
+            [dict get $model gain_error_db]]
+    }
+
     set revision unknown
     catch {set revision [string trim [exec git rev-parse --short HEAD]]}
     set state ""
@@ -203,8 +254,9 @@ proc twotone::record {folder path command} {
     set text "# Transistor two-tone record
 
 This record is written by `$command` from the schematic view of every cell at revision $revision$state.
-It runs `signoff sim records/twotone.toml twotone --corner [join $corners ,]`, which simulates the whole
-macro at each corner in its own ngspice process, and then analyses the saved waveforms.
+It runs `signoff sim records/twotone.toml twotone model --corner [join $corners ,] --out build/twotone`,
+which simulates the whole macro at each corner in its own ngspice process, then fits the Verilog-A model
+from block runs at the same corner and runs the same two-tone on it, and analyses the saved waveforms.
 "
     if {[info exists plan]} {
         dict with plan {}
@@ -217,9 +269,16 @@ which holds whole periods of the LO, both RF tones and every IF product. The two
     }
     append text "Amplitudes are differential peak values. Input power is per tone, from the differential pin voltage into 100 Ohm (P = V_peak^2 / 200).
 The IIP3 of a corner is the lower of its two levels and its two IM3 sides. The specification's IIP3 limit
-of -4 dBm is held by the model, which must stay within 1 dB of these runs.
+of -4 dBm is held by the model, which must lie within 1 dB of these runs at tt. Slow and fast are
+compared too, and a difference over 1 dB there is reported, not judged.
 
-## IIP3
+## Model against transistors
+
+| Corner | Transistor IIP3 (dBm) | Model IIP3 (dBm) | Difference (dB) | Check | Model gain error (dB) |
+|---|---|---|---|---|---|
+[join $modelRows \n]
+
+## Transistor IIP3
 
 | Corner | IIP3 (dBm) | Lower IM3 slope | Upper IM3 slope | Fundamental slope |
 |---|---|---|---|---|
@@ -241,7 +300,7 @@ of -4 dBm is held by the model, which must stay within 1 dB of these runs.
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
-    return [llength $failures]
+    return [expr {[llength $failures] + $missed}]
 }
 
 # Run as the bench's post script or as the record writer
@@ -253,16 +312,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         record {
             if {[llength $argv] != 4} {
-                puts stderr "usage: twotone.tcl record RUNS_FOLDER RECORD COMMAND"
+                puts stderr "usage: twotone.tcl record OUT_FOLDER RECORD COMMAND"
                 exit 2
             }
             lassign $argv -> folder path command
             set failed [twotone::record $folder $path $command]
-            puts "wrote $path, $failed corner(s) failed"
+            puts "wrote $path, $failed failure(s) or missed check(s)"
             exit [expr {$failed > 0}]
         }
         default {
-            puts stderr "usage: twotone.tcl post | record RUNS_FOLDER RECORD COMMAND"
+            puts stderr "usage: twotone.tcl post | record OUT_FOLDER RECORD COMMAND"
             exit 2
         }
     }

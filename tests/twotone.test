@@ -156,20 +156,60 @@ test folder-3 {a garbled table fails} -setup {
     removeDirectory twotone_garbled
 } -returnCodes error -match glob -result {*not a finite number*}
 
-test record-1 {the record lists a failed corner and still writes} -setup {
+# Write a model bench log of one corner
+proc writeModel {folder corner iip3} {
+    set path [file join $folder spec model $corner]
+    file mkdir $path
+    set channel [open [file join $path command.log] w]
+    puts $channel "model bench: running op\ngain_db = 15.610\ntransistor_gain_db = 15.868"
+    puts $channel "gain_error_db = 0.258\nim3_slope = 3.000\niip3_dbm = $iip3"
+    close $channel
+}
+
+# Write a record over a tt transistor run and a tt model log, and read it back
+proc recordWith {modelIip3} {
+    global setup
     set path [makeDirectory twotone_record]
-    writeFolder [file join $path tt] $setup [list [synthetic [amplitude -30] 0.08 0.1e-3 0.1e-3 4e-9] \
+    writeFolder [file join $path spec twotone tt] $setup [list [synthetic [amplitude -30] 0.08 0.1e-3 0.1e-3 4e-9] \
         [synthetic [amplitude -20] 0.253 3.162e-3 3.162e-3 4e-9]]
+    if {$modelIip3 ne ""} {
+        writeModel $path tt $modelIip3
+    }
     set output [file join $path record.md]
-} -body {
     set failed [twotone::record $path $output "make twotone"]
     set channel [open $output r]
     set text [read $channel]
     close $channel
-    list $failed [regexp {\| tt \| -0\.97 \| 3\.00 \| 3\.00 \| 1\.00 \|} $text] \
-        [regexp {\| slow \| failed \|} $text] [regexp {slow: setup file not found} $text]
-} -cleanup {
     removeDirectory twotone_record
-} -result {2 1 1 1}
+    return [list $failed $text]
+}
+
+test record-1 {the record lists failed corners and still writes} -body {
+    lassign [recordWith -0.5] failed text
+    list $failed [regexp {\| tt \| -0\.97 \| 3\.00 \| 3\.00 \| 1\.00 \|} $text] \
+        [regexp {\| slow \| failed \|} $text] [regexp {slow: setup file not found} $text] \
+        [regexp {\| tt \| -0\.97 \| -0\.50 \| 0\.47 \| met \| 0\.258 \|} $text] \
+        [regexp {slow, model: no log of model} $text]
+} -result {4 1 1 1 1 1}
+
+test record-2 {a model 1.2 dB below the transistors at tt is missed} -body {
+    lassign [recordWith -2.2] failed text
+    list $failed [regexp {\| tt \| -0\.97 \| -2\.20 \| -1\.23 \| missed \|} $text]
+} -result {5 1}
+
+test record-3 {a model 1.2 dB above the transistors at tt is missed} -body {
+    lassign [recordWith 0.2] failed text
+    list $failed [regexp {\| tt \| -0\.97 \| 0\.20 \| 1\.17 \| missed \|} $text]
+} -result {5 1}
+
+test record-4 {a missing model log at tt is a failure and a missed check} -body {
+    lassign [recordWith {}] failed text
+    list $failed [regexp {\| tt \| -0\.97 \| failed \|} $text] [regexp {tt, model: no log of model} $text]
+} -result {6 1 1}
+
+test record-5 {a garbled model figure fails its corner} -body {
+    lassign [recordWith 1.0x] failed text
+    list $failed [regexp {tt, model: figure iip3_dbm is not a finite number} $text]
+} -result {6 1}
 
 cleanupTests
