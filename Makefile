@@ -28,7 +28,7 @@ conv noise cmloop:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Fit the model and check it against the transistors at one corner
-model_bench: model
+model_bench: model layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # Compile the Verilog-A model

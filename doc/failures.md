@@ -165,3 +165,33 @@ per output at fast (287 mV) passed the absorbers' 264 mV saturation margin, and 
 crossing it met the transconductors' margin, so the IM3 slope read 3.3 to 3.5 and the -20 dBm
 IIP3 fell up to 2.4 dB below the -30 dBm one. The levels are now -35 and -25 dBm, where the peak
 stays about 100 mV inside the margin and the slopes read 3.00 to 3.09.
+
+## Model fit on a stale layout
+
+The first model bench run at tt read a held gain of 10.8 and a load of 7.8 kOhm, because
+`build/layout` still held if_load with 1100 um of rsil from before the output stage change, and a
+signoff sim reads whatever is there. `make layout` redraws both cells, and `make test` and
+`make model_bench` depend on it.
+
+## LO coupling read as commutation gain
+
+On the extracted gm_core the commutation efficiency read 0.985 from one transient with a 20 mV
+input, against 1.006 on the schematic, and the model came out 0.34 dB below the transistors at tt.
+The LO edges couple into the held drains through the extracted wiring whatever the input, so
+that current added to the signal's fundamental. The bench now runs the input at both signs and
+takes half the difference, which reads 0.993 and leaves 0.26 dB.
+
+## Model two-tone at the bench's time step
+
+The model's IM3 slope read 2.69 and its two levels gave IIP3 of 2.07 and 3.57 dBm, although the
+model is an exact cubic. Nothing in the model limits ngspice's step, and at the two-tone bench's
+10 ps the integration error shows near -57 dBc. The model bench runs that deck at 2 ps, where
+both levels read within 0.05 dB of the fitted cubic and the slope is 3.00.
+
+## Transconductor cubic alone misses the output stage
+
+Swept with its drains held, one pair gives an IIP3 of +6.5 dBm at tt, while the transistor
+two-tone reads +2.1 dBm. Swept into if_load the held pair reads -1.0 dBm, because its output swings
+pi/2 further than the running mixer's IF for the same input. Referring the output stage's part
+to the IF swing by the square of that ratio gives +2.0 dBm at tt, +1.7 at slow and +0.1 at fast,
+against +2.09, +2.15 and -0.31 dBm from the transistors.

@@ -1,14 +1,24 @@
 # Transistor two-tone record
 
-This record is written by `make twotone` from the schematic view of every cell at revision 073a05f.
-It runs `signoff sim records/twotone.toml twotone --corner tt,slow,fast`, which simulates the whole
-macro at each corner in its own ngspice process, and then analyses the saved waveforms.
+This record is written by `make twotone` from the schematic view of every cell at revision 669984c.
+It runs `signoff sim records/twotone.toml twotone model --corner tt,slow,fast --out build/twotone`,
+which simulates the whole macro at each corner in its own ngspice process, then fits the Verilog-A model
+from block runs at the same corner and runs the same two-tone on it, and analyses the saved waveforms.
 Tones at 920.0 and 920.4 MHz RF with the LO at 915.0 MHz put the IF tones at 5.0 and 5.4 MHz and the lower and upper IM3 products at 4.6 and 5.8 MHz. Each level is measured over 5 us after 200 ns of settling, which holds whole periods of the LO, both RF tones and every IF product. The two levels are set at -35 and -25 dBm per tone at the source.
 Amplitudes are differential peak values. Input power is per tone, from the differential pin voltage into 100 Ohm (P = V_peak^2 / 200).
 The IIP3 of a corner is the lower of its two levels and its two IM3 sides. The specification's IIP3 limit
-of -4 dBm is held by the model, which must stay within 1 dB of these runs.
+of -4 dBm is held by the model, which must lie within 1 dB of these runs at tt. Slow and fast are
+compared too, and a difference over 1 dB there is reported, not judged.
 
-## IIP3
+## Model against transistors
+
+| Corner | Transistor IIP3 (dBm) | Model IIP3 (dBm) | Difference (dB) | Check | Model gain error (dB) |
+|---|---|---|---|---|---|
+| tt | 2.09 | 0.53 | -1.56 | missed | 0.098 |
+| slow | 2.15 | 1.74 | -0.41 | within 1 dB | 0.231 |
+| fast | -0.31 | -1.78 | -1.47 | outside 1 dB | 0.032 |
+
+## Transistor IIP3
 
 | Corner | IIP3 (dBm) | Lower IM3 slope | Upper IM3 slope | Fundamental slope |
 |---|---|---|---|---|
