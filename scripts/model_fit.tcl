@@ -186,12 +186,15 @@ proc model_fit::lo_share {vlo swing edge period} {
 
 # Model vlo and eta for a measured commutation efficiency
 # tanh can only lose against a square, so a transistor efficiency above what the smallest vlo
-# reaches is carried by eta.
-proc model_fit::commutation {efficiency swing edge period {smallest 0.01}} {
+# reaches is carried by eta. vlo is kept to at least a quarter of the LO swing, where tanh still
+# gives 99.9 percent of a square, because a sharper switch leaves the model's current a step
+# that the integration turns into IM3 near -70 dBc.
+proc model_fit::commutation {efficiency swing edge period} {
     set efficiency [wave::Number $efficiency "commutation efficiency"]
     if {$efficiency <= 0.0} {
         error "commutation efficiency must be positive, got $efficiency" {} [list MODEL LO]
     }
+    set smallest [expr {0.25 * $swing}]
     set best [lo_share $smallest $swing $edge $period]
     if {$efficiency >= $best} {
         return [dict create vlo $smallest eta [expr {$efficiency / $best}]]

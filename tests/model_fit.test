@@ -146,9 +146,16 @@ test model-fit-3.7 {an efficiency below 1 is met by vlo alone} -body {
 
 test model-fit-3.8 {an efficiency above 1 is carried by eta at the smallest vlo} -body {
     set result [model_fit::commutation 1.02 1.2 40e-12 $period]
-    set share [model_fit::lo_share 0.01 1.2 40e-12 $period]
-    list [dict get $result vlo] [near [dict get $result eta] [expr {1.02 / $share}] 1e-9]
-} -result {0.01 1}
+    set share [model_fit::lo_share 0.3 1.2 40e-12 $period]
+    list [dict get $result vlo] [near [dict get $result eta] [expr {1.02 / $share}] 1e-9] \
+        [expr {$share > 0.998 && $share < 1.0}]
+} -result {0.3 1 1}
+
+test model-fit-3.9 {an efficiency just under the smallest vlo's share is met by vlo} -body {
+    set share [model_fit::lo_share 0.3 1.2 40e-12 $period]
+    set result [model_fit::commutation [expr {$share - 1e-4}] 1.2 40e-12 $period]
+    list [dict get $result eta] [expr {[dict get $result vlo] > 0.3}]
+} -result {1.0 1}
 
 puts "model_fit.test: intercept"
 
