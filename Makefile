@@ -21,7 +21,7 @@ CROSSING_FIGURES := conv.lo_delay_ps conv.power_mw conv.if_cm_v \
 export OMP_NUM_THREADS := 1
 SHELL := /bin/bash
 
-.PHONY: conv noise cmloop model model_bench trim trim_report probe blocks crossings unit trim_unit signoff pending test noise_coupling layout layout_png
+.PHONY: conv noise cmloop model model_bench trim trim_report trim_summary probe blocks crossings unit trim_unit signoff pending test noise_coupling layout layout_png
 
 # Run one bench at one corner while designing
 conv noise cmloop:
@@ -51,6 +51,12 @@ trim_report:
 	@mkdir -p build
 	tclsh scripts/trim_report.tcl record $(TRIM_RUNS) records/trim_report.md "$(TRIM_COMMAND)" 20
 	tclsh scripts/trim_report.tcl table $(TRIM_RUNS) build/trim_report.data 20
+
+# Print the trim report of the last sign-off run
+trim_summary:
+	@mkdir -p build
+	tclsh scripts/trim_report.tcl record build/signoff/shim_rail/spec/trim build/trim_report.md "signoff run $(CONFIG)" 20
+	@cat build/trim_report.md
 
 # Device probes, schematic only
 probe:
@@ -97,6 +103,7 @@ test:
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory trim_summary || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	echo "== verdicts"; cat build/verdicts; \
 	tail -n 1 build/signoff.log; \
