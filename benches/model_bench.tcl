@@ -18,6 +18,7 @@ set loFrequency 915e6
 set period [expr {1.0 / $loFrequency}]
 set edge 40e-12
 set ifFrequency 5e6
+set rfFrequency 920e6
 set benchLoad 0.3e-12
 
 # Sweep ranges
@@ -115,12 +116,12 @@ print if_cm rf_bias
     set heldPair "VSUP vdd 0 {vdd}
 VDA drva 0 {vdd}
 VDB drvb 0 0
-VIN vin 0 0
+VIN vin 0 0 ac 1
 BRP rfp 0 v=$bias+v(vin)/2
 BRN rfn 0 v=$bias-v(vin)/2
 XCORE vdd 0 rfp rfn drva drvb ifp ifn gm_core
 "
-    simulate held "[deck {shim-rail transconductor, drains held}]$heldPair
+    set log [simulate held "[deck {shim-rail transconductor, drains held}]$heldPair
 VIFP ifp 0 $commonMode
 VIFN ifn 0 $commonMode
 .control
@@ -130,12 +131,24 @@ let current = i(vifp)-i(vifn)
 set wr_singlescale
 set wr_vecnames
 wrdata held.data current
+ac lin 1 $rfFrequency $rfFrequency
+let gm_rf = mag(i(vifp)-i(vifn))
+print gm_rf
+ac lin 1 1e3 1e3
+let gm_low = mag(i(vifp)-i(vifn))
+print gm_low
 .endc
 .end
-"
+"]
     set table [wave::read_table [file join $folder held held.data]]
     set held [model_fit::transconductor [dict get $table v-sweep] [dict get $table current] $heldRange]
     dict with held {}
+
+    # Scale the DC fit to the pair's transconductance at the RF
+    set ratio [expr {[wave::figure $log gm_rf] / [wave::figure $log gm_low]}]
+    set g1 [expr {$g1 * $ratio}]
+    set g3 [expr {$g3 * $ratio}]
+    report rf_gm_ratio %.4f $ratio
     report g1_ms %.4f [expr {1e3 * $g1}]
     report transconductor_g3_ma_v3 %.4f [expr {1e3 * $g3}]
     report transconductor_iip3_dbm %.2f [model_fit::iip3_dbm $g1 $g3]
@@ -250,9 +263,7 @@ wrdata minus.data current
     report eta %.4f [dict get $commutation eta]
 
     # Refer the output stage's cubic to the IF swing of the running mixer
-    set pi [expr {acos(-1.0)}]
-    set impedance [expr {hypot($loadReal, $loadImaginary)}]
-    set ifGain [expr {2.0 / $pi * $efficiency * $g1 * $impedance}]
+    set ifGain [model_fit::if_gain $g1 $efficiency $loadReal $loadImaginary]
     set mixerCubic [model_fit::mixer_cubic $g1 $g3 $heldGain [dict get $loaded ratio] $ifGain]
     report g3_ma_v3 %.4f [expr {1e3 * $mixerCubic}]
     report fitted_iip3_dbm %.2f [model_fit::iip3_dbm $g1 $mixerCubic]
@@ -273,12 +284,7 @@ RREF IREF VSS [expr {$bias / 10e-6}]
     close $channel
 
     # Check the model's operating point, which must converge without stepping
-    # Nothing in the model limits the time step, and at the bench's 10 ps the integration error
-    # shows as IM3 near -57 dBc. 2 ps reads within 0.05 dB of the fitted cubic.
     set twotoneDeck [retarget [file join $root benches twotone.sp] {shim-rail model two-tone} $card]
-    if {[regsub {tstep=\S+} $twotoneDeck {tstep=2p} twotoneDeck] != 1} {
-        error "the two-tone deck does not set tstep once"
-    }
     set controlAt [string first ".control" $twotoneDeck]
     set log [simulate model_op "[string range $twotoneDeck 0 $controlAt-1].control
 set num_threads=1
@@ -294,6 +300,15 @@ print if_cm
     simulate model_twotone $twotoneDeck 1
     set result [twotone::folder [file join $folder model_twotone]]
     set lower [dict get $result low]
+
+    # Check the model's two-tone against its own fitted cubic
+    # A mismatch means the simulation, not the fit, is wrong, for example a time step too long
+    # for the commutation edge.
+    set fitted [model_fit::iip3_dbm $g1 $mixerCubic]
+    if {abs([dict get $result iip3_dbm] - $fitted) > 0.2 || abs([dict get $result slope worst] - 3.0) > 0.1} {
+        error [format "model two-tone reads IIP3 %.2f dBm with IM3 slope %.2f against %.2f dBm fitted" \
+            [dict get $result iip3_dbm] [dict get $result slope worst] $fitted]
+    }
     set modelGain [wave::db [expr {[dict get $lower out1_mv] / [dict get $lower pin1_mv]}]]
 
     # Run the conversion bench on the transistors

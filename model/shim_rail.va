@@ -25,9 +25,14 @@ module shim_rail_model(vdd, vss, rfp, rfn, lop, lon, ifp, ifn);
     parameter real vb = 0.6;
     parameter real rb = 10e3 from (0:inf);
 
+    // longest time step that keeps the commutation edge resolved
+    parameter real maxstep = 2e-12 from (0:inf);
+
     real vrf, commutation, current;
 
     analog begin
+        $bound_step(maxstep);
+
         vrf = V(rfp, vss) - V(rfn, vss);
         commutation = eta * tanh((V(lop, vss) - V(lon, vss)) / vlo);
         current = commutation * (g1 * vrf + g3 * vrf * vrf * vrf) + ios;

@@ -185,36 +185,25 @@ proc model_fit::lo_share {vlo swing edge period} {
 }
 
 # Model vlo and eta for a measured commutation efficiency
-# tanh can only lose against a square, so a transistor efficiency above what the smallest vlo
-# reaches is carried by eta. vlo is kept to at least a quarter of the LO swing, where tanh still
-# gives 99.9 percent of a square, because a sharper switch leaves the model's current a step
-# that the integration turns into IM3 near -70 dBc.
+# vlo is held at a quarter of the LO swing, where tanh gives 99.9 percent of a square, and eta
+# carries the measured efficiency, above or below 1. The transistors' own buffer squares the LO,
+# so a vlo fitted to their losses would make the model's gain follow the driver's edges instead.
 proc model_fit::commutation {efficiency swing edge period} {
     set efficiency [wave::Number $efficiency "commutation efficiency"]
     if {$efficiency <= 0.0} {
         error "commutation efficiency must be positive, got $efficiency" {} [list MODEL LO]
     }
-    set smallest [expr {0.25 * $swing}]
-    set best [lo_share $smallest $swing $edge $period]
-    if {$efficiency >= $best} {
-        return [dict create vlo $smallest eta [expr {$efficiency / $best}]]
-    }
+    set vlo [expr {0.25 * [wave::Number $swing "LO swing"]}]
+    return [dict create vlo $vlo eta [expr {$efficiency / [lo_share $vlo $swing $edge $period]}]]
+}
 
-    # Bisect on a log scale, the share falls as vlo grows
-    set low $smallest
-    set high [expr {100.0 * $swing}]
-    if {[lo_share $high $swing $edge $period] > $efficiency} {
-        error "commutation efficiency $efficiency is below what tanh reaches" {} [list MODEL LO]
+# IF gain of the running mixer, from the held pair, its load and the commutation
+proc model_fit::if_gain {g1 efficiency real imaginary} {
+    variable pi
+    foreach name {g1 efficiency real imaginary} {
+        set $name [wave::Number [set $name] $name]
     }
-    for {set iteration 0} {$iteration < 60} {incr iteration} {
-        set middle [expr {sqrt($low * $high)}]
-        if {[lo_share $middle $swing $edge $period] > $efficiency} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [dict create vlo [expr {sqrt($low * $high)}] eta 1.0]
+    return [expr {2.0 / $pi * $efficiency * abs($g1) * hypot($real, $imaginary)}]
 }
 
 # Input IIP3 per tone, from the differential pin voltage into 100 Ohm

@@ -139,23 +139,27 @@ test model-fit-3.6 {a small vlo gives a square, a large one the trapezoid's line
     list [near $square 1.0 1e-4] [near $large $linear 1e-3]
 } -result {1 1}
 
-test model-fit-3.7 {an efficiency below 1 is met by vlo alone} -body {
+test model-fit-3.7 {an efficiency below 1 is carried by eta at a quarter of the swing} -body {
     set result [model_fit::commutation 0.95 1.2 40e-12 $period]
-    list [dict get $result eta] [near [model_fit::lo_share [dict get $result vlo] 1.2 40e-12 $period] 0.95 1e-6]
-} -result {1.0 1}
-
-test model-fit-3.8 {an efficiency above 1 is carried by eta at the smallest vlo} -body {
-    set result [model_fit::commutation 1.02 1.2 40e-12 $period]
     set share [model_fit::lo_share 0.3 1.2 40e-12 $period]
+    list [dict get $result vlo] [near [dict get $result eta] [expr {0.95 / $share}] 1e-9]
+} -result {0.3 1}
+
+test model-fit-3.8 {an efficiency above 1 is carried by eta at a quarter of the swing} -body {
+    set result [model_fit::commutation 1.02 1.08 40e-12 $period]
+    set share [model_fit::lo_share 0.27 1.08 40e-12 $period]
     list [dict get $result vlo] [near [dict get $result eta] [expr {1.02 / $share}] 1e-9] \
         [expr {$share > 0.998 && $share < 1.0}]
-} -result {0.3 1 1}
+} -result {0.27 1 1}
 
-test model-fit-3.9 {an efficiency just under the smallest vlo's share is met by vlo} -body {
-    set share [model_fit::lo_share 0.3 1.2 40e-12 $period]
-    set result [model_fit::commutation [expr {$share - 1e-4}] 1.2 40e-12 $period]
-    list [dict get $result eta] [expr {[dict get $result vlo] > 0.3}]
-} -result {1.0 1}
+test model-fit-3.9 {IF gain is 2/pi of the held gain times the efficiency} -body {
+    set gain [model_fit::if_gain 1.4e-3 0.99 6000.0 -800.0]
+    near $gain [expr {2.0 / $pi * 0.99 * 1.4e-3 * hypot(6000.0, 800.0)}] 1e-12
+} -result 1
+
+test model-fit-3.10 {IF gain of a known load reads 6.04, not twice or half} -body {
+    format %.3f [model_fit::if_gain 1.377e-3 1.0064 6770.87 -1016.46]
+} -result 6.040
 
 puts "model_fit.test: intercept"
 

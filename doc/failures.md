@@ -184,9 +184,19 @@ takes half the difference, which reads 0.993 and leaves 0.26 dB.
 ## Model two-tone at the bench's time step
 
 The model's IM3 slope read 2.69 and its two levels gave IIP3 of 2.07 and 3.57 dBm, although the
-model is an exact cubic. Nothing in the model limits ngspice's step, and at the two-tone bench's
-10 ps the integration error shows near -57 dBc. The model bench runs that deck at 2 ps, where
-both levels read within 0.05 dB of the fitted cubic and the slope is 3.00.
+model is an exact cubic. Nothing in the model limited ngspice's step, and at the two-tone bench's
+10 ps the commutation edge was cut short by a different amount at each step, which shows as IM3
+near -57 dBc. A fitted vlo of 10 mV made it worse (0.53 dBm at tt on the schematic, 1.5 dB low).
+The model now bounds its own step to 2 ps (parameter maxstep) and keeps vlo at a quarter of the
+LO swing, and the model bench fails when the model's two-tone leaves its fitted cubic by more
+than 0.2 dB or its IM3 slope leaves 3 by more than 0.1.
+
+## Model gain following the LO edges
+
+With vlo fitted to the commutation efficiency, 400 ps LO edges at the slow corner took 0.7 dB off
+the model's gain, while the transistors' buffer squares any edge and their gain did not move, so
+the model's error grew to 1.0 dB. vlo is now held at a quarter of the LO swing and eta carries the
+efficiency, above or below 1.
 
 ## Transconductor cubic alone misses the output stage
 
