@@ -102,3 +102,22 @@ TWOTONE_RUNS := build/signoff/twotone.sim.twotone/spec/twotone
 twotone:
 	-signoff sim records/twotone.toml twotone --corner tt,slow,fast
 	tclsh scripts/twotone.tcl record $(TWOTONE_RUNS) records/twotone.md "make twotone"
+
+# Datasheet plots from swept conv and noise runs, and from the trim report's table
+PLOT_CORNERS := tt,slow,fast
+PLOT_RF := 920e6,930e6,940e6,950e6,960e6,970e6
+PLOT_NOISE_FREQUENCIES := 1e5,1.5e5,2e5,3e5,5e5,7e5,1e6,1.5e6,2e6,3e6,5e6,7e6,1e7,1.5e7,2e7,3e7,5e7,7e7,1e8
+PLOT_CONV := signoff sim $(CONFIG) conv --corner $(PLOT_CORNERS) --at frf=$(PLOT_RF) -j 3 --out build/plots/conv
+PLOT_NOISE := signoff sim $(CONFIG) noise --corner $(PLOT_CORNERS) --at fif=$(PLOT_NOISE_FREQUENCIES) -j 3 --out build/plots/noise
+TRIM_TABLE ?= build/trim_report.data
+
+.PHONY: plots
+plots: layout_png
+	@command -v gnuplot > /dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
+	@mkdir -p build/plots
+	@for command in "$(PLOT_CONV)" "$(PLOT_NOISE)"; do \
+	    echo "== $$command"; \
+	    $$command || echo "== signoff sim exited with $$?, its runs are judged one by one below"; \
+	done
+	tclsh scripts/plots.tcl sweeps records/sweeps.md doc "$(PLOT_CONV)" "$(PLOT_NOISE)"
+	tclsh scripts/plots.tcl trim $(TRIM_TABLE) doc/trim_offset.png $(CONFIG) 20
