@@ -8,20 +8,24 @@ namespace eval plots {
         conv {
             heading {Conversion gain and IF phase against RF frequency}
             axis {RF frequency (MHz)}
+            logarithmic 0
             png conversion.png
             figures {
-                gain_db {label {Conversion gain (dB)} key {right top}}
-                if_phase_deg {label {IF phase against RF times LO (deg)} key {right bottom}}
+                gain_db {Conversion gain (dB)}
+                if_phase_deg {|IF phase| against RF times LO (deg)}
             }
-            about {gain_db and if_phase_deg are printed by benches/conv_post.tcl from each run's waveforms.}
+            about {gain_db and if_phase_deg are printed by benches/conv_post.tcl from each run's waveforms.\
+                if_phase_deg is the magnitude of the wrapped phase difference, so a phase that passes through\
+                zero between two frequencies folds there.}
         }
         noise {
             heading {Noise density against frequency, held-phase estimate}
             axis {Frequency (MHz)}
+            logarithmic 1
             png noise.png
             figures {
-                input_nv {label {Input-referred noise density (nV/rtHz)} key {right top}}
-                output_nv {label {Output noise density (nV/rtHz)} key {right top}}
+                input_nv {Input-referred noise density (nV/rtHz)}
+                output_nv {Output noise density (nV/rtHz)}
             }
             about {Both densities come from .noise with the switches held in one LO phase, because ngspice\
                 has no periodic noise analysis. input_nv is scaled by pi/2 and referred to the pins by the\
@@ -346,7 +350,7 @@ proc plots::Quote {lines} {
 }
 
 # Break a long line between words for a title
-proc plots::Wrap {text {width 120}} {
+proc plots::Wrap {text {width 140}} {
     set lines {}
     set line {}
     foreach word [regexp -all -inline {\S+} $text] {
@@ -363,8 +367,8 @@ proc plots::Wrap {text {width 120}} {
 
 proc plots::Preamble {png width height} {
     variable colors
-    set lines [list "set terminal png size $width,$height font 'Sans,8' noenhanced" \
-        "set output [Quote [list $png]]" "set grid" "set key inside opaque box"]
+    set lines [list "set terminal png notruecolor size $width,$height font 'Sans,9' noenhanced" \
+        "set output [Quote [list $png]]" "set grid" "set key outside right top samplen 2"]
     set index 0
     foreach color $colors {
         lappend lines "set linetype [incr index] lc rgb '$color' lw 2 pt 7 ps 0.8"
@@ -396,18 +400,26 @@ proc plots::sweep_script {sweep png revision} {
     variable benches
     set settings [dict get $benches [dict get $sweep bench]]
     set names [dict keys [dict get $settings figures]]
-    set lines [Preamble $png 700 [expr {90 + 245 * [llength $names]}]]
+    set lines [Preamble $png 880 [expr {110 + 310 * [llength $names]}]]
 
-    # Name the LO in the title when the runs echoed it
+    # Name the LO in the title and mark the IF above the first panel when the runs echoed it
     set title [dict get $settings heading]
+    set top {}
     foreach run [dict get $sweep runs] {
         if {[dict exists $run setup flo]} {
-            append title ", LO at [Megahertz [dict get $run setup flo]] MHz"
+            set lo [Megahertz [dict get $run setup flo]]
+            append title ", LO at $lo MHz"
+            set top [list "set x2tics" "set link x2 via x-$lo inverse x+$lo" "set x2label 'IF frequency (MHz)'"]
             break
         }
     }
     set title [list $title "make plots at revision $revision, which ran" {*}[Wrap [dict get $sweep command]] \
         "Netlists: [View $sweep]"]
+
+    # Leave a line below the title for the IF axis label
+    if {[llength $top]} {
+        lappend title ""
+    }
 
     set panels {}
     set blockIndex 0
@@ -428,16 +440,19 @@ proc plots::sweep_script {sweep png revision} {
         lappend panels [list [dict get $settings figures $name] $series]
     }
 
-    lappend lines "set multiplot layout [llength $panels],1 title [Quote $title]" \
-        "set lmargin 10" "set rmargin 3"
-    if {[dict get $sweep bench] eq "noise"} {
+    lappend lines "set multiplot layout [llength $panels],1 title [Quote $title] font 'Sans,8'" \
+        "set lmargin 10" "set rmargin 12"
+    if {[dict get $settings logarithmic]} {
         lappend lines "set logscale x" "set format x '%g'"
     }
     foreach panel $panels {
-        lassign $panel figure series
-        lappend lines "set key [dict get $figure key]" "set xlabel [Quote [list [dict get $settings axis]]]" \
-            "set ylabel [Quote [list [dict get $figure label]]]"
-        lappend lines "plot [join $series {, }]"
+        lassign $panel label series
+        lappend lines "set xlabel [Quote [list [dict get $settings axis]]]" "set ylabel [Quote [list $label]]"
+        lappend lines {*}$top "plot [join $series {, }]"
+        if {[llength $top]} {
+            lappend lines "unset x2tics" "unset x2label" "unset link x2" "set xtics mirror"
+            set top {}
+        }
     }
     lappend lines "unset multiplot"
     return [join $lines \n]
@@ -501,10 +516,10 @@ proc plots::trim_script {rows tablePath png revision view width} {
     set counts [lmap name $names {histogram [lmap row $rows {dict get $row $name}] $width}]
     set bins [lsort -integer -unique [concat {*}[lmap count $counts {dict keys $count}]]]
 
-    set lines [Preamble $png 700 400]
+    set lines [Preamble $png 880 480]
     set title [list "IF offset over [llength $rows] mismatch samples at tt, bins of [format %g $width] mV" \
         "make plots at revision $revision, from $tablePath" "Netlists of the trim bench: $view"]
-    lappend lines "set title [Quote $title]" "set key left top Left reverse" "set xlabel 'IF offset (mV)'" \
+    lappend lines "set title [Quote $title] font 'Sans,8'" "set key inside left top Left reverse opaque box" "set xlabel 'IF offset (mV)'" \
         "set ylabel 'Samples'" "set style fill solid 0.7 border -1" "set yrange \[0:*\]"
     set most [tcl::mathfunc::max {*}[concat {*}[lmap count $counts {dict values $count}]]]
     lappend lines "set ytics [expr {max(1, int(ceil($most / 8.0)))}]" "set format y '%.0f'"
