@@ -165,7 +165,7 @@ proc twotone::model_figures {folder corner} {
 
 # Write the record of every corner, failures included
 # The model must lie within 1 dB of the transistors at tt. The other corners are reported only.
-proc twotone::record {folder path command} {
+proc twotone::record {folder modelFolder path command} {
     variable corners
     set rows {}
     set levelRows {}
@@ -209,7 +209,7 @@ proc twotone::record {folder path command} {
     # Set the model beside the transistors
     foreach corner $corners {
         set transistorIip3 [expr {[dict exists $transistorIip3s $corner] ? [dict get $transistorIip3s $corner] : ""}]
-        if {[catch {model_figures $folder $corner} model]} {
+        if {[catch {model_figures $modelFolder $corner} model]} {
             lappend modelRows [format "| %s | %s | failed | | | |" $corner \
                 [expr {$transistorIip3 eq "" ? "failed" : $transistorIip3}]]
             lappend failures [format "%s, model: %s" $corner [string map {\n " "} $model]]
@@ -254,9 +254,11 @@ proc twotone::record {folder path command} {
     set text "# Transistor two-tone record
 
 This record is written by `$command` from the schematic view of every cell at revision $revision$state.
-It runs `signoff sim records/twotone.toml twotone model --corner [join $corners ,] --out build/twotone`,
-which simulates the whole macro at each corner in its own ngspice process, then fits the Verilog-A model
-from block runs at the same corner and runs the same two-tone on it, and analyses the saved waveforms.
+It runs `signoff sim records/twotone.toml twotone --corner [join $corners ,] -j 3 --out $folder`,
+which simulates the whole macro at each corner in its own ngspice process, and
+`signoff sim records/twotone.toml model --corner [join $corners ,] -j 3 --out $modelFolder`, which fits the
+Verilog-A model from block runs at the same corner and runs the same two-tone deck on it. It then analyses
+the saved waveforms and the model bench's figures.
 "
     if {[info exists plan]} {
         dict with plan {}
@@ -311,17 +313,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             puts [twotone::figures [twotone::folder $folder]]
         }
         record {
-            if {[llength $argv] != 4} {
-                puts stderr "usage: twotone.tcl record OUT_FOLDER RECORD COMMAND"
+            if {[llength $argv] != 5} {
+                puts stderr "usage: twotone.tcl record TRANSISTOR_FOLDER MODEL_FOLDER RECORD COMMAND"
                 exit 2
             }
-            lassign $argv -> folder path command
-            set failed [twotone::record $folder $path $command]
+            lassign $argv -> folder modelFolder path command
+            set failed [twotone::record $folder $modelFolder $path $command]
             puts "wrote $path, $failed failure(s) or missed check(s)"
             exit [expr {$failed > 0}]
         }
         default {
-            puts stderr "usage: twotone.tcl post | record OUT_FOLDER RECORD COMMAND"
+            puts stderr "usage: twotone.tcl post | record TRANSISTOR_FOLDER MODEL_FOLDER RECORD COMMAND"
             exit 2
         }
     }

@@ -176,7 +176,7 @@ proc recordWith {modelIip3} {
         writeModel $path tt $modelIip3
     }
     set output [file join $path record.md]
-    set failed [twotone::record $path $output "make twotone"]
+    set failed [twotone::record $path $path $output "make twotone"]
     set channel [open $output r]
     set text [read $channel]
     close $channel
