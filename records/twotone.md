@@ -1,9 +1,11 @@
 # Transistor two-tone record
 
-This record is written by `make twotone` from the schematic view of every cell at revision 669984c.
-It runs `signoff sim records/twotone.toml twotone model --corner tt,slow,fast --out build/twotone`,
-which simulates the whole macro at each corner in its own ngspice process, then fits the Verilog-A model
-from block runs at the same corner and runs the same two-tone on it, and analyses the saved waveforms.
+This record is written by `make twotone (its transistor step ran at revision 15146ab)` from the schematic view of every cell at revision e15830b.
+It runs `signoff sim records/twotone.toml twotone --corner tt,slow,fast -j 3 --out build/twotone`,
+which simulates the whole macro at each corner in its own ngspice process, and
+`signoff sim records/twotone.toml model --corner tt,slow,fast -j 3 --out build/twotone_model`, which fits the
+Verilog-A model from block runs at the same corner and runs the same two-tone deck on it. It then analyses
+the saved waveforms and the model bench's figures.
 Tones at 920.0 and 920.4 MHz RF with the LO at 915.0 MHz put the IF tones at 5.0 and 5.4 MHz and the lower and upper IM3 products at 4.6 and 5.8 MHz. Each level is measured over 5 us after 200 ns of settling, which holds whole periods of the LO, both RF tones and every IF product. The two levels are set at -35 and -25 dBm per tone at the source.
 Amplitudes are differential peak values. Input power is per tone, from the differential pin voltage into 100 Ohm (P = V_peak^2 / 200).
 The IIP3 of a corner is the lower of its two levels and its two IM3 sides. The specification's IIP3 limit
@@ -14,9 +16,9 @@ compared too, and a difference over 1 dB there is reported, not judged.
 
 | Corner | Transistor IIP3 (dBm) | Model IIP3 (dBm) | Difference (dB) | Check | Model gain error (dB) |
 |---|---|---|---|---|---|
-| tt | 2.09 | 0.53 | -1.56 | missed | 0.098 |
-| slow | 2.15 | 1.74 | -0.41 | within 1 dB | 0.231 |
-| fast | -0.31 | -1.78 | -1.47 | outside 1 dB | 0.032 |
+| tt | 2.09 | 1.95 | -0.14 | met | 0.009 |
+| slow | 2.15 | 1.71 | -0.44 | within 1 dB | 0.145 |
+| fast | -0.31 | -0.02 | 0.29 | within 1 dB | 0.102 |
 
 ## Transistor IIP3
 
