@@ -46,7 +46,8 @@ names gm_core and if_load as extracted by Magic. Corners are those of the specif
 | cm_stability | common-mode loop phase margin (deg) | at least 60 | 100.5 | 97.1 | 101.8 | met, extracted |
 | offset_trimmed | worst trimmed offset of 20 samples (mV) | at most 3 | 1.48 | | | met, extracted |
 | offset_held | worst held offset of 20 samples (mV) | at most 15 | 6.95 | | | met, extracted |
-| iip3, model_gain | model IIP3 and model gain error | at least -4 dBm, at most 0.5 dB | | | | not built |
+| iip3 | IIP3 of the Verilog-A model, tones at 5.0 and 5.4 MHz IF (dBm) | at least -4 (stretch +2) | 1.92 | 1.67 | -0.01 | met, model fitted to extracted; stretch missed |
+| model_gain | model gain against the transistors' conversion run (dB) | at most 0.5 | 0.157 | 0.226 | 0.104 | met, model and extracted |
 
 The benches print more than their rows judge. These figures come from the same run.
 
@@ -70,8 +71,24 @@ density scaled by pi/2, because ngspice has no periodic noise analysis. The on t
 drain current is a device probe, so it comes from `make probe` on the schematic (123.5, 117.1
 and 130.8 uA at tt, slow and fast), outside CI.
 
-The rows for IIP3 and model gain wait for the Verilog-A model. `signoff/pending` lists every open
-row and every part that is not built, with its reason.
+Every row of the specification is met at every corner, and `signoff/pending` is empty. The IIP3
+stretch row of +2 dBm is missed at every corner (1.92, 1.67 and -0.01 dBm); stretch rows gate
+nothing. The trim figures above are in `records/trim_report.md`, written from this run's 20
+samples.
+
+### Model
+
+`model/shim_rail.va` is the Verilog-A model, compiled by OpenVAF (`make model`, which `make test`
+runs first). Its differential IF current is tanh-commutated transconductance with a cubic term and
+an offset current, half into each output, each loaded by rl and cl to the IF common mode of the
+transistors' operating point. The model bench (`benches/model_bench.tcl`) fits it at each corner
+from block runs of the same corner: g1 and the transconductor's cubic from a DC sweep of pair A
+with its drains held, scaled to the pair's transconductance at 920 MHz by an .ac; the output
+stage's own cubic from a sweep of the same pair into if_load, referred to the running mixer's IF
+swing; rl and cl from an .ac of if_load driven by the held pair; and the commutation efficiency
+from gm_core driven by lo_buffer. It then runs the two-tone deck on the model and the conversion
+deck on the transistors. `doc/datasheet.md` gives the fitted values and what the model leaves out.
+
 
 ### Drawn cells
 
@@ -102,7 +119,9 @@ Runs too long for CI are make targets that write a committed record naming its c
 
 | Record | Command | Result |
 |---|---|---|
-| `records/twotone.md` | `make twotone` | the whole macro on the schematic, tones at 920.0 and 920.4 MHz, -35 and -25 dBm per tone. IIP3 +2.09, +2.15 and -0.31 dBm at tt, slow and fast, IM3 slope 3.00 to 3.09, so the transistors meet the -4 dBm row with 3.7 dB to spare at the worst corner |
+| `records/twotone.md` | `make twotone` | the whole macro and the model fitted to it, on the schematic, tones at 920.0 and 920.4 MHz, -35 and -25 dBm per tone. Transistors +2.09, +2.15 and -0.31 dBm at tt, slow and fast, IM3 slope 3.00 to 3.09. Model +1.95, +1.71 and -0.02 dBm, within 1 dB at every corner (the specification checks tt) |
+| `records/trim_report.md` | `make trim_report` | the 20 trim samples of the CI run at e15830b: untrimmed mean -2.05 mV and sigma 10.55 mV, worst trimmed 1.48 mV, worst held 6.95 mV |
+| `records/sweeps.md` | `make plots` | conv from 920 to 970 MHz RF and noise from 0.1 to 100 MHz at the three corners, extracted, and the datasheet plots in `doc/` |
 | `records/crossings.md` | `make crossings` | conv, noise, cmloop and the lo_buffer and trim_dac block benches at the three crossings, on the extracted core. Gain 15.47, 14.99 and 15.91 dB, IF phase 46.3, 32.3 and 28.9 deg, noise 15.35, 9.94 and 14.87 nV/rtHz, phase margin 100.9, 98.0 and 101.6 deg at ss_wcs_hot, ff_bcs_cold and ff_wcs_hot, every row met |
 
 ## Ports
@@ -127,12 +146,14 @@ corner.
 ## Using it
 
 The sign-off tool `signoff` must be installed on the machine, together with ngspice, Magic,
-netgen, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN
+netgen, KLayout, OpenVAF and the IHP SG13G2 PDK under `$PDK_ROOT`. `make plots` also needs
+gnuplot, which it installs from Debian's gnuplot-nox package when it is missing
+(`apt-get install gnuplot-nox`). Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`.
 
 | Command | What it runs |
 |---|---|
-| `make test` | the tcltest suites, `signoff run` on every configuration in `signoff/`, then the pending list (this is what `.ci/run` calls) |
+| `make test` | the tcltest suites, `signoff run` on every configuration in `signoff/`, the trim report of that run, then the pending list (this is what `.ci/run` calls) |
 | `make conv` | the conversion bench at typical (`CORNER=slow` or `fast` for the others) |
 | `make noise`, `make cmloop` | the noise and common-mode loop benches at one corner |
 | `make trim` | the trim bench over its 20 mismatch samples |
@@ -142,12 +163,21 @@ means that everything that failed stands in `signoff/pending`.
 | `make layout` | draws gm_core and if_load into `build/layout/` (`make test` runs it first) |
 | `make layout_png` | the layout pictures in `doc/` |
 | `make crossings` | the shortest benches at the three crossings, writing `records/crossings.md` |
-| `make twotone` | the transistor two-tone at tt, slow and fast, writing `records/twotone.md` (about 45 minutes on three cores) |
+| `make model` | compiles `model/shim_rail.va` into `build/model/shim_rail.osdi` |
+| `make model_bench` | fits the model and checks it against the transistors at one corner |
+| `make twotone` | the transistor two-tone and the model's at tt, slow and fast, writing `records/twotone.md` (about 45 minutes on three cores) |
+| `make trim_report` | the trim report of a full sign-off run (`TRIM_RUNS` selects another run folder) |
+| `make trim_unit` | the trim procedure's tests alone |
+| `make plots` | the conv and noise sweeps and the datasheet plots in `doc/` |
 | `make unit` | the tcltest suites alone |
 
-In the clean-clone run behind the figures above, `.ci/run` took 787 s on 8 cores while a
-three-core two-tone run shared the machine. The shim_rail spec check took 642 s, its planted
-fault 126 s, and the gm_core and if_load configurations 9 s and 5 s. `make test` prints each
+In the clean-clone run behind the figures above (revision e15830b), `.ci/run` took 1195 s on
+8 cores while a three-core model run shared the machine for part of it. The shim_rail spec check
+took 636 s, its three planted faults 540 s, and the gm_core and if_load configurations 8 s and
+6 s. The faults are caught as follows: swapped LO phases by function_tt (150 deg), pair B drawn
+and netlisted with 6 fingers instead of 12 by model_gain (1.18 to 1.32 dB), a trim trial judged
+against the code-0 reading by the trim procedure's tests (`make trim_unit`), and, in the gm_core
+configuration, an MB1 drain strap on IFN by LVS. `make test` prints each
 configuration's time.
 
 The trim procedure is `trim/trim.tcl`. It reads the offset at code 0, picks the sign, sets the
@@ -165,6 +195,7 @@ sample.
 | `scripts/` | waveform and figure measurements |
 | `signoff/` | the sign-off configuration, the copy of the specification's limits and the pending list |
 | `layout/` | the Magic script that draws gm_core and if_load, and the picture script |
-| `records/` | the two-tone and crossing records and the configurations that make them outside CI |
+| `model/` | the Verilog-A model |
+| `records/` | the two-tone, crossing, trim and sweep records and the configurations that make them outside CI |
 | `tests/` | tcltest suites, their cases and the planted faults |
-| `doc/` | the design review table, the design failure notes and the layout pictures |
+| `doc/` | the datasheet, the design review table, the design failure notes and the plots |
