@@ -68,9 +68,12 @@ Findings of the first review
      - The model's cubic fitted output clipping, and R_L left out the device output
        resistance.
      - major
-     - The fit sweeps one pair with its drains held by DC sources, and R_L takes the pair's
-       output conductance.
-     - Not run yet. The model is not built.
+     - The fit sweeps one pair with its drains held by DC sources over 0.3 V, and R_L comes
+       from an .ac of ``if_load`` driven by that pair. The output stage's own cubic comes from a
+       separate 30 mV sweep into ``if_load`` (see L2).
+     - ``model`` bench in ``signoff run`` at every corner: model_gain 0.157, 0.226 and
+       0.104 dB at tt, slow and fast (extracted, CI run at e15830b). The held cubic moved by at
+       most 0.2 dB of IIP3 between fits over 30 mV and 300 mV (model review, schematic).
    * - R7
      - Pairing slow transistors with wcs resistors cancelled the rsil spread.
      - major
@@ -127,7 +130,9 @@ Cases of the second review
      - The model must return R_L to a common-mode voltage taken from the block operating
        point at the same corner, and the model bench must compare that common mode with the
        transistors' ``if_cm_v``.
-     - Not run yet. The model is not built, and the case stands in ``signoff/pending``.
+     - The ``model`` bench prints ``if_cm_v`` (the model's) beside ``transistor_if_cm_v`` at
+       every corner: 0.649 against 0.664, 0.475 against 0.496 and 0.833 against 0.848 V at tt,
+       slow and fast (CI run at e15830b). The difference is printed, not judged (see M4).
 
 Cases of the review of the layout, model and datasheet plan
 -----------------------------------------------------------
@@ -161,15 +166,20 @@ Cases of the review of the layout, model and datasheet plan
      - ``make twotone`` (``records/twotone.md``, schematic, -35 and -25 dBm per tone): IIP3
        +2.09, +2.15 and -0.31 dBm at tt, slow and fast, IM3 slope 3.00 to 3.09. conv
        compression with the RF raised 10 dB at fast: 0.04 dB (``signoff sim ... conv --corner
-       fast --at arf=5m,15.8m,50m``, schematic). ``cmloop`` prints the absorbers' margin at every corner. The model side waits
-       for the model.
+       fast --at arf=5m,15.8m,50m``, schematic). ``cmloop`` prints the absorbers' margin at every corner. The model's
+       cubic includes the output stage, and its IIP3 lies within 1 dB of the transistors at
+       every corner in ``records/twotone.md`` (+1.95, +1.71 and -0.02 dBm against +2.09,
+       +2.15 and -0.31 dBm, schematic).
    * - L3
      - A model-figure fault in the bias replica moves the model and the transistors together
        and is not caught.
      - major
      - The fault goes where the fit and the mixer differ (fewer fingers in the pair that the fit
        does not sweep, in schematic and layout alike).
-     - Not built yet. The model and its fault wait, and ``signoff/pending`` lists them.
+     - ``tests/faults/pair_b_six_fingers.patch`` draws and netlists MB1 and MB2 with 6 fingers
+       of 12, and the ``[[fault]]`` fails spec:model_gain at 1.18 to 1.32 dB against the clean
+       0.10 to 0.23 dB (CI run at e15830b). The fit's commutation efficiency is taken against
+       the plateaus of both phases, so pair B's weakness does not enter the model.
    * - L4
      - With the core extracted, a trim sample grows to about 8 minutes and CI passes
        30 minutes.
@@ -185,7 +195,8 @@ Cases of the review of the layout, model and datasheet plan
      - The model's RF pins float at DC.
      - minor
      - Each RF pin returns to an internal V_B through 10 kOhm.
-     - Not built yet. The model waits, and ``signoff/pending`` lists it.
+     - The ``model`` bench runs the model's operating point and its two-tone with a check that
+       fails on any stepping or transient fallback message, at every corner in ``signoff run``.
    * - L6
      - The block benches named the kit by a machine path and loaded the LO buffer with a
        copied 4 um switch.
@@ -256,3 +267,78 @@ and the ss-hot crossing. The common-mode loop has 27 to 28 dB of low-frequency g
 degrees of margin at the crossings. With the mismatch and trim currents feeding the same two
 nodes, the held offset keeps its drift near 22 percent of the untrimmed offset (hand
 calculation).
+
+Review of the model and its fit
+-------------------------------
+
+One reviewer who had no part in the model, its fit or its bench worked cases through them, with
+runs of its own on the schematic and the extraction. The review found no blocking fault at the
+revision it judged. It confirmed the fit arithmetic by hand at tt, the referral of the output
+stage's cubic, the removal of the LO coupling by the two input signs, the sign of the model's IF
+and the catch of the pair B fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The model's IIP3 is right only at a step of 5 ps or less. At the two-tone bench's 10 ps
+       it read -9.5 dBm at tt against +2.0 dBm fitted, and the bench hid this by forcing 2 ps.
+     - major
+     - The model bounds its own step (``$bound_step``, parameter ``maxstep`` of 2 ps), the bench
+       runs the two-tone deck unchanged, and the bench fails when the model's two-tone leaves
+       the fitted cubic by more than 0.2 dB or its IM3 slope leaves 3 by more than 0.1.
+     - ``model`` bench in ``signoff run``: two-tone 1.92, 1.67 and -0.01 dBm against 1.96,
+       1.70 and 0.05 dBm fitted, slope 3.00 at every corner (CI run at e15830b).
+   * - M2
+     - With vlo fitted to the commutation efficiency, 400 ps LO edges at slow took 0.7 dB off
+       the model's gain while the transistors moved 0.001 dB, so model_gain read 1.0 dB.
+     - major
+     - vlo is held at a quarter of the LO swing, and eta carries the efficiency above or below 1.
+     - ``tests/model_fit.test`` (model-fit-3.7 and 3.8). Not rerun with 400 ps edges after the
+       fix. At a quarter of the swing tanh gives 99.9 percent of a square with 40 ps edges.
+   * - M3
+     - The model bench judges gain magnitude only, so a model with IFP and IFN swapped passes.
+       The model has no LO path delay, and its IF phase reads 23 to 42 degrees below the
+       transistors'.
+     - major
+     - None in this revision. A delay needs ``absdelay``, which OpenVAF compiles wrongly. The
+       sign is right by construction, and the datasheet gives the phase error.
+     - The reviewer's conv runs on the model card (7.3 and 6.9 deg at tt and slow, schematic).
+       Not judged in CI.
+   * - M4
+     - The model's outputs return to a fixed vcm through rl (about 7 kOhm), while the macro's
+       loop holds its common mode about eight times stiffer. A 50 kOhm load to VSS moves the
+       model 79 mV and the transistors 10 mV at tt. vcm ignores VDD.
+     - major
+     - None in this revision. The model follows the specification's form (R_L and C_L to V_CM),
+       and the datasheet states the limit and asks for AC coupling.
+     - The reviewer's operating points (schematic). Not judged in CI.
+   * - M5
+     - The committed two-tone record still showed the model at the old vlo floor, 1.56 dB
+       below the transistors at tt.
+     - minor
+     - ``make twotone`` rerun, with the transistor and model steps in separate folders.
+     - ``records/twotone.md``: model within 1 dB at every corner.
+   * - M6
+     - g1 was taken at DC while the pair converts at 920 MHz, 0.11 dB low at tt.
+     - minor
+     - The held-pair deck adds an .ac at 920 MHz and scales g1 and g3 by the ratio.
+     - ``model`` bench prints ``rf_gm_ratio`` (1.012, 1.009 and 1.015, CI run at e15830b).
+   * - M7
+     - The model has no supply current, noise, LO pin load, trim or RF input reactance, and its
+       offset is the nominal one.
+     - minor
+     - None. The datasheet lists what the model leaves out.
+     - ``doc/datasheet.md``, section on the behavioural model.
+   * - M8
+     - The IF gain that refers the output stage's cubic had no known-answer test. Half of it
+       would read +4.9 dBm at tt and pass every CI row.
+     - minor
+     - The arithmetic moved to ``model_fit::if_gain`` with known-answer tests.
+     - ``tests/model_fit.test`` (model-fit-3.9 and 3.10).
