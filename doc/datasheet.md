@@ -131,8 +131,8 @@ and ngspice loads it with `osdi`. The differential IF current is
 
 and half of it flows into each output with opposite signs. Each output is loaded by rl and cl to
 vcm, and each RF pin returns to vb through 10 kOhm. The model bounds its own time step to 2 ps
-(parameter maxstep), because a longer step cuts the commutation edge short, and at 20 ps the
-model's two-tone read an IIP3 14 dB low.
+(parameter maxstep), because a longer step cuts the commutation edge short. Without that bound,
+the model's two-tone at a 20 ps step read an IIP3 14 dB low.
 
 The model bench (`benches/model_bench.tcl`, a signoff command bench) fits the parameters at each
 corner from block runs and writes them as a model card in its run folder. These are the values
