@@ -520,8 +520,11 @@ proc plots::trim_script {rows tablePath png revision view width} {
     set title [list "IF offset over [llength $rows] mismatch samples at tt, bins of [format %g $width] mV" \
         "make plots at revision $revision, from $tablePath" "Netlists of the trim bench: $view"]
     lappend lines "set title [Quote $title] font 'Sans,8'" "set key inside left top Left reverse opaque box" "set xlabel 'IF offset (mV)'" \
-        "set ylabel 'Samples'" "set style fill solid 0.7 border -1" "set yrange \[0:*\]"
+        "set ylabel 'Samples'" "set style fill solid 0.7 border -1"
     set most [tcl::mathfunc::max {*}[concat {*}[lmap count $counts {dict values $count}]]]
+
+    # Raise the top by a third so that the key clears the tallest bin
+    lappend lines "set yrange \[0:[expr {int(ceil($most * 4.0 / 3.0)) + 1}]\]"
     lappend lines "set ytics [expr {max(1, int(ceil($most / 8.0)))}]" "set format y '%.0f'"
     lappend lines "set xrange \[[expr {([lindex $bins 0] - 1) * $width}]:[expr {([lindex $bins end] + 1) * $width}]\]"
     lappend lines "\$bins << EOD"
