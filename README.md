@@ -168,10 +168,11 @@ means that everything that failed stands in `signoff/pending`.
 | `make twotone` | the transistor two-tone and the model's at tt, slow and fast, writing `records/twotone.md` (about 45 minutes on three cores) |
 | `make trim_report` | the trim report of a full sign-off run (`TRIM_RUNS` selects another run folder) |
 | `make trim_unit` | the trim procedure's tests alone |
-| `make plots` | the conv and noise sweeps and the datasheet plots in `doc/` |
+| `make plots` | the conv and noise sweeps and the datasheet plots in `doc/`, about 13 minutes on three cores (the trim histogram needs `make trim_report` first) |
 | `make unit` | the tcltest suites alone |
 
-In the clean-clone run behind the figures above (revision e15830b), `.ci/run` took 1195 s on
+A second clean-clone `.ci/run`, of revision c372f9a after the records and documents, passed in
+1151 s with every configuration at SIGNOFF PASS. In the clean-clone run behind the figures above (revision e15830b), `.ci/run` took 1195 s on
 8 cores while a three-core model run shared the machine for part of it. The shim_rail spec check
 took 636 s, its three planted faults 540 s, and the gm_core and if_load configurations 8 s and
 6 s. The faults are caught as follows: swapped LO phases by function_tt (150 deg), pair B drawn

@@ -122,6 +122,9 @@ These come from `records/trim_report.md`, which reads the 20 fixed-seed samples 
 
 ![Offset before and after trim](trim_offset.png)
 
+The histogram is drawn by the trim step of `make plots` from the table that `make trim_report`
+wrote from the same 20 samples of the CI run at e15830b.
+
 ## Behavioural model
 
 `model/shim_rail.va` is compiled by OpenVAF (`make model` writes `build/model/shim_rail.osdi`),
