@@ -231,22 +231,15 @@ XCORE vdd 0 rfp rfn drva drvb ifp ifn gm_core
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p $stop $settle 2p
-let current = i(vifp)-i(vifn)
-linearize current
-wrdata plus.data current
-destroy all
-alter vrp dc = $minus
-alter vrn dc = $plus
-tran 1p $stop $settle 2p
-let current = i(vifp)-i(vifn)
-linearize current
-wrdata minus.data current
+[join [lmap {name positive negative} [list plus $plus $minus minus $minus $plus] {
+    string cat "alter vrp dc = $positive\nalter vrn dc = $negative\ntran 1p $stop $settle 2p\n" \
+        "let current = i(vifp)-i(vifn)\nlinearize current\nwrdata $name.data current\ndestroy all"
+}] \n]
 .endc
 .end
 "
-    set plusTable [wave::read_table [file join $folder commutation plus.data]]
-    set minusTable [wave::read_table [file join $folder commutation minus.data]]
+    lassign [lmap name {plus minus} {wave::read_table [file join $folder commutation $name.data]}] \
+        plusTable minusTable
     set times [dict get $plusTable time]
     if {$times ne [dict get $minusTable time]} {
         error "the two commutation runs were not written on the same time grid"
@@ -265,8 +258,9 @@ wrdata minus.data current
     # Refer the output stage's cubic to the IF swing of the running mixer
     set ifGain [model_fit::if_gain $g1 $efficiency $loadReal $loadImaginary]
     set mixerCubic [model_fit::mixer_cubic $g1 $g3 $heldGain [dict get $loaded ratio] $ifGain]
+    set fitted [model_fit::iip3_dbm $g1 $mixerCubic]
     report g3_ma_v3 %.4f [expr {1e3 * $mixerCubic}]
-    report fitted_iip3_dbm %.2f [model_fit::iip3_dbm $g1 $mixerCubic]
+    report fitted_iip3_dbm %.2f $fitted
 
     # Write the model card, with the macro's pins around the compiled model
     # IREF returns to VSS through the resistance that puts it at VB with the 10 uA reference.
@@ -304,7 +298,6 @@ print if_cm
     # Check the model's two-tone against its own fitted cubic
     # A mismatch means the simulation, not the fit, is wrong, for example a time step too long
     # for the commutation edge.
-    set fitted [model_fit::iip3_dbm $g1 $mixerCubic]
     if {abs([dict get $result iip3_dbm] - $fitted) > 0.2 || abs([dict get $result slope worst] - 3.0) > 0.1} {
         error [format "model two-tone reads IIP3 %.2f dBm with IM3 slope %.2f against %.2f dBm fitted" \
             [dict get $result iip3_dbm] [dict get $result slope worst] $fitted]

@@ -149,7 +149,7 @@ proc attempt {settle} {
         set text [transient $settle]
         send [list "option method=trap"]
     }
-    if {[regexp -nocase {error|timestep too small} $text] || [wave::unresolved_singular $text]} {
+    if {[wave::simulation_problem $text] ne ""} {
         error "ngspice failed during a reading: [string range $text end-1500 end]"
     }
     if {![regexp {Doing analysis at TEMP = ([-+0-9.eE]+)} $text -> used]} {
