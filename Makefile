@@ -116,11 +116,22 @@ noise_coupling:
 # Drawn cells, written to build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+# Every script but the shared helpers draws its own cells into the one folder
+LAYOUT_SCRIPTS := $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))
+DRAWN_CELLS := gm_core if_load
+
 layout:
-	@mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
-	@test -f build/layout/gm_core.mag -a -f build/layout/if_load.mag || { cat build/layout.log; exit 1; }
-	@echo "wrote build/layout/gm_core.mag and build/layout/if_load.mag"
+	@rm -rf build/layout
+	@mkdir -p build/layout
+	@: > build/layout.log
+	@for script in $(LAYOUT_SCRIPTS); do \
+	    echo "== magic $$script" >> build/layout.log; \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $$script < /dev/null >> build/layout.log 2>&1 || { cat build/layout.log; exit 1; }; \
+	done
+	@for cell in $(DRAWN_CELLS); do \
+	    test -f build/layout/$$cell.mag || { cat build/layout.log; echo "layout: build/layout/$$cell.mag was not written"; exit 1; }; \
+	done
+	@echo "wrote $(foreach cell,$(DRAWN_CELLS),build/layout/$(cell).mag)"
 
 # Pictures of the drawn cells for the documents
 layout_png: layout
