@@ -2,11 +2,13 @@ shim-rail gm_core held-phase transconductance
 
 .include circuits/bias_mirror.spice
 
+.param iref_dc=10u
 .csparam supply={vdd}
+.csparam mirror_ua={12*iref_dc*1e6}
 
 * supply and reference
 VSUP vdd 0 {vdd}
-IREF vdd iref 10u
+IREF vdd iref {iref_dc}
 
 * The DAC reference sink needs a drain voltage
 VDREF dacref 0 {vdd-0.5}
@@ -35,6 +37,8 @@ let vb_v = v(iref)
 let id_a_ua = -1e6*(i(vhp)+i(vhn))/2
 echo "vb_v = $&vb_v"
 echo "id_a_ua = $&id_a_ua"
+let mirror_ratio = id_a_ua/mirror_ua
+echo "mirror_ratio = $&mirror_ratio"
 ac lin 1 1k 1k
 let gm_a_ms = 1e3*real(i(vhp)-i(vhn))
 echo "gm_a_ms = $&gm_a_ms"
@@ -45,6 +49,8 @@ alter vdb dc = $&supply
 op
 let id_b_ua = -1e6*(i(vhp)+i(vhn))/2
 echo "id_b_ua = $&id_b_ua"
+let mirror_ratio = id_b_ua/mirror_ua
+echo "mirror_ratio = $&mirror_ratio"
 ac lin 1 1k 1k
 let gm_b_ms = 1e3*real(i(vhn)-i(vhp))
 echo "gm_b_ms = $&gm_b_ms"
