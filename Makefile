@@ -118,7 +118,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Every script but the shared helpers draws its own cells into the one folder
 LAYOUT_SCRIPTS := $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))
-DRAWN_CELLS := gm_core if_load
+DRAWN_CELLS := lo_buffer gm_core if_load bias_mirror trim_dac
 
 layout:
 	@rm -rf build/layout
@@ -164,3 +164,65 @@ plots: layout_png
 	done
 	tclsh scripts/plots.tcl sweeps records/sweeps.md doc "$(PLOT_CONV)" "$(PLOT_NOISE)"
 	tclsh scripts/plots.tcl trim $(TRIM_TABLE) doc/trim_offset.png $(CONFIG) 20
+
+# Application records, each written with the command that made it
+RECORD_CORNERS := tt,slow,fast
+
+# Start-up against the RF coupling, the largest coupling in a longer run
+STARTUP_SHORT := signoff sim $(CONFIG) startup --corner $(RECORD_CORNERS) --at couple=5p,10p,20p -j 5 --out build/startup_short
+STARTUP_LONG := signoff sim $(CONFIG) startup --corner $(RECORD_CORNERS) --at couple=50p --at tstop=12u -j 3 --out build/startup_long
+
+.PHONY: startup_record
+startup_record: layout model
+	@mkdir -p build
+	@: > build/startup_record.log
+	@for command in "$(STARTUP_SHORT)" "$(STARTUP_LONG)"; do \
+	    echo "== $$command" | tee -a build/startup_record.log; \
+	    $$command 2>&1 | tee -a build/startup_record.log; \
+	done
+	tclsh scripts/records.tcl startup records/startup.md "make startup_record: $(STARTUP_SHORT); $(STARTUP_LONG)" \
+	    build/startup_record.log "build/startup_short build/startup_long" $(RECORD_CORNERS) 5p,10p,20p,50p
+
+# Input compression from a sweep of conv's RF amplitude
+COMPRESSION_LEVELS := 5m,20m,40m,60m,80m,100m,120m
+COMPRESSION := signoff sim $(CONFIG) conv --corner $(RECORD_CORNERS) --at arf=$(COMPRESSION_LEVELS) -j 6 --out build/compression
+
+.PHONY: compression
+compression: layout model
+	@mkdir -p build
+	@echo "== $(COMPRESSION)" | tee build/compression.log
+	-$(COMPRESSION) 2>&1 | tee -a build/compression.log
+	tclsh scripts/records.tcl compression records/compression.md "make compression: $(COMPRESSION)" \
+	    build/compression.log build/compression $(RECORD_CORNERS) $(COMPRESSION_LEVELS)
+
+# Trim with three RF drivers, each code read again with the others
+TRIM_DRIVERS := 50,200,1000
+TRIM_DRIVER := signoff sim $(CONFIG) trim --corner tt --samples 3 --at driver=$(TRIM_DRIVERS) --at reread=1 -j 6 --out build/trim_driver
+
+.PHONY: trim_driver
+trim_driver: layout model
+	@mkdir -p build
+	@echo "== $(TRIM_DRIVER)" | tee build/trim_driver.log
+	-$(TRIM_DRIVER) 2>&1 | tee -a build/trim_driver.log
+	tclsh scripts/records.tcl trim_driver records/trim_driver.md "make trim_driver: $(TRIM_DRIVER)" \
+	    build/trim_driver.log build/trim_driver 1,2,3 $(TRIM_DRIVERS) 50,200,1000,10000
+
+# LO duty, edges and skew at tt on three mismatch samples
+LO_TOLERANCE := signoff sim records/lo_tolerance.toml conv --corner tt --samples 3 -j 6
+LO_SWEEPS := duty=0.45,0.5,0.55/tedge=40p/skew=0 duty=0.5/tedge=200p/skew=0 duty=0.5/tedge=40p/skew=50p
+LO_CASES := nominal {duty 0.5 tedge 40p skew 0} "45 % duty" {duty 0.45 tedge 40p skew 0} \
+    "55 % duty" {duty 0.55 tedge 40p skew 0} "200 ps edges" {duty 0.5 tedge 200p skew 0} \
+    "50 ps skew" {duty 0.5 tedge 40p skew 50p}
+
+.PHONY: lo_tolerance
+lo_tolerance: layout model
+	@mkdir -p build
+	@: > build/lo_tolerance.log
+	@index=0; for sweep in $(LO_SWEEPS); do \
+	    index=$$((index + 1)); \
+	    command="$(LO_TOLERANCE) $$(echo $$sweep | sed 's|^|--at |; s|/| --at |g') --out build/lo_tolerance/$$index"; \
+	    echo "== $$command" | tee -a build/lo_tolerance.log; \
+	    $$command 2>&1 | tee -a build/lo_tolerance.log; \
+	done
+	tclsh scripts/records.tcl lo_tolerance records/lo_tolerance.md "make lo_tolerance: $(LO_TOLERANCE) with each of $(LO_SWEEPS)" \
+	    build/lo_tolerance.log "$$(echo build/lo_tolerance/*)" 1,2,3 '$(LO_CASES)'

@@ -1,0 +1,316 @@
+# Application records from swept sign-off runs
+
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+namespace eval records {
+    namespace export runs value
+    variable pi [expr {acos(-1.0)}]
+}
+
+# Read every run of one bench under a signoff sim folder, keyed by corner, parameters and sample
+proc records::runs {folder bench} {
+    set runs {}
+    set found [lsort -dictionary [glob -nocomplain -types d [file join $folder spec $bench *]]]
+    if {![llength $found]} {
+        error "no run of $bench under $folder" {} [list RECORDS RUNS]
+    }
+    foreach path $found {
+        set fields [split [file tail $path] _]
+        set corner [lindex $fields 0]
+        set parameters [dict create]
+        set sample 0
+        foreach {name text} [lrange $fields 1 end] {
+            if {$name eq "sample"} {
+                set sample $text
+            } else {
+                dict set parameters $name $text
+            }
+        }
+        set text {}
+        foreach log {run.log post.log command.log} {
+            if {[file isfile [file join $path $log]]} {
+                append text [wave::Text [file join $path $log] log RECORDS] \n
+            }
+        }
+        lappend runs [dict create name [file tail $path] corner $corner parameters $parameters \
+            sample $sample text $text]
+    }
+    return $runs
+}
+
+# The runs that match a corner, parameter values and a sample
+proc records::select {runs corner parameters {sample 0}} {
+    set chosen {}
+    foreach run $runs {
+        if {[dict get $run corner] ne $corner || [dict get $run sample] != $sample} {
+            continue
+        }
+        set match 1
+        dict for {name value} $parameters {
+            if {![dict exists $run parameters $name] || [dict get $run parameters $name] ne $value} {
+                set match 0
+            }
+        }
+        if {$match} {
+            lappend chosen $run
+        }
+    }
+    return $chosen
+}
+
+# One figure of one run, or an error naming the run
+proc records::value {run name} {
+    if {[catch {wave::figure [dict get $run text] $name} value]} {
+        error "[dict get $run name]: $value" {} [list RECORDS VALUE]
+    }
+    return $value
+}
+
+# One figure of the single run that matches, noting a gap in problems
+proc records::cell {runs corner parameters name format problemsVar {sample 0}} {
+    upvar 1 $problemsVar problems
+    set chosen [select $runs $corner $parameters $sample]
+    if {[llength $chosen] != 1} {
+        lappend problems "$corner [join $parameters { }] sample $sample: [llength $chosen] runs match"
+        return "no value"
+    }
+    if {[catch {value [lindex $chosen 0] $name} value]} {
+        lappend problems $value
+        return "no value"
+    }
+    return [format $format $value]
+}
+
+# Pin power in dBm of a differential peak voltage into 100 Ohm
+proc records::pin_dbm {millivolts} {
+    set volts [expr {1e-3 * [wave::Number $millivolts "pin amplitude"]}]
+    return [expr {10.0 * log10($volts * $volts / 200.0 / 1e-3)}]
+}
+
+# Input power where the gain has fallen by one dB from the first level's
+proc records::compression_point {powers gains} {
+    set reference [lindex $gains 0]
+    set previousPower {}
+    foreach power $powers gain $gains {
+        set drop [expr {$reference - $gain}]
+        if {$drop >= 1.0} {
+            if {$previousPower eq ""} {
+                error "the first level is already compressed" {} [list RECORDS COMPRESSION]
+            }
+            return [expr {$previousPower + ($power - $previousPower) * (1.0 - $previousDrop) / ($drop - $previousDrop)}]
+        }
+        set previousPower $power
+        set previousDrop $drop
+    }
+    error "the gain falls by only [format %.2f $drop] dB over the sweep" {} [list RECORDS COMPRESSION]
+}
+
+# Heading of a record, with its command and the view that signoff reported
+proc records::Head {title command view text} {
+    return [list "# $title" "" "This record is written by `$command`, which ran" "" \
+        {*}[lmap line [split $command \;] {string cat "    " [string trim $line]}] "" \
+        "Netlists, as signoff reported them: [string trimright $view .]." "" {*}$text]
+}
+
+proc records::Problems {problems} {
+    if {![llength $problems]} {
+        return {}
+    }
+    return [list "" "## Runs that gave no value" "" {*}[lmap problem [lsort -unique $problems] {
+        string cat "- " [string map {\n { }} $problem]
+    }]]
+}
+
+# Start-up against the RF coupling, from one or more sweep folders
+proc records::startup {folders corners couplings command view} {
+    set runs {}
+    foreach folder $folders {
+        lappend runs {*}[runs $folder startup]
+    }
+    set problems {}
+    set lines [Head "Start-up against the RF coupling" $command $view [list \
+        "The supply ramps from 0 V to VDD in 1 us with the LO running and IREF from a source that\
+        cannot lift its pin above VDD. Each RF pin is coupled through the capacitor below to a quiet\
+        50 Ohm driver. The start-up time runs from the start of the ramp until the IF common mode,\
+        VB and DACREF, read once per LO period, stay within 10 mV of their final values."]]
+    lappend lines "" "| Coupling | [join [lmap corner $corners {string cat $corner " (us)"}] { | }] |" \
+        "|---|[string repeat ---| [llength $corners]]"
+    foreach coupling $couplings {
+        set cells [lmap corner $corners {
+            cell $runs $corner [list couple $coupling] settle_us %.2f problems
+        }]
+        lappend lines "| $coupling | [join $cells { | }] |"
+    }
+    lappend lines "" "## Each level" ""
+    lappend lines "| Coupling | Corner | IF common mode (us) | VB (us) | DACREF (us) | IF common mode (V) | VB (V) | DACREF (V) |" \
+        "|---|---|---|---|---|---|---|---|"
+    foreach coupling $couplings {
+        foreach corner $corners {
+            set cells [lmap name {if_cm_settle_us vb_settle_us dacref_settle_us} {
+                cell $runs $corner [list couple $coupling] $name %.2f problems
+            }]
+            lappend cells {*}[lmap name {if_cm_final_v vb_final_v dacref_final_v} {
+                cell $runs $corner [list couple $coupling] $name %.3f problems
+            }]
+            lappend lines "| $coupling | $corner | [join $cells { | }] |"
+        }
+    }
+    return [list [join [concat $lines [Problems $problems]] \n] [lsort -unique $problems]]
+}
+
+# Conversion gain against the RF level, and the 1 dB compression point of each corner
+proc records::compression {folder corners levels command view} {
+    set runs [runs $folder conv]
+    set problems {}
+    set lines [Head "Input compression" $command $view [list \
+        "The conversion bench runs at each corner with the RF source amplitude below, per 50 Ohm half.\
+        Pin power is the differential pin voltage's fundamental into 100 Ohm, and gain refers to the\
+        pin voltage, as every gain figure of the macro does. The compression point is interpolated\
+        where the gain has fallen 1 dB from that of the smallest level."]]
+    lappend lines "" "## Compression points" "" "| Corner | Small-signal gain (dB) | Input 1 dB compression (dBm) |" "|---|---|---|"
+    set table {}
+    foreach corner $corners {
+        set powers {}
+        set gains {}
+        foreach level $levels {
+            set chosen [select $runs $corner [list arf $level]]
+            if {[llength $chosen] != 1 || [catch {
+                set pin [value [lindex $chosen 0] rf_pin_mv]
+                set gain [value [lindex $chosen 0] gain_db]
+            } message]} {
+                lappend problems [expr {[llength $chosen] == 1 ? $message : "$corner arf $level: [llength $chosen] runs match"}]
+                continue
+            }
+            lappend powers [pin_dbm $pin]
+            lappend gains $gain
+            lappend table [format "| %s | %s | %.2f | %.2f | %.2f | %.2f |" $corner $level $pin \
+                [pin_dbm $pin] $gain [expr {$gain - [lindex $gains 0]}]]
+        }
+        if {[llength $gains] != [llength $levels]} {
+            lappend lines "| $corner | no value | no value |"
+            continue
+        }
+        if {[catch {compression_point $powers $gains} point]} {
+            lappend problems "$corner: $point"
+            lappend lines [format "| %s | %.2f | not reached |" $corner [lindex $gains 0]]
+        } else {
+            lappend lines [format "| %s | %.2f | %.1f |" $corner [lindex $gains 0] $point]
+        }
+    }
+    lappend lines "" "## Levels" "" "| Corner | Source amplitude | Pin amplitude (mV) | Pin power (dBm) | Gain (dB) | Change (dB) |" \
+        "|---|---|---|---|---|---|" {*}$table
+    return [list [join [concat $lines [Problems $problems]] \n] [lsort -unique $problems]]
+}
+
+# Trimmed codes against the RF driver's resistance
+proc records::trim_driver {folder samples drivers others command view} {
+    set runs [runs $folder trim]
+    set problems {}
+    set lines [Head "Trim against the RF driver" $command $view [list \
+        "Each mismatch sample is trimmed at tt with the resistance below behind each 10 nF coupling\
+        capacitor, then its code is read again with each other driver. The LO feedthrough at the\
+        gates mixes to DC through the sample's mismatch, so the offset depends on what drives the\
+        pins. Offsets are in mV."]]
+    lappend lines "" "| Sample | Trimmed with (Ohm) | Code | Untrimmed | Trimmed | [join [lmap other $others {string cat "Read with $other Ohm"}] { | }] |" \
+        "|---|---|---|---|---|[string repeat ---| [llength $others]]"
+    foreach sample $samples {
+        foreach driver $drivers {
+            set parameters [list driver $driver]
+            set cells [list [cell $runs tt $parameters trim_code %d problems $sample] \
+                [cell $runs tt $parameters offset_raw_mv %.2f problems $sample] \
+                [cell $runs tt $parameters offset_trimmed_mv %.2f problems $sample]]
+            foreach other $others {
+                lappend cells [cell $runs tt $parameters driver_${other}_offset_mv %.2f problems $sample]
+            }
+            lappend lines "| $sample | $driver | [join $cells { | }] |"
+        }
+    }
+    return [list [join [concat $lines [Problems $problems]] \n] [lsort -unique $problems]]
+}
+
+# Gain, IF phase and offset against the LO's duty, edges and skew
+proc records::lo_tolerance {folders samples cases command view} {
+    set runs {}
+    foreach folder $folders {
+        lappend runs {*}[runs $folder conv]
+    }
+    set problems {}
+    set lines [Head "LO tolerance" $command $view [list \
+        "The conversion bench runs at tt on each mismatch sample with the LO below. Duty is the\
+        LOP high time, and skew delays LON against LOP. The offset is the mean differential IF over\
+        the window, with trim code 0, and its change is taken against the nominal LO on the same\
+        sample."]]
+    lappend lines "" "| LO | Sample | Gain (dB) | IF phase (deg) | Offset (mV) | Gain change (dB) | Offset change (mV) |" \
+        "|---|---|---|---|---|---|---|"
+    foreach sample $samples {
+        set nominal [select $runs tt {duty 0.5 tedge 40p skew 0} $sample]
+        set reference {}
+        if {[llength $nominal] == 1 && ![catch {
+            list [value [lindex $nominal 0] gain_db] [value [lindex $nominal 0] if_offset_mv]
+        } reference]} {
+        } else {
+            lappend problems "sample $sample: no nominal run"
+            set reference {}
+        }
+        foreach {label parameters} $cases {
+            set chosen [select $runs tt $parameters $sample]
+            if {[llength $chosen] != 1 || [catch {
+                set run [lindex $chosen 0]
+                set gain [value $run gain_db]
+                set phase [value $run if_phase_deg]
+                set offset [value $run if_offset_mv]
+            } message]} {
+                lappend problems [expr {[llength $chosen] == 1 ? $message : "$label sample $sample: [llength $chosen] runs match"}]
+                lappend lines "| $label | $sample | no value | no value | no value | no value | no value |"
+                continue
+            }
+            set changes {"no value" "no value"}
+            if {[llength $reference] == 2} {
+                lassign $reference referenceGain referenceOffset
+                set changes [list [format %.2f [expr {$gain - $referenceGain}]] [format %.2f [expr {$offset - $referenceOffset}]]]
+            }
+            lappend lines [format "| %s | %s | %.2f | %.1f | %.2f | %s |" $label $sample $gain $phase $offset [join $changes { | }]]
+        }
+    }
+    return [list [join [concat $lines [Problems $problems]] \n] [lsort -unique $problems]]
+}
+
+# Write a record, and fail after writing it when any run gave no value
+proc records::write {path result} {
+    lassign $result text problems
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    puts "records: wrote $path"
+    if {[llength $problems]} {
+        puts stderr "records: [llength $problems] runs gave no value, listed in $path"
+        exit 1
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "records.tcl"} {
+    set arguments [lassign $argv kind out command view]
+    set logView [string trim [lindex [split [wave::Text $view "sweep log" RECORDS] \n] end]]
+    switch -- $kind {
+        startup {
+            lassign $arguments folders corners couplings
+            records::write $out [records::startup $folders [split $corners ,] [split $couplings ,] $command $logView]
+        }
+        compression {
+            lassign $arguments folder corners levels
+            records::write $out [records::compression $folder [split $corners ,] [split $levels ,] $command $logView]
+        }
+        trim_driver {
+            lassign $arguments folder samples drivers others
+            records::write $out [records::trim_driver $folder [split $samples ,] [split $drivers ,] [split $others ,] $command $logView]
+        }
+        lo_tolerance {
+            lassign $arguments folders samples cases
+            records::write $out [records::lo_tolerance $folders [split $samples ,] $cases $command $logView]
+        }
+        default {
+            puts stderr "records: unknown record $kind"
+            exit 2
+        }
+    }
+}
