@@ -3,7 +3,7 @@ shim-rail conversion gain, IF phase and power
 .include circuits/shim_rail.spice
 
 .param flo=915e6 frf=920e6 arf=5m
-.param tlo={1/flo} tedge=40p
+.param tlo={1/flo} tedge=40p duty=0.5 skew=0
 .param tsettle=50n twindow=200n
 .csparam flo={flo} frf={frf} tsettle={tsettle} twindow={twindow} supply={vdd}
 
@@ -19,9 +19,9 @@ RSN rfsn rfcn 50
 CCP rfcp rfp 10n
 CCN rfcn rfn 10n
 
-* LO, complementary squares through 50 Ohm
-VLOP losp 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-VLON losn 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+* LO, complementary squares through 50 Ohm, LON late by the skew
+VLOP losp 0 pulse(0 {vdd} 0 {tedge} {tedge} {duty*tlo-tedge} {tlo})
+VLON losn 0 pulse({vdd} 0 {skew} {tedge} {tedge} {duty*tlo-tedge} {tlo})
 RLP losp lop 50
 RLN losn lon 50
 

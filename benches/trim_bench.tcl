@@ -14,6 +14,12 @@ set folder $env(SIGNOFF_DIR)
 set supply [wave::Number $env(SIGNOFF_VDD) SIGNOFF_VDD]
 set temperature [wave::Number $env(SIGNOFF_TEMP) SIGNOFF_TEMP]
 
+# Resistance behind each RF coupling capacitor, and whether to read the trimmed code with others
+# The LO feedthrough at the gates mixes to DC through the mismatch, so the offset depends on it.
+set driver [expr {[info exists env(SIGNOFF_DRIVER)] ? [wave::Number $env(SIGNOFF_DRIVER) SIGNOFF_DRIVER] : 50.0}]
+set reread [expr {[info exists env(SIGNOFF_REREAD)] ? [wave::Number $env(SIGNOFF_REREAD) SIGNOFF_REREAD] : 0}]
+set otherDrivers {50 200 1000 10000}
+
 # LO period, settling times and the length of each of the two averaging windows
 # The op starts from a held phase, and what is left of that decays with the IF pole (about
 # 5.5 ns). A reading first settles for 28 ns and is kept only if its windows agree within
@@ -43,8 +49,8 @@ IREF vdd iref 10u
 
 VRFP rfsp 0 0
 VRFN rfsn 0 0
-RSP rfsp rfcp 50
-RSN rfsn rfcn 50
+RSP rfsp rfcp $driver
+RSN rfsn rfcn $driver
 CCP rfcp rfp 10n
 CCN rfcn rfn 10n
 
@@ -199,6 +205,16 @@ try {
     set chosen [dict get $result code]
     puts "trim bench: code $chosen, status [dict get $result status], readings [dict get $result readings]"
 
+    # Read the trimmed code behind other drivers
+    if {$reread} {
+        foreach other $otherDrivers {
+            puts "trim bench: reading code $chosen with $other Ohm behind each pin"
+            send [list "alter rsp = $other" "alter rsn = $other"]
+            puts [format "driver_%d_offset_mv = %.4f" $other [read_offset]]
+        }
+        send [list "alter rsp = $driver" "alter rsn = $driver"]
+    }
+
     # Hold the code over supply and temperature
     set held {}
     set index 0
@@ -227,4 +243,5 @@ puts [format "offset_trimmed_mv = %.4f" [expr {abs([dict get $result offset_mv])
 puts [format "offset_held_mv = %.4f" [tcl::mathfunc::max {*}$held]]
 puts [format "trim_lsb_mv = %.4f" [dict get $result lsb_mv]]
 puts "trim_code = $chosen"
+puts [format "driver_ohm = %g" $driver]
 puts "trim_in_range = [expr {[dict get $result status] eq "ok"}]"

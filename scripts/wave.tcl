@@ -214,6 +214,65 @@ proc wave::mean {times values t0 t1} {
     return [Number [expr {$area / $span}] "mean"]
 }
 
+# Sample a waveform once per period at the same phase, so a periodic ripple drops out
+proc wave::strobe {times values first period} {
+    set first [Number $first "first strobe"]
+    set period [Number $period "strobe period"]
+    if {$period <= 0.0} {
+        error "strobe period must be positive, got $period" {} [list WAVE STROBE]
+    }
+    if {[llength $times] != [llength $values]} {
+        error "[llength $times] times against [llength $values] values" {} [list WAVE STROBE]
+    }
+    if {$first < [lindex $times 0]} {
+        error "first strobe at $first is before the samples start at [lindex $times 0]" {} [list WAVE STROBE]
+    }
+
+    # Interpolate between the samples on either side of each strobe
+    set strobes {}
+    set next $first
+    set previousTime {}
+    set previousValue {}
+    foreach time $times value $values {
+        if {$previousTime ne "" && $time < $previousTime} {
+            error "time decreases from $previousTime to $time" {} [list WAVE STROBE]
+        }
+        while {$next <= $time} {
+            if {$time == $next || $previousTime eq ""} {
+                lappend strobes $next $value
+            } else {
+                lappend strobes $next [expr {$previousValue + ($value - $previousValue) \
+                    * ($next - $previousTime) / ($time - $previousTime)}]
+            }
+            set next [expr {$first + $period * ([llength $strobes] / 2)}]
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    if {[llength $strobes] < 4} {
+        error "only [expr {[llength $strobes] / 2}] strobes fit the samples" {} [list WAVE STROBE]
+    }
+    return $strobes
+}
+
+# Time from which strobed values stay within a band around a final value, 0 if always
+proc wave::settle {strobes final band} {
+    set final [Number $final "final value"]
+    set band [Number $band "settling band"]
+    set settled [lindex $strobes 0]
+    set outside 0
+    foreach {time value} $strobes {
+        if {$outside} {
+            set settled $time
+        }
+        set outside [expr {abs($value - $final) > $band}]
+    }
+    if {$outside} {
+        error "the last strobe lies outside the band of $band around $final" {} [list WAVE SETTLE]
+    }
+    return $settled
+}
+
 proc wave::if_phase_deg {phi_if phi_rf phi_lo} {
     variable pi
     set phi_if [Number $phi_if "IF phase"]

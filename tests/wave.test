@@ -376,4 +376,44 @@ test crossing-1.4 {a run with no log and a missing figure are reported, never pa
 } -result [list 5 {| gain | conv.gain_db | at least 12 dB | no value | 12.1 | no value at hot |} \
     {| cm_stability | cmloop.phase_margin_deg | at least 60 deg | no value | no value | no value at hot, cold |} 1]
 
+puts "wave.test: strobes and settling"
+
+test strobe-1.1 {a ripple at the strobe period drops out of an exponential settling} -body {
+    set times [unevenGrid 0.0 100e-9 4000]
+    set values [lmap time $times {
+        expr {0.5 * (1.0 - exp(-$time / 10e-9)) + 0.02 * sin(2.0 * $pi * $time / 1e-9)}
+    }]
+    set strobes [wave::strobe $times $values 0.5e-9 1e-9]
+    set worst 0.0
+    foreach {time value} $strobes {
+        set worst [expr {max($worst, abs($value - 0.5 * (1.0 - exp(-$time / 10e-9))))}]
+    }
+    list [expr {[llength $strobes] / 2}] [expr {$worst < 1e-4}]
+} -result {100 1}
+
+test strobe-1.2 {a strobe before the first sample is refused} -body {
+    wave::strobe {1.0 2.0 3.0} {0.0 1.0 2.0} 0.5 1.0
+} -returnCodes error -match glob -result {first strobe at 0.5 is before*}
+
+test settle-1.1 {settling of an exponential into a 10 mV band} -body {
+    set times [uniformGrid 0.0 100e-9 1000]
+    set values [lmap time $times {expr {0.5 * (1.0 - exp(-$time / 10e-9))}}]
+    set strobes [wave::strobe $times $values 0.0 1e-9]
+    set settled [wave::settle $strobes 0.5 0.01]
+    # 0.5 exp(-t / 10 ns) falls to 10 mV at 39.1 ns, so the first strobe inside is at 40 ns
+    expr {abs($settled - 40e-9) < 1e-12}
+} -result 1
+
+test settle-1.2 {a value always inside the band settles at the first strobe} -body {
+    wave::settle {0.0 0.5 1.0 0.505 2.0 0.498} 0.5 0.01
+} -result 0.0
+
+test settle-1.3 {a run that ends outside the band is refused} -body {
+    wave::settle {0.0 0.0 1.0 0.3 2.0 0.45} 0.5 0.01
+} -returnCodes error -match glob -result {the last strobe lies outside*}
+
+test settle-1.4 {a garbled final value is refused} -body {
+    wave::settle {0.0 0.0 1.0 0.3} nan 0.01
+} -returnCodes error -match glob -result {*final value*}
+
 cleanupTests
