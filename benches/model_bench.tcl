@@ -56,11 +56,24 @@ proc deck {title} {
 }
 
 # Rewrite a bench deck of the whole macro onto other cells
-proc retarget {path title macro} {
+# Each block named in drop, from its comment to the next blank line, is left out, and so are
+# saved vectors inside the macro, which a model does not have.
+proc retarget {path title macro {drop {}}} {
     set text [wave::Text $path "bench deck" DECK]
     set include ".include circuits/shim_rail.spice"
     if {[string first $include $text] < 0} {
         error "$path does not include the macro as \"$include\""
+    }
+    foreach label $drop {
+        set start [string first "\n* $label\n" $text]
+        if {$start < 0} {
+            error "$path has no block \"$label\" to leave out"
+        }
+        set end [string first "\n\n" $text [expr {$start + 1}]]
+        set text [string replace $text $start [expr {$end - 1}] ""]
+    }
+    if {[llength $drop]} {
+        regsub -all {\s+v\(xdut\.xtop\.[^)]*\)} $text "" text
     }
     set body [string range $text [expr {[string first \n $text] + 1}] end]
     return "[deck $title][string map [list $include ".include $macro"] $body]"
@@ -133,7 +146,8 @@ set wr_vecnames
 wrdata held.data current
 ac lin 1 $rfFrequency $rfFrequency
 let gm_rf = mag(i(vifp)-i(vifn))
-print gm_rf
+let gm_rf_phase = 180/pi*cph(i(vifp)-i(vifn))
+print gm_rf gm_rf_phase
 ac lin 1 1e3 1e3
 let gm_low = mag(i(vifp)-i(vifn))
 print gm_low
@@ -146,9 +160,11 @@ print gm_low
 
     # Scale the DC fit to the pair's transconductance at the RF
     set ratio [expr {[wave::figure $log gm_rf] / [wave::figure $log gm_low]}]
+    set rfPhase [wave::figure $log gm_rf_phase]
     set g1 [expr {$g1 * $ratio}]
     set g3 [expr {$g3 * $ratio}]
     report rf_gm_ratio %.4f $ratio
+    report rf_gm_phase_deg %.2f $rfPhase
     report g1_ms %.4f [expr {1e3 * $g1}]
     report transconductor_g3_ma_v3 %.4f [expr {1e3 * $g3}]
     report transconductor_iip3_dbm %.2f [model_fit::iip3_dbm $g1 $g3]
@@ -250,8 +266,15 @@ set wr_vecnames
     set measured [model_fit::efficiency $times $signal $loFrequency \
         [lindex $times 0] [expr {[lindex $times 0] + 10 * $period}]]
     set efficiency [dict get $measured efficiency]
-    set commutation [model_fit::commutation $efficiency $supply $edge $period]
+    # The model's g1 is real, so its lag also carries the pair's phase at the RF, which
+    # moves the IF exactly as an LO delay of the opposite sign does
+    set pathDelay [model_fit::path_delay [dict get $measured phase] $loFrequency $edge]
+    set modelDelay [model_fit::model_delay $pathDelay $rfPhase $loFrequency]
+    set commutation [model_fit::commutation $efficiency $supply $edge $period $modelDelay]
     report commutation_efficiency %.4f $efficiency
+    report lo_path_delay_ps %.1f [expr {1e12 * $pathDelay}]
+    report model_delay_ps %.1f [expr {1e12 * $modelDelay}]
+    report lo_lag_ps %.1f [expr {1e12 * [dict get $commutation tau]}]
     report vlo_mv %.2f [expr {1e3 * [dict get $commutation vlo]}]
     report eta %.4f [dict get $commutation eta]
 
@@ -269,7 +292,7 @@ set wr_vecnames
     set channel [open $card w]
     puts $channel "* shim-rail model, fitted at $env(SIGNOFF_CORNER)
 .model shim_rail_fit shim_rail_model g1=$g1 g3=$mixerCubic ios=$offset
-+ vlo=[dict get $commutation vlo] eta=[dict get $commutation eta]
++ vlo=[dict get $commutation vlo] eta=[dict get $commutation eta] tau=[dict get $commutation tau]
 + rl=$resistance cl=$capacitance vcm=$commonMode vb=$bias rb=10k
 .subckt shim_rail VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 NMIX VDD VSS RFP RFN LOP LON IFP IFN shim_rail_fit
@@ -304,13 +327,25 @@ print if_cm
     }
     set modelGain [wave::db [expr {[dict get $lower out1_mv] / [dict get $lower pin1_mv]}]]
 
-    # Run the conversion bench on the transistors
-    simulate transistor [retarget [file join $root benches conv.sp] {shim-rail conversion} $macro]
-    set env(SIGNOFF_DIR) [file join $folder transistor]
-    set post [exec tclsh [file join $root benches conv_post.tcl]]
-    set env(SIGNOFF_DIR) $folder
-    set transistorGain [wave::figure $post gain_db]
-    set transistorCommonMode [wave::figure $post if_cm_v]
+    # Run the conversion bench on the model and on the transistors
+    set conversion [file join $root benches conv.sp]
+    foreach {name view strict drop} [list model_conv $card 1 {{time the LO path from the LOP pin to the source nodes}} \
+            transistor $macro 0 {}] {
+        simulate $name [retarget $conversion {shim-rail conversion} $view $drop] $strict
+        set env(SIGNOFF_DIR) [file join $folder $name]
+        set post($name) [exec tclsh [file join $root benches conv_post.tcl]]
+        set env(SIGNOFF_DIR) $folder
+    }
+    set modelPhase [wave::figure $post(model_conv) if_phase_deg]
+    set transistorPhase [wave::figure $post(transistor) if_phase_deg]
+    set transistorGain [wave::figure $post(transistor) gain_db]
+    set transistorCommonMode [wave::figure $post(transistor) if_cm_v]
+
+    # Stop on a model whose IF comes out inverted, as the function row judges the transistors
+    if {$modelPhase >= 90.0} {
+        error [format "model IF phase of %.1f deg has the wrong sign (transistors %.1f deg)" \
+            $modelPhase $transistorPhase]
+    }
 } on error {message} {
     puts stderr "model bench: $message"
     exit 1
@@ -318,6 +353,9 @@ print if_cm
 
 report if_cm_v %.4f $modelCommonMode
 report transistor_if_cm_v %.4f $transistorCommonMode
+report model_if_phase_deg %.2f $modelPhase
+report transistor_if_phase_deg %.2f $transistorPhase
+report if_phase_difference_deg %.2f [expr {$modelPhase - $transistorPhase}]
 report gain_db %.3f $modelGain
 report transistor_gain_db %.3f $transistorGain
 report gain_difference_db %.3f [expr {$modelGain - $transistorGain}]

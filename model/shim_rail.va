@@ -16,6 +16,9 @@ module shim_rail_model(vdd, vss, rfp, rfn, lop, lon, ifp, ifn);
     parameter real vlo = 0.05 from (0:inf);
     parameter real eta = 1.0 from (0:inf);
 
+    // LO path lag from the pins to the commutation, first order
+    parameter real tau = 0.0 from [0:inf);
+
     // load of each output, returned to the IF common mode
     parameter real rl = 6e3 from (0:inf);
     parameter real cl = 0.6e-12 from [0:inf);
@@ -28,13 +31,19 @@ module shim_rail_model(vdd, vss, rfp, rfn, lop, lon, ifp, ifn);
     // longest time step that keeps the commutation edge resolved
     parameter real maxstep = 2e-12 from (0:inf);
 
+    // lagged LO, one volt on the node per volt across the LO pins
+    electrical lag;
+
     real vrf, commutation, current;
 
     analog begin
         $bound_step(maxstep);
 
         vrf = V(rfp, vss) - V(rfn, vss);
-        commutation = eta * tanh((V(lop, vss) - V(lon, vss)) / vlo);
+        // Hold the lag in a node, because absdelay and transition compile wrongly in OpenVAF
+        I(lag, vss) <+ V(lag, vss) - (V(lop, vss) - V(lon, vss));
+        I(lag, vss) <+ tau * ddt(V(lag, vss));
+        commutation = eta * tanh(V(lag, vss) / vlo);
         current = commutation * (g1 * vrf + g3 * vrf * vrf * vrf) + ios;
 
         // half of the IF current into each output, with opposite signs

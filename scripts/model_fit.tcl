@@ -145,7 +145,7 @@ proc model_fit::plateaus {values} {
 # LO fundamental of a commutated current against an ideal square between its plateaus
 proc model_fit::efficiency {times values freq t0 t1} {
     variable pi
-    lassign [wave::tone $times $values $freq $t0 $t1] amplitude
+    lassign [wave::tone $times $values $freq $t0 $t1] amplitude phase
     lassign [wave::Window $times $values $t0 $t1] - windowValues
     lassign [plateaus $windowValues] high low
     set swing [expr {0.5 * ($high - $low)}]
@@ -153,12 +153,30 @@ proc model_fit::efficiency {times values freq t0 t1} {
         error "commutated current has no swing between its plateaus" {} [list MODEL COMMUTATION]
     }
     return [dict create efficiency [expr {$amplitude / (4.0 / $pi * $swing)}] \
-        fundamental $amplitude high $high low $low]
+        fundamental $amplitude phase $phase high $high low $low]
 }
 
-# LO fundamental of tanh(v_LO / vlo), as a share of an ideal square's
-# v_LO is the differential LO of the bench, a trapezoid between -swing and +swing.
-proc model_fit::lo_share {vlo swing edge period} {
+# Delay of a commutated fundamental behind the LO source, whose rising edge starts at t = 0
+# The source's fundamental peaks at the middle of its high half, so it reads -pi/2 - w edge/2.
+proc model_fit::path_delay {phase freq edge} {
+    variable pi
+    set omega [expr {2.0 * $pi * [wave::Number $freq "LO frequency"]}]
+    set source [expr {-0.5 * $pi - 0.5 * $omega * [wave::Number $edge "LO edge"]}]
+    set delay [expr {($source - [wave::Number $phase "commutation phase"]) / $omega}]
+    set period [expr {2.0 * $pi / $omega}]
+    return [expr {$delay - $period * round($delay / $period)}]
+}
+
+# Delay of the model's LO lag, with the transconductor's phase at the RF in degrees folded in
+proc model_fit::model_delay {pathDelay rfPhase loFrequency} {
+    variable pi
+    set omega [expr {2.0 * $pi * [wave::Number $loFrequency "LO frequency"]}]
+    return [expr {[wave::Number $pathDelay "LO path delay"] \
+        + [wave::Number $rfPhase "RF phase"] * $pi / 180.0 / $omega}]
+}
+
+# Fundamental share and delay of eta tanh(v / vlo), where v is the LO through a first-order lag
+proc model_fit::lo_drive {vlo swing edge period tau} {
     variable pi
     foreach name {vlo swing edge period} {
         set $name [wave::Number [set $name] "LO $name"]
@@ -166,38 +184,76 @@ proc model_fit::lo_share {vlo swing edge period} {
             error "LO $name must be positive" {} [list MODEL LO]
         }
     }
+    set tau [wave::Number $tau "LO lag"]
+    if {$tau < 0.0} {
+        error "LO lag must not be negative" {} [list MODEL LO]
+    }
     if {2.0 * $edge >= $period} {
         error "LO edges of $edge s do not fit a period of $period s" {} [list MODEL LO]
     }
 
-    # Integrate one period, with the rising edge centred on t = 0
+    # Step the lag exactly, with the rising edge centred on t = 0, until the periodic state
     set steps 4000
     set step [expr {$period / $steps}]
-    set sum 0.0
-    for {set k 0} {$k < $steps} {incr k} {
-        set time [expr {($k + 0.5) * $step - 0.25 * $period}]
-        set phase [expr {$time < 0.25 * $period ? $time : 0.5 * $period - $time}]
-        set level [expr {abs($phase) >= 0.5 * $edge ? ($phase > 0 ? 1.0 : -1.0) : 2.0 * $phase / $edge}]
-        set sum [expr {$sum + tanh($swing * $level / $vlo) * sin(2.0 * $pi * $time / $period)}]
+    set decay [expr {$tau > 0.0 ? exp(-$step / $tau) : 0.0}]
+    set periods [expr {$tau > 0.0 ? int(ceil(20.0 * $tau / $period)) + 1 : 1}]
+    set lagged -1.0
+    for {set cycle 0} {$cycle < $periods} {incr cycle} {
+        set inPhase 0.0
+        set quadrature 0.0
+        for {set k 0} {$k < $steps} {incr k} {
+            set time [expr {($k + 0.5) * $step - 0.25 * $period}]
+            set phase [expr {$time < 0.25 * $period ? $time : 0.5 * $period - $time}]
+            set level [expr {abs($phase) >= 0.5 * $edge ? ($phase > 0 ? 1.0 : -1.0) : 2.0 * $phase / $edge}]
+            set lagged [expr {$level + ($lagged - $level) * $decay}]
+            set drive [expr {tanh($swing * $lagged / $vlo)}]
+            set angle [expr {2.0 * $pi * $time / $period}]
+            set inPhase [expr {$inPhase + $drive * sin($angle)}]
+            set quadrature [expr {$quadrature + $drive * cos($angle)}]
+        }
     }
-    set fundamental [expr {2.0 * $sum * $step / $period}]
-    return [expr {abs($fundamental) / (4.0 / $pi)}]
+    set fundamental [expr {2.0 * hypot($inPhase, $quadrature) / $steps}]
+    set delay [expr {atan2(-$quadrature, $inPhase) * $period / (2.0 * $pi)}]
+    return [dict create share [expr {$fundamental / (4.0 / $pi)}] delay $delay]
 }
 
-# Model vlo and eta for a measured commutation efficiency
-# vlo is held at a quarter of the LO swing, where tanh gives 99.9 percent of a square, and eta
-# carries the measured efficiency, above or below 1. The transistors' own buffer squares the LO,
-# so a vlo fitted to their losses would make the model's gain follow the driver's edges instead.
-proc model_fit::commutation {efficiency swing edge period} {
+proc model_fit::lo_share {vlo swing edge period} {
+    return [dict get [lo_drive $vlo $swing $edge $period 0.0] share]
+}
+
+# Find the lag whose commutation fundamental trails the LO by the measured delay
+proc model_fit::lag {vlo swing edge period delay} {
+    set delay [wave::Number $delay "LO path delay"]
+    if {$delay <= 0.0} {
+        error "LO path delay of $delay s is not positive" {} [list MODEL LAG]
+    }
+    set low 0.0
+    set high $period
+    if {[dict get [lo_drive $vlo $swing $edge $period $high] delay] < $delay} {
+        error "LO path delay of $delay s is beyond a lag of one period" {} [list MODEL LAG]
+    }
+    for {set iteration 0} {$iteration < 30} {incr iteration} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[dict get [lo_drive $vlo $swing $edge $period $middle] delay] < $delay} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+proc model_fit::commutation {efficiency swing edge period {delay 0.0}} {
     set efficiency [wave::Number $efficiency "commutation efficiency"]
     if {$efficiency <= 0.0} {
         error "commutation efficiency must be positive, got $efficiency" {} [list MODEL LO]
     }
     set vlo [expr {0.25 * [wave::Number $swing "LO swing"]}]
-    return [dict create vlo $vlo eta [expr {$efficiency / [lo_share $vlo $swing $edge $period]}]]
+    set tau [expr {$delay == 0.0 ? 0.0 : [lag $vlo $swing $edge $period $delay]}]
+    set share [dict get [lo_drive $vlo $swing $edge $period $tau] share]
+    return [dict create vlo $vlo eta [expr {$efficiency / $share}] tau $tau]
 }
 
-# IF gain of the running mixer, from the held pair, its load and the commutation
 proc model_fit::if_gain {g1 efficiency real imaginary} {
     variable pi
     foreach name {g1 efficiency real imaginary} {

@@ -231,4 +231,48 @@ test model-fit-5.4 {a sweep that wrote no table fails the bench} -body {
     run_bench nodata
 } -match glob -result {1 *model bench: wrdata file not found*held.data*}
 
+puts "model_fit.test: LO lag"
+
+test model-fit-6.1 {a square delayed by 100 ps reads a path delay of 100 ps} -body {
+    set delay 100e-12
+    lassign [waveform 10 2000 [string map [list DELAY [expr {$delay / $period}]] {
+        set phase [expr {fmod($t - DELAY + 1.0, 1.0)}]
+        expr {$phase < 0.5 ? 1.0 : -1.0}
+    }]] times values
+    set result [model_fit::efficiency $times $values 915e6 0 [expr {10 * $period}]]
+    # A sharp square stands for the 40 ps source edge, whose middle is 20 ps in
+    near [model_fit::path_delay [dict get $result phase] 915e6 40e-12] [expr {$delay - 20e-12}] 5e-3
+} -result 1
+
+test model-fit-6.2 {a linear lag delays the fundamental by atan(w tau) / w} -body {
+    set omega [expr {2.0 * $pi / $period}]
+    set result [model_fit::lo_drive 120.0 1.2 40e-12 $period 150e-12]
+    near [dict get $result delay] [expr {atan($omega * 150e-12) / $omega}] 2e-3
+} -result 1
+
+test model-fit-6.3 {no lag leaves the share of lo_share and no delay} -body {
+    set result [model_fit::lo_drive 0.3 1.2 40e-12 $period 0.0]
+    list [near [dict get $result share] [model_fit::lo_share 0.3 1.2 40e-12 $period] 1e-12] \
+        [expr {abs([dict get $result delay]) < 1e-15}]
+} -result {1 1}
+
+test model-fit-6.4 {the fitted lag gives back the delay it was fitted to} -body {
+    set tau [model_fit::lag 0.3 1.2 40e-12 $period 120e-12]
+    near [dict get [model_fit::lo_drive 0.3 1.2 40e-12 $period $tau] delay] 120e-12 1e-4
+} -result 1
+
+test model-fit-6.5 {a lag that lowers the share raises eta by as much} -body {
+    set result [model_fit::commutation 0.99 1.2 40e-12 $period 120e-12]
+    set share [dict get [model_fit::lo_drive 0.3 1.2 40e-12 $period [dict get $result tau]] share]
+    list [near [expr {[dict get $result eta] * $share}] 0.99 1e-9] [expr {$share < 0.99}]
+} -result {1 1}
+
+test model-fit-6.6 {a delay that is not positive is refused} -body {
+    model_fit::lag 0.3 1.2 40e-12 $period -5e-12
+} -returnCodes error -match glob -result {*not positive*}
+
+test model-fit-6.7 {an RF phase lag of 9 degrees shortens the model's delay by 27.3 ps at 915 MHz} -body {
+    near [model_fit::model_delay 150e-12 -9.0 915e6] [expr {150e-12 - 9.0 / 360.0 * $period}] 1e-9
+} -result 1
+
 cleanupTests
