@@ -244,7 +244,12 @@ test noise-1.3 {the rsil in the load cell reads its thermal noise, referred by t
 
 test benches-1.1 {no bench that CI runs reads a device vector inside the macro} -body {
     set found {}
-    set benches [wave::read_tables [file join $root signoff shim_rail.toml] bench]
+    set benches {}
+    foreach config [lsort [glob [file join $root signoff *.toml]]] {
+        if {![string match *.limits.toml $config]} {
+            lappend benches {*}[wave::read_tables $config bench]
+        }
+    }
     foreach bench $benches {
         if {[dict exists $bench deck]} {
             set path [file join $root [dict get $bench deck]]
@@ -257,7 +262,7 @@ test benches-1.1 {no bench that CI runs reads a device vector inside the macro} 
         }
     }
     list [llength $benches] $found
-} -result {5 {}}
+} -result {13 {}}
 
 test benches-1.2 {the probe deck finds device vectors by the pattern that benches-1.1 refuses} -body {
     set text [read [set channel [open [file join $root benches probe.sp]]]][close $channel]
