@@ -170,7 +170,7 @@ RECORD_CORNERS := tt,slow,fast
 
 # Start-up against the RF coupling, the largest coupling in a longer run
 STARTUP_SHORT := signoff sim $(CONFIG) startup --corner $(RECORD_CORNERS) --at couple=5p,10p,20p -j 5 --out build/startup_short
-STARTUP_LONG := signoff sim $(CONFIG) startup --corner $(RECORD_CORNERS) --at couple=50p --at tstop=12u -j 3 --out build/startup_long
+STARTUP_LONG := signoff sim $(CONFIG) startup --corner $(RECORD_CORNERS) --at couple=50p --at tstop=8u -j 3 --out build/startup_long
 
 .PHONY: startup_record
 startup_record: layout model
@@ -185,7 +185,7 @@ startup_record: layout model
 
 # Input compression from a sweep of conv's RF amplitude
 COMPRESSION_LEVELS := 5m,20m,40m,60m,80m,100m,120m
-COMPRESSION := signoff sim $(CONFIG) conv --corner $(RECORD_CORNERS) --at arf=$(COMPRESSION_LEVELS) -j 6 --out build/compression
+COMPRESSION := signoff sim $(CONFIG) conv --corner $(RECORD_CORNERS) --at arf=$(COMPRESSION_LEVELS) -j 4 --out build/compression
 
 .PHONY: compression
 compression: layout model
@@ -197,7 +197,7 @@ compression: layout model
 
 # Trim with three RF drivers, each code read again with the others
 TRIM_DRIVERS := 50,200,1000
-TRIM_DRIVER := signoff sim $(CONFIG) trim --corner tt --samples 3 --at driver=$(TRIM_DRIVERS) --at reread=1 -j 6 --out build/trim_driver
+TRIM_DRIVER := signoff sim $(CONFIG) trim --corner tt --samples 3 --at driver=$(TRIM_DRIVERS) --at reread=1 -j 3 --out build/trim_driver
 
 .PHONY: trim_driver
 trim_driver: layout model

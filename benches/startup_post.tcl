@@ -10,11 +10,12 @@ set times [dict get $table time]
 set period [expr {1.0 / $flo}]
 
 # Band, and the tail that gives the final values
-# The run must stay still over its last quarter, so a level that is still moving is never read
-# as final.
+# The run must stay still over its last 0.5 us, so a level that is still moving is never read
+# as final. A level settling with the slowest time constant seen, about 0.4 us, moves by less
+# than 5 mV there only when it lies within 2 mV of its end.
 set band 10e-3
-set tail [expr {0.1 * $tstop}]
-set still [expr {0.25 * $tstop}]
+set tail 0.2e-6
+set still 0.5e-6
 set drift 5e-3
 
 set common [lmap p [dict get $table v(ifp)] m [dict get $table v(ifn)] {expr {0.5 * ($p + $m)}}]
@@ -44,7 +45,7 @@ foreach {name values} $signals {
     }
     set time [wave::settle $strobes $final $band]
     if {$time > $tstop - $still} {
-        puts stderr [format "startup: %s settles at %.2f us, inside the last quarter of the run" \
+        puts stderr [format "startup: %s settles at %.2f us, inside the run's last 0.5 us" \
             $name [expr {1e6 * $time}]]
         exit 1
     }

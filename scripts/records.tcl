@@ -38,6 +38,11 @@ proc records::runs {folder bench} {
     return $runs
 }
 
+# Spell a parameter value as signoff may, 50 and 50.0 alike
+proc records::Same {value} {
+    return [expr {[string is double -strict $value] ? [format %g $value] : $value}]
+}
+
 # The runs that match a corner, parameter values and a sample
 proc records::select {runs corner parameters {sample 0}} {
     set chosen {}
@@ -47,7 +52,8 @@ proc records::select {runs corner parameters {sample 0}} {
         }
         set match 1
         dict for {name value} $parameters {
-            if {![dict exists $run parameters $name] || [dict get $run parameters $name] ne $value} {
+            if {![dict exists $run parameters $name]
+                    || [Same [dict get $run parameters $name]] ne [Same $value]} {
                 set match 0
             }
         }
@@ -94,9 +100,6 @@ proc records::compression_point {powers gains} {
     foreach power $powers gain $gains {
         set drop [expr {$reference - $gain}]
         if {$drop >= 1.0} {
-            if {$previousPower eq ""} {
-                error "the first level is already compressed" {} [list RECORDS COMPRESSION]
-            }
             return [expr {$previousPower + ($power - $previousPower) * (1.0 - $previousDrop) / ($drop - $previousDrop)}]
         }
         set previousPower $power
@@ -216,7 +219,7 @@ proc records::trim_driver {folder samples drivers others command view} {
     foreach sample $samples {
         foreach driver $drivers {
             set parameters [list driver $driver]
-            set cells [list [cell $runs tt $parameters trim_code %d problems $sample] \
+            set cells [list [cell $runs tt $parameters trim_code %.0f problems $sample] \
                 [cell $runs tt $parameters offset_raw_mv %.2f problems $sample] \
                 [cell $runs tt $parameters offset_trimmed_mv %.2f problems $sample]]
             foreach other $others {

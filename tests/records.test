@@ -1,0 +1,66 @@
+# Application record tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root scripts records.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Write one run folder of a bench with its log
+proc write_run {folder bench name log text} {
+    set path [file join $folder spec $bench $name]
+    file mkdir $path
+    set channel [open [file join $path $log] w]
+    puts $channel $text
+    close $channel
+}
+
+puts "records.test: arithmetic"
+
+test records-1.1 {100 mV of differential peak into 100 Ohm is -13.0 dBm} -body {
+    format %.2f [records::pin_dbm 100.0]
+} -result -13.01
+
+test records-1.2 {the compression point is interpolated where the gain has fallen 1 dB} -body {
+    near [records::compression_point {-30 -20 -10 -5} {15.0 14.9 14.5 13.5}] -7.5 1e-9
+} -result 1
+
+test records-1.3 {a sweep that never falls 1 dB is refused} -body {
+    records::compression_point {-30 -20 -10} {15.0 14.9 14.5}
+} -returnCodes error -match glob -result {the gain falls by only 0.50 dB*}
+
+puts "records.test: runs"
+
+test records-2.1 {runs are keyed by corner, parameters and sample, 50 and 50.0 alike} -body {
+    set folder [makeDirectory runs_keys]
+    write_run $folder trim tt_driver_50.0_reread_1.0_sample_2 command.log "trim_code = 7"
+    write_run $folder trim tt_driver_200.0_reread_1.0_sample_2 command.log "trim_code = 9"
+    set runs [records::runs $folder trim]
+    set chosen [records::select $runs tt {driver 50} 2]
+    list [llength $runs] [llength $chosen] [records::value [lindex $chosen 0] trim_code] \
+        [llength [records::select $runs tt {driver 50} 1]]
+} -result {2 1 7.0 0}
+
+test records-2.2 {a bench with no runs is refused} -body {
+    records::runs [makeDirectory runs_empty] startup
+} -returnCodes error -match glob -result {no run of startup under*}
+
+test records-2.3 {a start-up record names a run with no figure and reports it} -body {
+    set folder [makeDirectory runs_startup]
+    foreach corner {tt slow} {
+        write_run $folder startup ${corner}_couple_10p post.log [join [list settle_us=2.1 \
+            if_cm_settle_us=1.5 vb_settle_us=1.6 dacref_settle_us=2.1 if_cm_final_v=0.66 \
+            vb_final_v=0.44 dacref_final_v=0.6] \n]
+    }
+    write_run $folder startup fast_couple_10p post.log "startup: if_cm moves by 9.0 mV"
+    lassign [records::startup [list $folder] {tt slow fast} {10p} "make x" "Schematic of none."] text problems
+    list [llength $problems] [lsearch -inline [split $text \n] {| 10p |*}] [regexp {## Runs that gave no value} $text]
+} -result {7 {| 10p | 2.10 | 2.10 | no value |} 1}
+
+cleanupTests
