@@ -109,10 +109,32 @@ proc records::compression_point {powers gains} {
 }
 
 # Heading of a record, with its command and the view that signoff reported
+# The command is the make target, a colon and the commands it ran, separated by semicolons
 proc records::Head {title command view text} {
-    return [list "# $title" "" "This record is written by `$command`, which ran" "" \
-        {*}[lmap line [split $command \;] {string cat "    " [string trim $line]}] "" \
-        "Netlists, as signoff reported them: [string trimright $view .]." "" {*}$text]
+    set colon [string first : $command]
+    set target [string range $command 0 $colon-1]
+    set commands [split [string range $command $colon+1 end] \;]
+    set revision [exec git rev-parse --short HEAD]
+    if {[exec git status --porcelain --untracked-files=no] ne ""} {
+        append revision " with uncommitted changes"
+    }
+    return [list "# $title" "" "This record is written by `$target` at revision $revision, which ran" "" \
+        {*}[lmap line $commands {string cat "    " [string trim $line]}] "" \
+        "signoff reported: \"$view\"" "" {*}$text]
+}
+
+# The closing line of a signoff sim log, which names the netlists it simulated
+proc records::view {path} {
+    set found {}
+    foreach line [split [wave::Text $path "sweep log" RECORDS] \n] {
+        if {[string match "Not a sign-off.*" [string trim $line]]} {
+            set found [string trim $line]
+        }
+    }
+    if {$found eq ""} {
+        error "$path has no closing line of signoff sim" {} [list RECORDS VIEW]
+    }
+    return $found
 }
 
 proc records::Problems {problems} {
@@ -293,7 +315,7 @@ proc records::write {path result} {
 
 if {[info exists argv0] && [file tail $argv0] eq "records.tcl"} {
     set arguments [lassign $argv kind out command view]
-    set logView [string trim [lindex [split [wave::Text $view "sweep log" RECORDS] \n] end]]
+    set logView [records::view $view]
     switch -- $kind {
         startup {
             lassign $arguments folders corners couplings
