@@ -165,8 +165,9 @@ plots: layout_png
 	tclsh scripts/plots.tcl sweeps records/sweeps.md doc "$(PLOT_CONV)" "$(PLOT_NOISE)"
 	tclsh scripts/plots.tcl trim $(TRIM_TABLE) doc/trim_offset.png $(CONFIG) 20
 
-# Application records, each written with the command that made it
+# Application records, each written with the command that made it and the revision it ran at
 RECORD_CORNERS := tt,slow,fast
+REVISION = == revision $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')
 
 # Start-up against the RF coupling, the largest coupling in a longer run
 STARTUP_SHORT := signoff sim $(CONFIG) startup --corner $(RECORD_CORNERS) --at couple=5p,10p,20p -j 5 --out build/startup_short
@@ -175,7 +176,7 @@ STARTUP_LONG := signoff sim $(CONFIG) startup --corner $(RECORD_CORNERS) --at co
 .PHONY: startup_record
 startup_record: layout model
 	@mkdir -p build
-	@: > build/startup_record.log
+	@echo "$(REVISION)" > build/startup_record.log
 	@for command in "$(STARTUP_SHORT)" "$(STARTUP_LONG)"; do \
 	    echo "== $$command" | tee -a build/startup_record.log; \
 	    $$command 2>&1 | tee -a build/startup_record.log; \
@@ -190,7 +191,8 @@ COMPRESSION := signoff sim $(CONFIG) conv --corner $(RECORD_CORNERS) --at arf=$(
 .PHONY: compression
 compression: layout model
 	@mkdir -p build
-	@echo "== $(COMPRESSION)" | tee build/compression.log
+	@echo "$(REVISION)" > build/compression.log
+	@echo "== $(COMPRESSION)" | tee -a build/compression.log
 	-$(COMPRESSION) 2>&1 | tee -a build/compression.log
 	tclsh scripts/records.tcl compression records/compression.md "make compression: $(COMPRESSION)" \
 	    build/compression.log build/compression $(RECORD_CORNERS) $(COMPRESSION_LEVELS)
@@ -202,7 +204,8 @@ TRIM_DRIVER := signoff sim $(CONFIG) trim --corner tt --samples 3 --at driver=$(
 .PHONY: trim_driver
 trim_driver: layout model
 	@mkdir -p build
-	@echo "== $(TRIM_DRIVER)" | tee build/trim_driver.log
+	@echo "$(REVISION)" > build/trim_driver.log
+	@echo "== $(TRIM_DRIVER)" | tee -a build/trim_driver.log
 	-$(TRIM_DRIVER) 2>&1 | tee -a build/trim_driver.log
 	tclsh scripts/records.tcl trim_driver records/trim_driver.md "make trim_driver: $(TRIM_DRIVER)" \
 	    build/trim_driver.log build/trim_driver 1,2,3 $(TRIM_DRIVERS) 50,200,1000,10000
@@ -217,7 +220,7 @@ LO_CASES := nominal {duty 0.5 tedge 40p skew 0} "45 % duty" {duty 0.45 tedge 40p
 .PHONY: lo_tolerance
 lo_tolerance: layout model
 	@mkdir -p build
-	@: > build/lo_tolerance.log
+	@echo "$(REVISION)" > build/lo_tolerance.log
 	@index=0; for sweep in $(LO_SWEEPS); do \
 	    index=$$((index + 1)); \
 	    command="$(LO_TOLERANCE) $$(echo $$sweep | sed 's|^|--at |; s|/| --at |g') --out build/lo_tolerance/$$index"; \

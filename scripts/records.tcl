@@ -114,27 +114,31 @@ proc records::Head {title command view text} {
     set colon [string first : $command]
     set target [string range $command 0 $colon-1]
     set commands [split [string range $command $colon+1 end] \;]
-    set revision [exec git rev-parse --short HEAD]
-    if {[exec git status --porcelain --untracked-files=no] ne ""} {
-        append revision " with uncommitted changes"
-    }
+    set revision [lindex $view 1]
     return [list "# $title" "" "This record is written by `$target` at revision $revision, which ran" "" \
         {*}[lmap line $commands {string cat "    " [string trim $line]}] "" \
-        "signoff reported: \"$view\"" "" {*}$text]
+        "signoff reported: \"[lindex $view 0]\"" "" {*}$text]
 }
 
-# The closing line of a signoff sim log, which names the netlists it simulated
+# The closing line of a signoff sim log, which names the netlists it simulated, and the
+# revision that the make target wrote into the log before the runs
 proc records::view {path} {
     set found {}
+    set revision {}
     foreach line [split [wave::Text $path "sweep log" RECORDS] \n] {
-        if {[string match "Not a sign-off.*" [string trim $line]]} {
-            set found [string trim $line]
+        set line [string trim $line]
+        if {[string match "Not a sign-off.*" $line]} {
+            set found $line
         }
+        regexp {^== revision (.+)$} $line -> revision
     }
     if {$found eq ""} {
         error "$path has no closing line of signoff sim" {} [list RECORDS VIEW]
     }
-    return $found
+    if {$revision eq ""} {
+        error "$path does not name the revision of its runs" {} [list RECORDS VIEW]
+    }
+    return [list $found $revision]
 }
 
 proc records::Problems {problems} {

@@ -59,8 +59,18 @@ test records-2.3 {a start-up record names a run with no figure and reports it} -
             vb_final_v=0.44 dacref_final_v=0.6] \n]
     }
     write_run $folder startup fast_couple_10p post.log "startup: if_cm moves by 9.0 mV"
-    lassign [records::startup [list $folder] {tt slow fast} {10p} "make x" "Schematic of none."] text problems
+    lassign [records::startup [list $folder] {tt slow fast} {10p} "make x: sim" [list "Not a sign-off. Configured netlists" abc1234]] text problems
     list [llength $problems] [lsearch -inline [split $text \n] {| 10p |*}] [regexp {## Runs that gave no value} $text]
 } -result {7 {| 10p | 2.10 | 2.10 | no value |} 1}
+
+test records-2.4 {a sweep log that does not name its revision is refused} -body {
+    set path [makeFile "== signoff sim x\nNot a sign-off. Configured netlists; runs in y" sweep.log]
+    records::view $path
+} -returnCodes error -match glob -result {*does not name the revision*}
+
+test records-2.5 {the revision and signoff's closing line are read from a sweep log} -body {
+    set path [makeFile "== revision abc1234\n== signoff sim x\nNot a sign-off. Configured netlists; runs in y\n" swept.log]
+    records::view $path
+} -result {{Not a sign-off. Configured netlists; runs in y} abc1234}
 
 cleanupTests

@@ -1,6 +1,6 @@
 # Input compression
 
-This record is written by `make compression` at revision ddf93cc, which ran
+This record is written by `make compression` at revision ad5c5b8 with uncommitted changes, which ran
 
     signoff sim signoff/shim_rail.toml conv --corner tt,slow,fast --at arf=5m,20m,40m,60m,80m,100m,120m -j 4 --out build/compression
 
