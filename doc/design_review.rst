@@ -307,10 +307,13 @@ and the catch of the pair B fault.
        The model has no LO path delay, and its IF phase reads 23 to 42 degrees below the
        transistors'.
      - major
-     - None in this revision. A delay needs ``absdelay``, which OpenVAF compiles wrongly. The
-       sign is right by construction, and the datasheet gives the phase error.
-     - The reviewer's conv runs on the model card (7.3 and 6.9 deg at tt and slow, schematic).
-       Not judged in CI.
+     - A first-order lag on the LO drive inside the model (an internal node, no ``absdelay``),
+       fitted at each corner to the delay of the commutated current in the bench's
+       gm_core-and-lo_buffer transient, less the pair's transconductance phase at 920 MHz. The
+       bench runs conv on the model and stops when the model's IF phase is 90 degrees or more.
+     - ``model`` bench in ``signoff run`` prints ``model_if_phase_deg``,
+       ``transistor_if_phase_deg`` and their difference at every corner (@@M3). The lag's
+       arithmetic is in ``tests/model_fit.test`` (model-fit-6.1 to 6.7).
    * - M4
      - The model's outputs return to a fixed vcm through rl (about 7 kOhm), while the macro's
        loop holds its common mode about eight times stiffer. A 50 kOhm load to VSS moves the
@@ -342,3 +345,98 @@ and the catch of the pair B fault.
      - minor
      - The arithmetic moved to ``model_fit::if_gain`` with known-answer tests.
      - ``tests/model_fit.test`` (model-fit-3.9 and 3.10).
+
+Review of the whole-macro and I/Q plan
+--------------------------------------
+
+These findings concern the drawn macro and the I/Q mode. The drawn leaves are built, and the
+assembled macro and the I/Q mode are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - The new configurations take CI far past 30 minutes.
+     - major
+     - Each new configuration holds one short block bench. The start-up bench runs 3.5 us with
+       loose tolerances. The macro's and the I/Q configurations are not built yet.
+     - The CI log gives each configuration's time (@@N1).
+   * - N2
+     - Image rejection is only ever checked with a perfect LO2.
+     - major
+     - Not built yet. The I/Q mode does not exist in this revision.
+     - None yet.
+   * - N3
+     - Mismatch is sampled only at tt, where the I/Q timing error is smallest.
+     - major
+     - Not built yet. The I/Q mode does not exist in this revision.
+     - None yet.
+   * - N4
+     - One DAC reference cannot serve two trim DACs.
+     - major
+     - Not built yet. bias_mirror has no DACREFQ port in this revision.
+     - None yet.
+   * - N5
+     - An initial condition does not hold the divider in operating-point benches.
+     - major
+     - Not built yet. The start-up bench already ramps the supply from 0 V with no initial
+       condition or nodeset.
+     - None yet for the divider.
+
+Held-out review of the signed-off macro
+---------------------------------------
+
+The signed-off macro was run outside its own benches: power-up ramps, IREF and LO variations,
+the RF input, single-tone compression, two-tones and 40 trim samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - With 10 nF on each RF pin a 1 us supply ramp leaves VB, DACREF and the IF common mode
+       away from their values for 1.4 to 1.6 ms, because only the 10 uA reference charges the
+       coupling through the 10 kOhm bias resistors. No bench showed start-up.
+     - blocking
+     - The datasheet recommends 10 pF of RF coupling, which costs under 0.1 dB at 920 MHz
+       against the 0.1 pF input. The locked row startup holds the bench to 20 us.
+     - ``startup`` bench at every corner in ``signoff run`` (@@H1), and ``make startup_record``
+       (``records/startup.md``) against the coupling.
+   * - H2
+     - A code trimmed into 50 Ohm leaves 10 to 30 mV behind a kilohm driver, because LO
+       feedthrough at the gates mixes to DC through the mismatch.
+     - major
+     - The trim bench takes the driver's resistance as a parameter, and the datasheet tells you
+       to trim with your own driver connected and quiet.
+     - ``make trim_driver`` (``records/trim_driver.md``, @@H2).
+   * - H3
+     - With IREF absent and the LO running the macro draws power and its outputs leave their
+       range, and the datasheet gave no power-down state.
+     - major
+     - The datasheet gives the power-down state (LO stopped, IREF off) and the state without
+       IREF, at the three corners.
+     - ``standby`` bench at every corner in ``signoff run`` (@@H3).
+   * - H4
+     - The RF input is about 20 kOhm in parallel with 0.1 pF, not 100 Ohm.
+     - minor
+     - The datasheet gives the input impedance at each corner, and says that gain and input
+       power refer to the pin voltage.
+     - ``rfin`` bench at every corner in ``signoff run`` (@@H4).
+   * - H5
+     - The datasheet gives IIP3 but no compression point.
+     - minor
+     - The datasheet gives the input 1 dB compression point at each corner beside IIP3, and the
+       level range of the recorded IIP3.
+     - ``make compression`` (``records/compression.md``): -9.3, -9.9 and -12.1 dBm at tt, slow
+       and fast, every leaf extracted.

@@ -205,3 +205,56 @@ two-tone reads +2.1 dBm. Swept into if_load the held pair reads -1.0 dBm, becaus
 pi/2 further than the running mixer's IF for the same input. Referring the output stage's part
 to the IF swing by the square of that ratio gives +2.0 dBm at tt, +1.7 at slow and +0.1 at fast,
 against +2.09, +2.15 and -0.31 dBm from the transistors.
+
+## rppd without its marker layer
+
+Magic writes rppd without the EXTBlock layer (111/0), so LVS of the drawn bias_mirror found no
+resistor and the kit's DRC deck did not treat the poly as one. The mask-hint property that adds
+the layer is written to a GDS of the same session, but Magic saves it empty in a .mag and drops
+it on reading. layout/bias_mirror.tcl now writes each rppd once to GDS with the hint, covering
+the poly with 0.18 um of margin (Rppd.d), and places it as a read-only cell (`gds readonly true`),
+which keeps its layers.
+
+## Generator contacts on small devices
+
+The kit's generator gives DRC errors of its own for the trim_dac's switches and inverters
+(w 0.3 um, l 0.13 um and w 0.15 to 0.3 um, l 0.2 um): Metal1 spaced 0.16 um against 0.18 um, and
+Metal2 and Via1 spacing, where it draws its gate contact beside the source and drain pads. These
+devices are drawn without the generator's gate contacts, with a poly contact of the script's own
+further from the pads. lo_buffer's single-finger keepers (w 0.4 and 0.8 um) failed the same way
+(M2.b against the gate pad, M1.d on the strips) and are drawn without source and drain vias, their
+strips running on Metal1 to the rails.
+
+## Minimum metal area on pads that carry one via
+
+Source pads of the DAC units that were not wired upward failed the Metal2 minimum area, drain pads
+the Metal1 minimum area, and lo_buffer's drain pads and input via stack the Metal2 and Metal3
+minimum areas. Unused generator vias are turned off and the remaining pads are lengthened away
+from the gates.
+
+## Decoupling PMOS well left off VDD
+
+LVS of the first trim_dac saw the decoupling PMOS's n-well as a net of its own, because the
+Metal1 stub from the VDD spine stopped 0.07 um short of the tap's metal. The stub now reaches it.
+
+## Gate-bar joins with notches
+
+A 0.3 um Metal2 join between the NMOS and PMOS gate bars of each lo_buffer inverter left notches
+against the bars' via pads (M2.b). The join is 0.71 um wide and covers the pads.
+
+## Start-up bench too long for CI
+
+The first start-up deck ran 2 us at tt in 7.5 minutes (gear, reltol 1e-4, 50 ps step ceiling,
+schematic of lo_buffer, bias_mirror and trim_dac), and 5 us at slow took 20 minutes with the
+machine loaded. At reltol 1e-3, trtol 20 and a 300 ps ceiling the strobed levels of a 1.4 us run
+at slow agree within 1.5 mV and the run takes 100 s against 137 s at reltol 1e-3 alone. The bench
+now runs 3.5 us with these tolerances and judges the last 0.5 us for stillness.
+
+## Model IF phase with an LO lag alone
+
+With a first-order LO lag fitted to the 148 ps delay of the commutated current (gm_core driven by
+lo_buffer, drains held), the model's IF phase read 39.4 deg at tt against the transistors' 30.0
+deg (model bench at tt, gm_core and if_load extracted). The held pair's transconductance at
+920 MHz lags its DC value by 8.8 deg, which the model's real g1 leaves out and which moves the IF
+by the same amount. The bench now reads that phase from its .ac and shortens the lag's delay by
+it, about 27 ps at tt.
