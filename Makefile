@@ -211,7 +211,7 @@ trim_driver: layout model
 	    build/trim_driver.log build/trim_driver 1,2,3 $(TRIM_DRIVERS) 50,200,1000,10000
 
 # LO duty, edges and skew at tt on three mismatch samples
-LO_TOLERANCE := signoff sim records/lo_tolerance.toml conv --corner tt --samples 3 -j 6
+LO_TOLERANCE := signoff sim records/lo_tolerance.toml conv --corner tt --samples 3 -j 3
 LO_SWEEPS := duty=0.45,0.5,0.55/tedge=40p/skew=0 duty=0.5/tedge=200p/skew=0 duty=0.5/tedge=40p/skew=50p
 LO_CASES := nominal {duty 0.5 tedge 40p skew 0} "45 % duty" {duty 0.45 tedge 40p skew 0} \
     "55 % duty" {duty 0.55 tedge 40p skew 0} "200 ps edges" {duty 0.5 tedge 200p skew 0} \
