@@ -229,3 +229,16 @@ lo_tolerance: layout model
 	done
 	tclsh scripts/records.tcl lo_tolerance records/lo_tolerance.md "make lo_tolerance: $(LO_TOLERANCE) with each of $(LO_SWEEPS)" \
 	    build/lo_tolerance.log "$$(echo build/lo_tolerance/*)" 1,2,3 '$(LO_CASES)'
+
+# Transistor two-tone above the recorded levels, where the IIP3 stops holding
+TWOTONE_RANGE_CORNERS := fast
+TWOTONE_RANGE := signoff sim records/twotone.toml twotone --corner $(TWOTONE_RANGE_CORNERS) --at low=-20 --at high=-15 -j 3 --out build/twotone_range
+
+.PHONY: twotone_range
+twotone_range: model
+	@mkdir -p build
+	@echo "$(REVISION)" > build/twotone_range.log
+	@echo "== $(TWOTONE_RANGE)" | tee -a build/twotone_range.log
+	-$(TWOTONE_RANGE) 2>&1 | tee -a build/twotone_range.log
+	tclsh scripts/records.tcl twotone_range records/twotone_range.md "make twotone_range: $(TWOTONE_RANGE)" \
+	    build/twotone_range.log build/twotone_range $(TWOTONE_RANGE_CORNERS) -20,-15

@@ -304,6 +304,33 @@ proc records::lo_tolerance {folders samples cases command view} {
     return [list [join [concat $lines [Problems $problems]] \n] [lsort -unique $problems]]
 }
 
+# Transistor two-tone at levels above the recorded ones
+proc records::twotone_range {folder corners levels command view} {
+    set runs [runs $folder twotone]
+    lassign $levels low high
+    set problems {}
+    set lines [Head "Two-tone above the recorded levels" $command $view [list \
+        "The transistor two-tone bench runs with tones at 920.0 and 920.4 MHz at the two levels below,\
+        per tone at the source, as \`make twotone\` does at -35 and -25 dBm. Pin power is per tone,\
+        from the differential pin voltage into 100 Ohm. The IIP3 of each level is the lower of its two\
+        IM3 sides, and the slope is the worst IM3 slope between the two levels."]]
+    lappend lines "" "| Corner | Level | Pin power per tone (dBm) | Gain (dB) | Lower IM3 (dBc) | Upper IM3 (dBc) | IIP3 (dBm) |" \
+        "|---|---|---|---|---|---|---|"
+    set slopes {}
+    foreach corner $corners {
+        set parameters [list low $low high $high]
+        foreach name {low high} {
+            set cells [lmap key {pin_dbm gain_db im_low_dbc im_high_dbc iip3_dbm} {
+                cell $runs $corner $parameters ${name}_$key %.2f problems
+            }]
+            lappend lines "| $corner | $name | [join $cells { | }] |"
+        }
+        lappend slopes "| $corner | [cell $runs $corner $parameters im3_slope %.2f problems] |"
+    }
+    lappend lines "" "| Corner | IM3 slope |" "|---|---|" {*}$slopes
+    return [list [join [concat $lines [Problems $problems]] \n] [lsort -unique $problems]]
+}
+
 # Write a record, and fail after writing it when any run gave no value
 proc records::write {path result} {
     lassign $result text problems
@@ -336,6 +363,10 @@ if {[info exists argv0] && [file tail $argv0] eq "records.tcl"} {
         lo_tolerance {
             lassign $arguments folders samples cases
             records::write $out [records::lo_tolerance $folders [split $samples ,] $cases $command $logView]
+        }
+        twotone_range {
+            lassign $arguments folder corners levels
+            records::write $out [records::twotone_range $folder [split $corners ,] [split $levels ,] $command $logView]
         }
         default {
             puts stderr "records: unknown record $kind"

@@ -73,4 +73,18 @@ test records-2.5 {the revision and signoff's closing line are read from a sweep 
     records::view $path
 } -result {{Not a sign-off. Configured netlists; runs in y} abc1234}
 
+test records-2.6 {a two-tone range record takes each level's figures and the slope} -body {
+    set folder [makeDirectory runs_twotone]
+    set figures {}
+    foreach name {low high} value {-2.0 -3.7} {
+        foreach key {pin_dbm gain_db im_low_dbc im_high_dbc} {
+            lappend figures "${name}_$key = 1.0"
+        }
+        lappend figures "${name}_iip3_dbm = $value"
+    }
+    write_run $folder twotone fast_high_-15.0_low_-20.0 post.log [join [list {*}$figures "im3_slope = 3.4"] \n]
+    lassign [records::twotone_range $folder fast {-20 -15} "make x: sim" {{Not a sign-off.} abc1234}] text problems
+    list $problems [lsearch -inline [split $text \n] {| fast | high *}] [lsearch -inline [split $text \n] {| fast | 3.40 |}]
+} -result {{} {| fast | high | 1.00 | 1.00 | 1.00 | 1.00 | -3.70 |} {| fast | 3.40 |}}
+
 cleanupTests
