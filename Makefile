@@ -135,8 +135,7 @@ layout:
 
 # Pictures of the drawn cells for the documents
 layout_png: layout
-	signoff extract signoff/gm_core.toml
-	signoff extract signoff/if_load.toml
+	for cell in $(DRAWN_CELLS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	$(PYTHON_EXE) layout/png.py
 
 # Record the transistor two-tone at three corners beside the model's, about 45 minutes on three cores

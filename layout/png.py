@@ -9,11 +9,18 @@ import klayout.db as db
 import klayout.lay as lay
 
 COMMAND = "make layout_png"
-CELLS = ["gm_core", "if_load"]
-LONGEST = 1200
+# each drawn cell and the script that draws it
+CELLS = {
+    "lo_buffer": "layout/lo_buffer.tcl",
+    "gm_core": "layout/core.tcl",
+    "if_load": "layout/core.tcl",
+    "bias_mirror": "layout/bias_mirror.tcl",
+    "trim_dac": "layout/trim_dac.tcl",
+}
+LONGEST = 800
 
 
-def render(cell):
+def render(cell, script):
     gds = os.path.join("build", "extracted", cell + ".gds")
     png = os.path.join("doc", cell + ".png")
     if not os.path.isfile(gds):
@@ -35,7 +42,7 @@ def render(cell):
     view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
 
     # name the command that made the picture in its own text chunk
-    add_title(png, f"{cell} layout, drawn by layout/core.tcl, rendered by {COMMAND}")
+    add_title(png, f"{cell} layout, drawn by {script}, rendered by {COMMAND}")
     print(f"layout_png: wrote {png} ({os.path.getsize(png)} bytes) from {gds}")
 
 
@@ -50,6 +57,6 @@ def add_title(png, title):
         handle.write(data[:33] + record + data[33:])
 
 
-for name in CELLS:
+for name, script in CELLS.items():
     print(f"layout_png: rendering {name}")
-    render(name)
+    render(name, script)
