@@ -168,20 +168,29 @@ plots: layout_png
 RECORD_CORNERS := tt,slow,fast
 REVISION = == revision $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')
 
-# Start-up against the RF coupling, the largest coupling in a longer run
-STARTUP_SHORT := signoff sim $(CONFIG) startup --corner $(RECORD_CORNERS) --at couple=5p,10p,20p -j 5 --out build/startup_short
+# Run the sweep held in variable $(2) into build/$(1).log, after the revision it runs at
+define sweep
+	@mkdir -p build
+	@echo "$(REVISION)" > build/$(1).log
+	@echo "== $($(2))" | tee -a build/$(1).log
+	-$($(2)) 2>&1 | tee -a build/$(1).log
+endef
+
+# Start-up against the RF coupling, the larger couplings in longer runs
+STARTUP_SHORT := signoff sim $(CONFIG) startup --corner $(RECORD_CORNERS) --at couple=5p,10p -j 5 --out build/startup_short
+STARTUP_MIDDLE := signoff sim $(CONFIG) startup --corner $(RECORD_CORNERS) --at couple=20p --at tstop=6u -j 3 --out build/startup_middle
 STARTUP_LONG := signoff sim $(CONFIG) startup --corner $(RECORD_CORNERS) --at couple=50p --at tstop=8u -j 3 --out build/startup_long
 
 .PHONY: startup_record
 startup_record: layout model
 	@mkdir -p build
 	@echo "$(REVISION)" > build/startup_record.log
-	@for command in "$(STARTUP_SHORT)" "$(STARTUP_LONG)"; do \
+	@for command in "$(STARTUP_SHORT)" "$(STARTUP_MIDDLE)" "$(STARTUP_LONG)"; do \
 	    echo "== $$command" | tee -a build/startup_record.log; \
 	    $$command 2>&1 | tee -a build/startup_record.log; \
 	done
-	tclsh scripts/records.tcl startup records/startup.md "make startup_record: $(STARTUP_SHORT); $(STARTUP_LONG)" \
-	    build/startup_record.log "build/startup_short build/startup_long" $(RECORD_CORNERS) 5p,10p,20p,50p
+	tclsh scripts/records.tcl startup records/startup.md "make startup_record: $(STARTUP_SHORT); $(STARTUP_MIDDLE); $(STARTUP_LONG)" \
+	    build/startup_record.log "build/startup_short build/startup_middle build/startup_long" $(RECORD_CORNERS) 5p,10p,20p,50p
 
 # Input compression from a sweep of conv's RF amplitude
 COMPRESSION_LEVELS := 5m,20m,40m,60m,80m,100m,120m
@@ -189,10 +198,7 @@ COMPRESSION := signoff sim $(CONFIG) conv --corner $(RECORD_CORNERS) --at arf=$(
 
 .PHONY: compression
 compression: layout model
-	@mkdir -p build
-	@echo "$(REVISION)" > build/compression.log
-	@echo "== $(COMPRESSION)" | tee -a build/compression.log
-	-$(COMPRESSION) 2>&1 | tee -a build/compression.log
+	$(call sweep,compression,COMPRESSION)
 	tclsh scripts/records.tcl compression records/compression.md "make compression: $(COMPRESSION)" \
 	    build/compression.log build/compression $(RECORD_CORNERS) $(COMPRESSION_LEVELS)
 
@@ -202,10 +208,7 @@ TRIM_DRIVER := signoff sim $(CONFIG) trim --corner tt --samples 3 --at driver=$(
 
 .PHONY: trim_driver
 trim_driver: layout model
-	@mkdir -p build
-	@echo "$(REVISION)" > build/trim_driver.log
-	@echo "== $(TRIM_DRIVER)" | tee -a build/trim_driver.log
-	-$(TRIM_DRIVER) 2>&1 | tee -a build/trim_driver.log
+	$(call sweep,trim_driver,TRIM_DRIVER)
 	tclsh scripts/records.tcl trim_driver records/trim_driver.md "make trim_driver: $(TRIM_DRIVER)" \
 	    build/trim_driver.log build/trim_driver 1,2,3 $(TRIM_DRIVERS) 50,200,1000,10000
 
@@ -235,9 +238,6 @@ TWOTONE_RANGE := signoff sim records/twotone.toml twotone --corner $(TWOTONE_RAN
 
 .PHONY: twotone_range
 twotone_range: model
-	@mkdir -p build
-	@echo "$(REVISION)" > build/twotone_range.log
-	@echo "== $(TWOTONE_RANGE)" | tee -a build/twotone_range.log
-	-$(TWOTONE_RANGE) 2>&1 | tee -a build/twotone_range.log
+	$(call sweep,twotone_range,TWOTONE_RANGE)
 	tclsh scripts/records.tcl twotone_range records/twotone_range.md "make twotone_range: $(TWOTONE_RANGE)" \
 	    build/twotone_range.log build/twotone_range $(TWOTONE_RANGE_CORNERS) -20,-15

@@ -7,12 +7,15 @@ namespace eval records {
     variable pi [expr {acos(-1.0)}]
 }
 
-# Read every run of one bench under a signoff sim folder, keyed by corner, parameters and sample
-proc records::runs {folder bench} {
+# Read every run of one bench under signoff sim folders, keyed by corner, parameters and sample
+proc records::runs {folders bench} {
     set runs {}
-    set found [lsort -dictionary [glob -nocomplain -types d [file join $folder spec $bench *]]]
+    set found {}
+    foreach folder $folders {
+        lappend found {*}[lsort -dictionary [glob -nocomplain -types d [file join $folder spec $bench *]]]
+    }
     if {![llength $found]} {
-        error "no run of $bench under $folder" {} [list RECORDS RUNS]
+        error "no run of $bench under [join $folders {, }]" {} [list RECORDS RUNS]
     }
     foreach path $found {
         set fields [split [file tail $path] _]
@@ -152,10 +155,7 @@ proc records::Problems {problems} {
 
 # Start-up against the RF coupling, from one or more sweep folders
 proc records::startup {folders corners couplings command view} {
-    set runs {}
-    foreach folder $folders {
-        lappend runs {*}[runs $folder startup]
-    }
+    set runs [runs $folders startup]
     set problems {}
     set lines [Head "Start-up against the RF coupling" $command $view [list \
         "The supply ramps from 0 V to VDD in 1 us with the LO running and IREF from a source that\
@@ -259,10 +259,7 @@ proc records::trim_driver {folder samples drivers others command view} {
 
 # Gain, IF phase and offset against the LO's duty, edges and skew
 proc records::lo_tolerance {folders samples cases command view} {
-    set runs {}
-    foreach folder $folders {
-        lappend runs {*}[runs $folder conv]
-    }
+    set runs [runs $folders conv]
     set problems {}
     set lines [Head "LO tolerance" $command $view [list \
         "The conversion bench runs at tt on each mismatch sample with the LO below. Duty is the\
