@@ -9,8 +9,8 @@ XBIAS VDD VSS IREF RFP RFN DACREF bias_mirror
 XDAC VDD VSS IFP IFN DACREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_dac
 
 * Routes between blocks, estimated
-* The wiring inside gm_core and if_load comes from their extraction. These stand for the
-* routes that join the blocks, none of which is drawn yet.
+* The wiring inside every leaf comes from its extraction. These stand for the routes that
+* join the blocks, none of which is drawn yet.
 CWDA DRVA VSS 8f  ; lo_buffer output to the gm_core switch gates
 CWDB DRVB VSS 8f  ; as CWDA
 CWIP IFP VSS 10f  ; gm_core and if_load to trim_dac and the IFP pin

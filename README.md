@@ -160,7 +160,7 @@ means that everything that failed stands in `signoff/pending`.
 | `make noise_coupling` | the noise bench at typical with 10 nF and 100 nF of coupling |
 | `make blocks` | the lo_buffer and trim_dac block benches at one corner, through `records/crossings.toml` |
 | `make probe` | the device probes (on transconductor and absorber currents) on the schematic at one corner |
-| `make layout` | draws gm_core and if_load into `build/layout/` (`make test` runs it first) |
+| `make layout` | draws the five leaves into `build/layout/` (`make test` runs it first) |
 | `make layout_png` | the layout pictures in `doc/` |
 | `make crossings` | the shortest benches at the three crossings, writing `records/crossings.md` |
 | `make model` | compiles `model/shim_rail.va` into `build/model/shim_rail.osdi` |
@@ -170,6 +170,11 @@ means that everything that failed stands in `signoff/pending`.
 | `make trim_unit` | the trim procedure's tests alone |
 | `make plots` | the conv and noise sweeps and the datasheet plots in `doc/`, about 13 minutes on three cores (the trim histogram needs `make trim_report` first) |
 | `make unit` | the tcltest suites alone |
+| `make startup_record` | the start-up bench at 5, 10, 20 and 50 pF of RF coupling at the three corners, writing `records/startup.md` |
+| `make compression` | conv at seven RF levels at the three corners, writing `records/compression.md` |
+| `make trim_driver` | three trim samples with 50, 200 and 1000 Ohm behind each RF pin, each code read again with the others, writing `records/trim_driver.md` |
+| `make lo_tolerance` | conv at tt on three mismatch samples with 45 and 55 % LO duty, 200 ps edges and 50 ps skew, writing `records/lo_tolerance.md` |
+| `make twotone_range` | the transistor two-tone at -20 and -15 dBm per tone at fast, writing `records/twotone_range.md` |
 
 A second clean-clone `.ci/run`, of revision c372f9a after the records and documents, passed in
 1151 s with every configuration at SIGNOFF PASS. In the clean-clone run behind the figures above (revision e15830b), `.ci/run` took 1195 s on
@@ -194,9 +199,9 @@ sample.
 | `benches/` | the ngspice decks, the trim bench and the conv post script |
 | `trim/` | the production trim procedure |
 | `scripts/` | waveform and figure measurements |
-| `signoff/` | the sign-off configuration, the copy of the specification's limits and the pending list |
-| `layout/` | the Magic script that draws gm_core and if_load, and the picture script |
+| `signoff/` | the sign-off configurations of the macro and of each drawn leaf, the copy of the specification's limits and the pending list |
+| `layout/` | the Magic scripts that draw the five leaves, their shared helpers and the picture script |
 | `model/` | the Verilog-A model |
-| `records/` | the two-tone, crossing, trim and sweep records and the configurations that make them outside CI |
+| `records/` | the records made outside CI (two-tones, crossings, trim, sweeps, start-up, compression, driver trim and LO tolerance) and the configurations that make them |
 | `tests/` | tcltest suites, their cases and the planted faults |
 | `doc/` | the datasheet, the design review table, the design failure notes and the plots |

@@ -2,17 +2,18 @@
 
 shim-rail is a 1.2 V double-balanced downconversion mixer for the 915 MHz receive path of a low-IF
 sensor radio, delivered as a hard macro in IHP SG13G2. You feed it RF at 920 MHz and a
-rail-to-rail LO at 915 MHz, and it gives a differential IF at 5 MHz with 14.5 to 16.7 dB of
-conversion gain for 0.67 mW at typical. Four matched NMOS transconductors take the RF input, and
-each pair is switched on and off at its source node by an inverter that the LO drives, so every
-switch sits at a rail and its noise reaches both outputs equally. A sign-plus-5-bit current DAC
-trims the IF offset in production.
+rail-to-rail LO at 915 MHz, and it gives a differential IF at 5 MHz with @@GAINRANGE dB of
+conversion gain for @@POWERTT mW at typical. Four matched NMOS transconductors take the RF input,
+and each pair is switched on and off at its source node by an inverter that the LO drives, so
+every switch sits at a rail and its noise reaches both outputs equally. A sign-plus-5-bit current
+DAC trims the IF offset in production.
 
-Every figure below names its view and its run. "Extracted" means that gm_core and if_load are
-simulated from their C-only extraction of `layout/core.tcl` and the other three blocks from their
-schematics, "schematic" that every block is simulated from its schematic, and "model" that the
-figure comes from the Verilog-A model. Unless a row says otherwise, the run is the clean-clone
-`.ci/run` at revision e15830b, which calls `signoff run signoff/shim_rail.toml`.
+Every figure below names its view and its run. "Extracted" means that all five leaf cells
+(lo_buffer, gm_core, if_load, bias_mirror and trim_dac) are simulated from their C-only
+extraction, with estimated wire loads for the routes between them, "schematic" that every block
+is simulated from its schematic, and "model" that the figure comes from the Verilog-A model.
+Unless a row says otherwise, the run is the clean-clone `.ci/run` at revision @@REV, which calls
+`signoff run signoff/shim_rail.toml`.
 
 ## Pins
 
@@ -28,28 +29,80 @@ figure comes from the Verilog-A model. Unless a row says otherwise, the run is t
 
 ## Driving and loading
 
-Drive RFP and RFN from a 100 Ohm differential source through coupling capacitors. The pins sit
-at VB (0.38 V to 0.52 V over the corners), so a DC-coupled driver would move the bias of the
-transconductors. At 5 MHz and below, coupling capacitors of 10 nF or more keep each pin at about
-50 Ohm. Drive LOP and LON with complementary squares from VSS to VDD. The specified edges are
-40 ps through 50 Ohm, but the internal buffer squares slower edges, and the transistors' gain at
-the slow corner moves by 0.001 dB with 400 ps edges (`signoff sim signoff/shim_rail.toml conv
---corner slow --at tedge=400p`, extracted, at revision 9273749). Sink 10 uA into IREF.
+Couple RFP and RFN to your driver through 10 pF each. The pins sit at VB (@@VBRANGE V over the
+corners), so a DC-coupled driver would move the bias of the transconductors. The RF input is a
+high impedance, not 100 Ohm, so gain and input power in this datasheet refer to the differential
+pin voltage (input power is that voltage's fundamental into a nominal 100 Ohm). At 920 MHz,
+10 pF is 17 Ohm in series with the input below, which costs under 0.1 dB.
 
-Each output is specified with 0.3 pF to ground. The IF pole with that load is 29 MHz at tt,
-41 MHz at slow and 23 MHz at fast (cmloop, extracted). The outputs sit at the common mode set by
-the absorbers, which follows VDD less a PMOS source-gate voltage.
+| Corner | Parallel resistance (kOhm) | Parallel capacitance (fF) | S11 against 100 Ohm (dB) |
+|---|---|---|---|
+@@RFIN
+
+These come from the rfin bench (an .ac between the pins with the LO held in one phase, extracted).
+The on pair and the off pair both load the pins in either phase, so the held phase stands for the
+running mixer.
+
+Drive LOP and LON with complementary squares from VSS to VDD. The specified edges are 40 ps
+through 50 Ohm, and the internal buffer squares slower edges. At tt, with trim code 0 on three
+mismatch samples (`make lo_tolerance`, `records/lo_tolerance.md`, extracted), the LO tolerates:
+
+| LO | Gain change (dB) | IF phase (deg) | Offset change (mV) |
+|---|---|---|---|
+@@LOTOL
+
+Sink 10 uA into IREF. Each output is specified with 0.3 pF to ground. The IF pole with that load
+is @@POLES (cmloop, extracted). The outputs sit at the common mode set by the absorbers, which
+follows VDD less a PMOS source-gate voltage.
 
 | Corner | IF common mode (V) | View and run |
 |---|---|---|
-| tt | 0.664 | conv, extracted |
-| slow | 0.496 | conv, extracted |
-| fast | 0.848 | conv, extracted |
-| crossings | 0.53 to 0.62 | `make crossings`, extracted |
+@@IFCM
+| crossings | 0.53 to 0.62 | `make crossings`, gm_core and if_load extracted, at revision 073a05f |
 
 Neither a plain NMOS nor a plain PMOS input pair can be DC-coupled over that range, so you should
 AC-couple the next stage or use a PMOS input whose source-gate voltage stays under about 0.35 V
 at the fast corner.
+
+## Start-up
+
+The RF pins take their bias from the IREF diode node through the 10 kOhm rppd resistors, so the
+coupling capacitors are charged by the 10 uA reference alone, and DACREF's 2.3 pF decoupling by
+the DAC reference of 1.25 uA. The start-up bench ramps VDD from 0 V in 1 us with the LO running at
+a swing that follows the supply, feeds IREF from a source that cannot rise above VDD, couples
+each pin through 10 pF to a quiet 50 Ohm driver and sets no initial condition. It reads the IF
+common mode, VB and DACREF once per LO period and gives the time from the start of the ramp until
+all three stay within 10 mV of their final values.
+
+| Corner | Start-up (us) | Limit (us) | View |
+|---|---|---|---|
+@@STARTUP
+
+The time grows with the coupling, because the reference charges it (`make startup_record`,
+`records/startup.md`, extracted):
+
+@@STARTUPTABLE
+
+With the 10 nF that the first datasheet recommended, the macro takes over a millisecond to start,
+so keep the coupling near 10 pF. Power up, wait at least 10 us with 10 pF before the first trim
+reading, and scale the wait with the table above for a larger coupling.
+
+The noise figure below comes from a bench that couples the pins through 10 nF. That bench holds
+the switches in one phase, where the pins must see about 50 Ohm at the 5 MHz IF, as the running
+mixer's pins see 50 Ohm at the LO frequency plus and minus the IF, where the commutation moves
+the baseband gate noise. With 10 pF of coupling, the pins see 50 Ohm plus 17 Ohm of reactance
+there, so the estimate stands for the recommended coupling.
+
+## Power-down
+
+The macro has no power-down pin. Stop the LO (LOP low, LON high) and turn IREF off to power it
+down. With IREF off and the LO still running, the LO buffer and the switch inverters still draw
+power and the outputs rise out of their range. Both states come from the standby bench
+(extracted, RF pins coupled through 10 pF).
+
+| Corner | Supply current, LO stopped and IREF off (nA) | IF level (V) | Power, IREF off and LO running (uW) | IF level (V) |
+|---|---|---|---|---|
+@@STANDBY
 
 ## Performance
 
@@ -59,33 +112,32 @@ rsil rises by 3100 ppm/K.
 
 | Row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| IF phase against RF times LO (deg) | at most 90 | 30.0 | 49.1 | 19.0 | extracted |
-| conversion gain at 5 MHz (dB) | at least 12 | 15.87 | 14.51 | 16.69 | extracted |
-| supply power, LO buffer and IREF included (mW) | at most 0.85 at tt | 0.673 | 0.528 | 0.824 | extracted |
-| input-referred noise at 5 MHz, estimate (nV/rtHz) | at most 25, stretch 15 | 12.59 | 10.37 | 14.70 | extracted |
-| common-mode loop phase margin (deg) | at least 60 | 100.5 | 97.1 | 101.8 | extracted |
-| trimmed offset, worst of 20 samples (mV) | at most 3 | 1.48 | | | extracted |
-| held offset over supply and temperature, worst of 20 (mV) | at most 15 | 6.95 | | | extracted |
-| IIP3 (dBm) | at least -4, stretch +2 | 1.92 | 1.67 | -0.01 | model, fitted to extracted |
-| model gain against transistors (dB) | at most 0.5 | 0.157 | 0.226 | 0.104 | model and extracted |
+@@PERF
 
 The noise figure is an estimate from .noise with the switches held in one LO phase and the
 voltage density scaled by pi/2, because ngspice has no periodic noise analysis. Every row is met
-at every corner. The IIP3 stretch row of +2 dBm is missed at every corner, by 0.08 dB at tt and
-2.0 dB at fast, and the noise stretch row of 15 nV/rtHz is met at the three corners but missed
-at the ss, wcs, 85 C crossing (15.35 nV/rtHz).
+at every corner. @@STRETCH
 
 ![Conversion gain and IF phase against RF frequency](conversion.png)
 
 The conversion gain falls from 15.9 dB at 5 MHz IF to 9.1 dB at 55 MHz at tt (`make plots`,
-extracted, `records/sweeps.md`).
+gm_core and if_load extracted, at revision 5dd68b3, `records/sweeps.md`).
 
 ![Noise density against IF frequency](noise.png)
 
 Below about 2 MHz the input-referred noise rises, to 43.9 nV/rtHz at 100 kHz at tt (`make plots`,
-extracted, held-phase estimate).
+gm_core and if_load extracted, held-phase estimate).
 
 ## Linearity
+
+The input 1 dB compression point comes from a sweep of conv's RF amplitude (`make compression`,
+`records/compression.md`, extracted). A radio team sizes its blocker budget from it.
+
+| Corner | Small-signal gain (dB) | Input 1 dB compression (dBm) |
+|---|---|---|
+| tt | 15.87 | -9.3 |
+| slow | 14.50 | -9.9 |
+| fast | 16.70 | -12.1 |
 
 The transistors' own IIP3 is recorded outside CI by `make twotone` (`records/twotone.md`,
 schematic), with tones at 920.0 and 920.4 MHz at -35 and -25 dBm per tone. The model is held to
@@ -98,8 +150,9 @@ with its drains held reads +6.5 dBm at tt, while the whole macro reads +2.1 dBm.
 | slow | 2.15 | 3.02 to 3.06 | 1.71 | -0.44 |
 | fast | -0.31 | 3.06 to 3.09 | -0.02 | 0.29 |
 
-Both columns of that table are on the schematic. The model lies within the 1 dB that the
-specification asks at tt, and within 1 dB at slow and fast as well.
+Both columns of that table are on the schematic, the model column at revision e15830b before
+the model had its LO lag. The recorded IIP3 holds from -35 to -25 dBm per tone, where the IM3
+slope reads 3.00 to 3.09. @@RANGE
 
 ## Offset trim
 
@@ -109,13 +162,7 @@ each trial by its signed change, so a reversed sign or bit stops it with an erro
 
 | Figure | Value |
 |---|---|
-| untrimmed offset mean, 20 samples (mV) | -2.05 |
-| untrimmed offset sigma (mV) | 10.55 |
-| worst untrimmed offset (mV) | 34.84 |
-| worst trimmed offset (mV) | 1.48 |
-| worst held offset, 1.08 to 1.32 V and -40 to 85 C (mV) | 6.95 |
-| codes with TRIM5 set | 14 of 20 |
-| largest magnitude code | 12 |
+@@TRIM
 
 These come from `records/trim_report.md`, which reads the 20 fixed-seed samples of the CI run
 (extracted).
@@ -123,70 +170,91 @@ These come from `records/trim_report.md`, which reads the 20 fixed-seed samples 
 ![Offset before and after trim](trim_offset.png)
 
 The histogram is drawn by the trim step of `make plots` from the table that `make trim_report`
-wrote from the same 20 samples of the CI run at e15830b.
+wrote from the 20 samples of the CI run at revision e15830b, with gm_core and if_load extracted.
+
+Trim with your own RF driver connected and quiet. LO feedthrough at the gates mixes to DC through
+each die's mismatch, and how much of it reaches the IF depends on the impedance behind the
+coupling. A code trimmed into 50 Ohm reads -9.8 to -13.0 mV behind 1 kOhm and -16.6 to -23.3 mV
+behind 10 kOhm on three samples, while a code trimmed behind its own driver reads 1.3 mV at worst
+(`make trim_driver`, `records/trim_driver.md`, extracted, 10 nF coupling).
+
+| Trimmed with | Read with 50 Ohm (mV) | 200 Ohm (mV) | 1 kOhm (mV) | 10 kOhm (mV) |
+|---|---|---|---|---|
+| 50 Ohm | -0.29 to 1.26 | -1.88 to -0.57 | -13.04 to -9.76 | -23.32 to -16.63 |
+| 200 Ohm | 0.40 to 2.80 | -0.94 to 1.20 | -13.04 to -9.50 | -23.32 to -16.63 |
+| 1 kOhm | 9.17 to 15.68 | 7.83 to 13.84 | -1.02 to 1.32 | -9.29 to -7.91 |
 
 ## Behavioural model
 
 `model/shim_rail.va` is compiled by OpenVAF (`make model` writes `build/model/shim_rail.osdi`),
 and ngspice loads it with `osdi`. The differential IF current is
 
-    i = eta tanh((V(LOP) - V(LON)) / vlo) (g1 v + g3 v^3) + ios,   v = V(RFP) - V(RFN)
+    i = eta tanh(v_lag / vlo) (g1 v + g3 v^3) + ios,   v = V(RFP) - V(RFN)
+    tau dv_lag/dt + v_lag = V(LOP) - V(LON)
 
 and half of it flows into each output with opposite signs. Each output is loaded by rl and cl to
-vcm, and each RF pin returns to vb through 10 kOhm. The model bounds its own time step to 2 ps
-(parameter maxstep), because a longer step cuts the commutation edge short. Without that bound,
-the model's two-tone at a 20 ps step read an IIP3 14 dB low.
+vcm, and each RF pin returns to vb through 10 kOhm. The first-order lag tau stands for the LO
+path from the pins to the commutation, and the model bounds its own time step to 2 ps (parameter
+maxstep), because a longer step cuts the commutation edge short.
 
 The model bench (`benches/model_bench.tcl`, a signoff command bench) fits the parameters at each
-corner from block runs and writes them as a model card in its run folder. These are the values
-of the CI run.
+corner from block runs and writes them as a model card in its run folder. tau is fitted to the
+delay of the commutated current in a transient of gm_core driven by lo_buffer, less the phase of
+the pair's transconductance at 920 MHz, which the real g1 leaves out. These are the values of
+the CI run.
 
 | Parameter | Meaning | tt | slow | fast |
 |---|---|---|---|---|
-| g1 (mS) | transconductance of the on pair at 920 MHz | 1.393 | 1.602 | 1.250 |
-| g3 (mA/V^3) | cubic, output stage included | -5.92 | -7.22 | -8.23 |
-| eta | commutation efficiency | 0.994 | 0.982 | 0.998 |
-| vlo (mV) | LO voltage of the tanh, a quarter of VDD | 300 | 270 | 330 |
-| rl (kOhm) | load of each output | 7.03 | 5.21 | 8.72 |
-| cl (fF) | macro's own capacitance at each output | 462 | 435 | 490 |
-| vcm (V) | IF common mode of the operating point | 0.649 | 0.475 | 0.833 |
-| vb (V) | RF input bias | 0.442 | 0.523 | 0.376 |
+@@MODEL
 
-The model reads 0.10 to 0.23 dB below the transistors' gain. Its IF common mode is that of the
-held operating point, 15 to 21 mV below the running transistors' (for example 0.649 V against
-0.664 V at tt).
+| Figure | tt | slow | fast |
+|---|---|---|---|
+@@MODELPHASE
+
+The bench stops when the model's IF phase reads 90 degrees or more, the wrong sign.
 
 The model leaves out several things that you should expect of the macro. It has no supply
-current, no noise, no LO pin load, no LO path delay and no trim, and IREF and the TRIM pins have
-no effect on it. Its IF phase therefore reads about 23 degrees below the transistors' at tt and
-42 degrees below at slow (the model card of `make twotone` through the conv deck, against conv,
-extracted). ios is the nominal offset, so the model does not show the untrimmed offset
-spread. Its RF input is 10 kOhm with no reactance, while the transistors present a capacitive
-input. Its outputs return to vcm through rl, about 7 kOhm, where the macro's common-mode loop
-holds them about eight times stiffer (a 50 kOhm load to VSS on each output
-moves the model's common mode by 79 mV and the transistors' by 10 mV at tt, schematic), so a DC load on the outputs moves the model's common mode
-further than the macro's.
+current, no noise, no LO pin load and no trim, and IREF and the TRIM pins have no effect on it.
+ios is the nominal offset, so the model does not show the untrimmed offset spread. Its RF input
+is 10 kOhm with no reactance, while the transistors present the capacitive input above. Its
+outputs return to vcm through rl, about 7 kOhm, where the macro's common-mode loop holds them
+about eight times stiffer (a 50 kOhm load to VSS on each output moves the model's common mode by
+79 mV and the transistors' by 10 mV at tt, schematic), so a DC load on the outputs moves the
+model's common mode further than the macro's. The model does not start up: its outputs sit at
+vcm from the first time point.
 
 ## Layout
 
-gm_core and if_load are drawn by `layout/core.tcl` from the kit's device generators. Each passes
-DRC with zero errors and LVS in its own sign-off configuration (`signoff/gm_core.toml` and
-`signoff/if_load.toml`, SIGNOFF PASS in the CI run). lo_buffer, bias_mirror and trim_dac are not
-drawn.
+Every leaf is drawn from the kit's device generators by a short Magic script (`layout/core.tcl`
+for gm_core and if_load, `layout/lo_buffer.tcl`, `layout/bias_mirror.tcl` and
+`layout/trim_dac.tcl`). Each passes DRC with zero errors and LVS in its own sign-off
+configuration, which also holds one row on that block alone (SIGNOFF PASS in the CI run).
 
-| Cell | Area (um2) |
-|---|---|
-| gm_core | 1259.4 |
-| if_load | 3017.4 |
+| Cell | Area (um2) | Row | Limit | tt | slow | fast |
+|---|---|---|---|---|---|---|
+@@CELLS
+
+lo_buffer's two chains are mirror images about the axis between the phases, with the keepers on
+the axis, so DRVA and DRVB leave with equal wire. bias_mirror's replica finger has the
+transconductor finger's width, length and orientation, beside the series stack of the DAC
+reference sink. trim_dac's 34 unit PMOS sit in one common-centroid array with a ring of dummies,
+each bit's units in pairs about the centre, and the switches, inverters and the decoupling PMOS
+outside the array.
+
+![lo_buffer layout](lo_buffer.png)
 
 ![gm_core layout](gm_core.png)
 
 ![if_load layout](if_load.png)
 
+![bias_mirror layout](bias_mirror.png)
+
+![trim_dac layout](trim_dac.png)
+
 ## Verification
 
 Four planted faults are caught in the CI run: LO phases swapped at the buffer (function_tt,
-150 deg), an MB1 drain strap on IFN (LVS of gm_core), pair B drawn and netlisted with 6 fingers
-instead of 12 (model_gain, 1.18 to 1.32 dB), and a trim trial judged against the code-0 reading
-(the trim procedure's tests). The crossings (`records/crossings.md`) and the two-tones
-(`records/twotone.md`) are recorded outside CI.
+@@FAULT1 deg), an MB1 drain strap on IFN (LVS of gm_core), pair B drawn and netlisted with 6 fingers
+instead of 12 (model_gain, @@FAULT2 dB), and a trim trial judged against the code-0 reading (the
+trim procedure's tests). The crossings (`records/crossings.md`) and the two-tones
+(`records/twotone.md`) are recorded outside CI, with the earlier views they name.
