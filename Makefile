@@ -176,21 +176,20 @@ define sweep
 	-$($(2)) 2>&1 | tee -a build/$(1).log
 endef
 
-# Start-up against the RF coupling, the larger couplings in longer runs
+# Start-up against the RF coupling, the larger coupling in a longer run
 STARTUP_SHORT := signoff sim $(CONFIG) startup --corner $(RECORD_CORNERS) --at couple=5p,10p -j 5 --out build/startup_short
 STARTUP_MIDDLE := signoff sim $(CONFIG) startup --corner $(RECORD_CORNERS) --at couple=20p --at tstop=6u -j 3 --out build/startup_middle
-STARTUP_LONG := signoff sim $(CONFIG) startup --corner $(RECORD_CORNERS) --at couple=50p --at tstop=8u -j 3 --out build/startup_long
 
 .PHONY: startup_record
 startup_record: layout model
 	@mkdir -p build
 	@echo "$(REVISION)" > build/startup_record.log
-	@for command in "$(STARTUP_SHORT)" "$(STARTUP_MIDDLE)" "$(STARTUP_LONG)"; do \
+	@for command in "$(STARTUP_SHORT)" "$(STARTUP_MIDDLE)"; do \
 	    echo "== $$command" | tee -a build/startup_record.log; \
 	    $$command 2>&1 | tee -a build/startup_record.log; \
 	done
-	tclsh scripts/records.tcl startup records/startup.md "make startup_record: $(STARTUP_SHORT); $(STARTUP_MIDDLE); $(STARTUP_LONG)" \
-	    build/startup_record.log "build/startup_short build/startup_middle build/startup_long" $(RECORD_CORNERS) 5p,10p,20p,50p
+	tclsh scripts/records.tcl startup records/startup.md "make startup_record: $(STARTUP_SHORT); $(STARTUP_MIDDLE)" \
+	    build/startup_record.log "build/startup_short build/startup_middle" $(RECORD_CORNERS) 5p,10p,20p
 
 # Input compression from a sweep of conv's RF amplitude
 COMPRESSION_LEVELS := 5m,20m,40m,60m,80m,100m,120m

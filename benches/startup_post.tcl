@@ -10,13 +10,14 @@ set times [dict get $table time]
 set period [expr {1.0 / $flo}]
 
 # Band, and the tail that gives the final values
-# The run must stay still over its last 0.5 us, so a level that is still moving is never read
-# as final. A level settling with the slowest time constant seen, about 0.4 us, moves by less
-# than 5 mV there only when it lies within 2 mV of its end.
+# The run must be still at its end. The last 0.5 us is split in two halves, and a tail that
+# shrinks from one half to the next is extrapolated as an exponential, which must leave less
+# than 2 mV to go. A tail that does not shrink must move by less than 0.3 mV.
 set band 10e-3
 set tail 0.2e-6
 set still 0.5e-6
-set drift 5e-3
+set left 2e-3
+set flat 0.3e-3
 
 set common [lmap p [dict get $table v(ifp)] m [dict get $table v(ifn)] {expr {0.5 * ($p + $m)}}]
 set signals [list if_cm $common vb [dict get $table v(iref)] dacref [dict get $table v(xdut.xtop.dacref)]]
@@ -26,21 +27,33 @@ set settled 0.0
 foreach {name values} $signals {
     set strobes [wave::strobe $times $values [expr {0.25 * $period}] $period]
     set final {}
-    set lowest inf
-    set highest -inf
+    set marks [list [expr {$tstop - $still}] [expr {$tstop - 0.5 * $still}] $tstop]
+    set levels {}
     foreach {time value} $strobes {
         if {$time >= $tstop - $tail} {
             lappend final $value
         }
-        if {$time >= $tstop - $still} {
-            set lowest [expr {min($lowest, $value)}]
-            set highest [expr {max($highest, $value)}]
+        if {[llength $levels] < 3 && $time >= [lindex $marks [llength $levels]] - $period} {
+            lappend levels $value
         }
     }
     set final [expr {[tcl::mathop::+ {*}$final] / [llength $final]}]
-    if {$highest - $lowest > $drift} {
-        puts stderr [format "startup: %s moves by %.1f mV over the last %.2f us, so the run is too short" \
-            $name [expr {1e3 * ($highest - $lowest)}] [expr {1e6 * $still}]]
+
+    # Extrapolate what the tail has left to go
+    lassign $levels first middle last
+    set earlier [expr {$middle - $first}]
+    set later [expr {$last - $middle}]
+    if {abs($later) < $flat} {
+        set remaining $later
+    } elseif {$earlier * $later > 0 && abs($later) < abs($earlier)} {
+        set ratio [expr {$later / $earlier}]
+        set remaining [expr {$later * $ratio / (1.0 - $ratio)}]
+    } else {
+        set remaining inf
+    }
+    if {abs($remaining) > $left} {
+        puts stderr [format "startup: %s moves by %.2f and %.2f mV over the halves of the last %.2f us, so the run is too short" \
+            $name [expr {1e3 * $earlier}] [expr {1e3 * $later}] [expr {1e6 * $still}]]
         exit 1
     }
     set time [wave::settle $strobes $final $band]

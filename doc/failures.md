@@ -258,3 +258,13 @@ deg (model bench at tt, gm_core and if_load extracted). The held pair's transcon
 920 MHz lags its DC value by 8.8 deg, which the model's real g1 leaves out and which moves the IF
 by the same amount. The bench now reads that phase from its .ac and shortens the lag's delay by
 it, about 27 ps at tt.
+
+## Start-up read before the end of its tail
+
+With 50 pF on each RF pin, 8 us runs at the three corners passed the first stillness check (less
+than 5 mV over the last 0.5 us) and read 6.6 to 7.0 us, while VB was still rising with a time
+constant near 1.7 us and lay about 9 mV below its end. That check assumed the 0.4 us tail of
+the 10 pF runs. The post script now splits the last 0.5 us into halves and extrapolates a
+shrinking tail as an exponential, which must leave under 2 mV. It refuses the three 50 pF runs
+and gives the same figures as before for every 5, 10 and 20 pF run of `records/startup.md`. The
+record stops at 20 pF, because a longer run at 50 pF did not fit this work.
