@@ -5,7 +5,10 @@ shim-rail conversion gain, IF phase and power
 .param flo=915e6 frf=920e6 arf=5m
 .param tlo={1/flo} tedge=40p duty=0.5 skew=0
 .param tsettle=50n twindow=200n
-.csparam flo={flo} frf={frf} tsettle={tsettle} twindow={twindow} supply={vdd}
+* A 20 ps step ceiling reads the gain within 0.01 dB and the IF phase within 0.1 deg of 5 ps
+* at tt, in 60 percent of the time, because the LO edges are breakpoints of their sources
+.param tmax=20p
+.csparam flo={flo} frf={frf} tsettle={tsettle} twindow={twindow} supply={vdd} tmax={tmax}
 
 * supply and reference
 VSUP vdd 0 {vdd}
@@ -49,7 +52,7 @@ set num_threads=1
 
 * run past settling, then keep 200 ns, a whole number of RF, LO and IF periods
 let tstop = tsettle+twindow
-tran 5p $&tstop $&tsettle 5p
+tran 5p $&tstop $&tsettle $&tmax
 
 * time the LO path from the LOP pin to the source nodes
 let half = supply/2
