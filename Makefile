@@ -3,7 +3,11 @@
 CONFIG := signoff/shim_rail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-JOBS ?=
+# One job more than the cores. signoff shares its jobs among the planted faults, and the
+# trim-procedure fault is a test command that ends within seconds, so the other two faults then
+# each rerun their row at the three corners at once. nproc is asked without the exported
+# OMP_NUM_THREADS, which it would otherwise report.
+JOBS ?= $(shell echo $$(( $$(env -u OMP_NUM_THREADS nproc) + 1 )))
 
 # Crossings and the figures that their report lists beside the rows
 CROSSINGS := ss_wcs_hot,ff_bcs_cold,ff_wcs_hot
@@ -83,17 +87,36 @@ trim_unit:
 	tclsh tests/all.tcl -file trim.test
 
 # Sign off every configuration with its wall time, then show what is still open
+# The drawn leaves' configurations are short and run side by side before the macro's.
+LEAF_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 signoff: layout model
 	@mkdir -p build
-	@status=0; : > build/verdicts; for config in $(CONFIGS); do \
+	@status=0; : > build/verdicts; \
+	for config in $(LEAF_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    rm -f build/signoff_$$name.code; \
+	    ( start=$$(date +%s); \
+	      signoff run $$config > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.code; \
+	      echo $$(( $$(date +%s) - start )) > build/signoff_$$name.seconds ) & \
+	done; wait; \
+	for config in $(LEAF_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    start=$$(date +%s); \
-	    signoff run $(if $(JOBS),-j $(JOBS)) $$config 2>&1 | tee build/signoff.log; \
-	    test $${PIPESTATUS[0]} -eq 0 || status=1; \
-	    seconds=$$(( $$(date +%s) - start )); \
+	    cat build/signoff_$$name.log; \
+	    test "$$(cat build/signoff_$$name.code)" = 0 || status=1; \
+	    seconds=$$(cat build/signoff_$$name.seconds); \
 	    echo "== $$config took $$seconds s"; \
-	    echo "$$config: $$(tail -n 1 build/signoff.log) ($$seconds s)" >> build/verdicts; \
-	done; exit $$status
+	    echo "$$config: $$(tail -n 1 build/signoff_$$name.log) ($$seconds s)" >> build/verdicts; \
+	done; \
+	echo "== signoff run $(CONFIG)"; \
+	start=$$(date +%s); \
+	signoff run $(if $(JOBS),-j $(JOBS)) $(CONFIG) 2>&1 | tee build/signoff.log; \
+	test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	seconds=$$(( $$(date +%s) - start )); \
+	echo "== $(CONFIG) took $$seconds s"; \
+	echo "$(CONFIG): $$(tail -n 1 build/signoff.log) ($$seconds s)" >> build/verdicts; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"

@@ -288,17 +288,21 @@ set wr_vecnames
     # Write the model card, with the macro's pins around the compiled model
     # IREF returns to VSS through the resistance that puts it at VB with the 10 uA reference.
     # The model has no trim, so the TRIM pins are left open inside.
-    set card [file join $folder shim_rail_model.spice]
-    set channel [open $card w]
-    puts $channel "* shim-rail model, fitted at $env(SIGNOFF_CORNER)
+    # The conversion run reads only the IF phase, which needs no 2 ps step, because the lag
+    # stretches the commutation edge to about a hundred ps
+    foreach {name file step} {card shim_rail_model.spice {} phaseCard shim_rail_phase.spice " maxstep=10e-12"} {
+        set $name [file join $folder $file]
+        set channel [open [set $name] w]
+        puts $channel "* shim-rail model, fitted at $env(SIGNOFF_CORNER)
 .model shim_rail_fit shim_rail_model g1=$g1 g3=$mixerCubic ios=$offset
 + vlo=[dict get $commutation vlo] eta=[dict get $commutation eta] tau=[dict get $commutation tau]
-+ rl=$resistance cl=$capacitance vcm=$commonMode vb=$bias rb=10k
++ rl=$resistance cl=$capacitance vcm=$commonMode vb=$bias rb=10k$step
 .subckt shim_rail VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 NMIX VDD VSS RFP RFN LOP LON IFP IFN shim_rail_fit
 RREF IREF VSS [expr {$bias / 10e-6}]
 .ends shim_rail"
-    close $channel
+        close $channel
+    }
 
     # Check the model's operating point, which must converge without stepping
     set twotoneDeck [retarget [file join $root benches twotone.sp] {shim-rail model two-tone} $card]
@@ -329,7 +333,7 @@ print if_cm
 
     # Run the conversion bench on the model and on the transistors
     set conversion [file join $root benches conv.sp]
-    foreach {name view strict drop} [list model_conv $card 1 {{time the LO path from the LOP pin to the source nodes}} \
+    foreach {name view strict drop} [list model_conv $phaseCard 1 {{time the LO path from the LOP pin to the source nodes}} \
             transistor $macro 0 {}] {
         simulate $name [retarget $conversion {shim-rail conversion} $view $drop] $strict
         set env(SIGNOFF_DIR) [file join $folder $name]
