@@ -412,14 +412,17 @@ the RF input, single-tone compression, two-tones and 40 trim samples.
      - The datasheet recommends 10 pF of RF coupling, which costs under 0.1 dB at 920 MHz
        against the 0.1 pF input. The locked row startup holds the bench to 20 us.
      - ``startup`` bench at every corner in ``signoff run`` (@@H1), and ``make startup_record``
-       (``records/startup.md``) against the coupling.
+       (``records/startup.md``, extracted) against the coupling: 2.25 to 2.35 us with 10 pF and
+       3.52 to 3.73 us with 20 pF.
    * - H2
      - A code trimmed into 50 Ohm leaves 10 to 30 mV behind a kilohm driver, because LO
        feedthrough at the gates mixes to DC through the mismatch.
      - major
      - The trim bench takes the driver's resistance as a parameter, and the datasheet tells you
        to trim with your own driver connected and quiet.
-     - ``make trim_driver`` (``records/trim_driver.md``, @@H2).
+     - ``make trim_driver`` (``records/trim_driver.md``, extracted): on three samples a code
+       trimmed with 50 Ohm reads -9.8 to -13.0 mV with 1 kOhm behind each pin, and a code
+       trimmed with its own driver reads 1.3 mV at worst.
    * - H3
      - With IREF absent and the LO running the macro draws power and its outputs leave their
        range, and the datasheet gave no power-down state.
@@ -439,4 +442,6 @@ the RF input, single-tone compression, two-tones and 40 trim samples.
      - The datasheet gives the input 1 dB compression point at each corner beside IIP3, and the
        level range of the recorded IIP3.
      - ``make compression`` (``records/compression.md``): -9.3, -9.9 and -12.1 dBm at tt, slow
-       and fast, every leaf extracted.
+       and fast, every leaf extracted. ``make twotone_range`` (``records/twotone_range.md``,
+       schematic): at fast, -1.76 and -3.45 dBm of IIP3 at -20 and -15 dBm per tone, IM3 slope
+       3.45.

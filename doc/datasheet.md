@@ -2,8 +2,8 @@
 
 shim-rail is a 1.2 V double-balanced downconversion mixer for the 915 MHz receive path of a low-IF
 sensor radio, delivered as a hard macro in IHP SG13G2. You feed it RF at 920 MHz and a
-rail-to-rail LO at 915 MHz, and it gives a differential IF at 5 MHz with @@GAINRANGE dB of
-conversion gain for @@POWERTT mW at typical. Four matched NMOS transconductors take the RF input,
+rail-to-rail LO at 915 MHz, and it gives a differential IF at 5 MHz with 14.5 to 16.7 dB of
+conversion gain for 0.69 mW at typical. Four matched NMOS transconductors take the RF input,
 and each pair is switched on and off at its source node by an inverter that the LO drives, so
 every switch sits at a rail and its noise reaches both outputs equally. A sign-plus-5-bit current
 DAC trims the IF offset in production.
@@ -12,7 +12,7 @@ Every figure below names its view and its run. "Extracted" means that all five l
 (lo_buffer, gm_core, if_load, bias_mirror and trim_dac) are simulated from their C-only
 extraction, with estimated wire loads for the routes between them, "schematic" that every block
 is simulated from its schematic, and "model" that the figure comes from the Verilog-A model.
-Unless a row says otherwise, the run is the clean-clone `.ci/run` at revision @@REV, which calls
+Unless a row says otherwise, the run is the clean-clone `.ci/run` at revision b807c85, which calls
 `signoff run signoff/shim_rail.toml`.
 
 ## Pins
@@ -29,7 +29,7 @@ Unless a row says otherwise, the run is the clean-clone `.ci/run` at revision @@
 
 ## Driving and loading
 
-Couple RFP and RFN to your driver through 10 pF each. The pins sit at VB (@@VBRANGE V over the
+Couple RFP and RFN to your driver through 10 pF each. The pins sit at VB (0.38 to 0.52 V over the
 corners), so a DC-coupled driver would move the bias of the transconductors. The RF input is a
 high impedance, not 100 Ohm, so gain and input power in this datasheet refer to the differential
 pin voltage (input power is that voltage's fundamental into a nominal 100 Ohm). At 920 MHz,
@@ -37,7 +37,9 @@ pin voltage (input power is that voltage's fundamental into a nominal 100 Ohm). 
 
 | Corner | Parallel resistance (kOhm) | Parallel capacitance (fF) | S11 against 100 Ohm (dB) |
 |---|---|---|---|
-@@RFIN
+| tt | 20.4 | 102.6 | -0.08 |
+| slow | 18.2 | 102.8 | -0.09 |
+| fast | 22.7 | 103.8 | -0.08 |
 
 These come from the rfin bench (an .ac between the pins with the LO held in one phase, extracted).
 The on pair and the off pair both load the pins in either phase, so the held phase stands for the
@@ -49,15 +51,21 @@ mismatch samples (`make lo_tolerance`, `records/lo_tolerance.md`, extracted), th
 
 | LO | Gain change (dB) | IF phase (deg) | Offset change (mV) |
 |---|---|---|---|
-@@LOTOL
+| nominal, 50 % duty, 40 ps edges | 0 | 32.5 to 32.8 | 0 |
+| 45 % duty | -0.11 | 32.5 to 32.8 | -1.21 to 0.69 |
+| 55 % duty | -0.11 | 32.5 to 32.8 | -0.69 to 1.21 |
+| 200 ps edges | 0.01 | 45.5 to 45.8 | -0.07 to -0.02 |
+| 50 ps skew, LON late | -0.07 | 31.8 to 32.1 | 0.05 to 0.16 |
 
 Sink 10 uA into IREF. Each output is specified with 0.3 pF to ground. The IF pole with that load
-is @@POLES (cmloop, extracted). The outputs sit at the common mode set by the absorbers, which
+is 29.0 MHz at tt, 40.8 MHz at slow and 22.6 MHz at fast (cmloop, extracted). The outputs sit at the common mode set by the absorbers, which
 follows VDD less a PMOS source-gate voltage.
 
 | Corner | IF common mode (V) | View and run |
 |---|---|---|
-@@IFCM
+| tt | 0.665 | conv, extracted |
+| slow | 0.497 | conv, extracted |
+| fast | 0.848 | conv, extracted |
 | crossings | 0.53 to 0.62 | `make crossings`, gm_core and if_load extracted, at revision 073a05f |
 
 Neither a plain NMOS nor a plain PMOS input pair can be DC-coupled over that range, so you should
@@ -76,12 +84,18 @@ all three stay within 10 mV of their final values.
 
 | Corner | Start-up (us) | Limit (us) | View |
 |---|---|---|---|
-@@STARTUP
+| tt | 2.30 | 20 | extracted |
+| slow | 2.35 | 20 | extracted |
+| fast | 2.25 | 20 | extracted |
 
 The time grows with the coupling, because the reference charges it (`make startup_record`,
 `records/startup.md`, extracted):
 
-@@STARTUPTABLE
+| Coupling per pin | tt (us) | slow (us) | fast (us) |
+|---|---|---|---|
+| 5 pF | 1.74 | 1.71 | 1.73 |
+| 10 pF | 2.30 | 2.35 | 2.25 |
+| 20 pF | 3.59 | 3.73 | 3.52 |
 
 With the 10 nF that the first datasheet recommended, the macro takes over a millisecond to start,
 so keep the coupling near 10 pF. Power up, wait at least 10 us with 10 pF before the first trim
@@ -102,7 +116,9 @@ power and the outputs rise out of their range. Both states come from the standby
 
 | Corner | Supply current, LO stopped and IREF off (nA) | IF level (V) | Power, IREF off and LO running (uW) | IF level (V) |
 |---|---|---|---|---|
-@@STANDBY
+| tt | 20.1 | 1.06 | 422 | 1.06 |
+| slow | 2.6 | 0.85 | 341 | 0.85 |
+| fast | 741 | 1.18 | 515 | 1.18 |
 
 ## Performance
 
@@ -112,11 +128,27 @@ rsil rises by 3100 ppm/K.
 
 | Row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-@@PERF
+| IF phase against RF times LO (deg) | at most 90 | 32.6 | 53.8 | 20.7 | extracted |
+| conversion gain at 5 MHz (dB) | at least 12 | 15.86 | 14.50 | 16.68 | extracted |
+| supply power, LO buffer and IREF included (mW) | at most 0.85 at tt | 0.694 | 0.546 | 0.848 | extracted |
+| input-referred noise at 5 MHz, estimate (nV/rtHz) | at most 25, stretch 15 | 12.59 | 10.37 | 14.70 | extracted |
+| common-mode loop phase margin (deg) | at least 60 | 100.5 | 97.1 | 101.8 | extracted |
+| start-up from a 1 us supply ramp, 10 pF coupling (us) | at most 20 | 2.30 | 2.35 | 2.25 | extracted |
+| trimmed offset, worst of 20 samples (mV) | at most 3 | 1.56 | | | extracted |
+| held offset over supply and temperature, worst of 20 (mV) | at most 15 | 4.68 | | | extracted |
+| IIP3 (dBm) | at least -4, stretch +2 | 1.93 | 1.68 | -0.01 | model, fitted to extracted |
+| model gain against transistors (dB) | at most 0.5 | 0.168 | 0.246 | 0.103 | model and extracted |
+| RF input capacitance at 920 MHz (fF), the project's row | at most 200 | 102.6 | 102.8 | 103.8 | extracted |
+| power-down current (nA), the project's row | at most 2000 | 20.1 | 2.6 | 741 | extracted |
 
 The noise figure is an estimate from .noise with the switches held in one LO phase and the
 voltage density scaled by pi/2, because ngspice has no periodic noise analysis. Every row is met
-at every corner. @@STRETCH
+at every corner. The IIP3 stretch row of +2 dBm is missed at every corner, by 0.07 dB at tt and 2.0 dB
+at fast. The noise stretch row of 15 nV/rtHz is met at the three corners (14.70 nV/rtHz at fast)
+but was missed at the ss, wcs, 85 C crossing (15.35 nV/rtHz, `make crossings` at revision
+073a05f, gm_core and if_load extracted). The power-down current's operating point converges only
+through ngspice's transient fallback, because VB and the switched source nodes float with IREF
+off, and signoff notes that a node may be unsettled there.
 
 ![Conversion gain and IF phase against RF frequency](conversion.png)
 
@@ -152,7 +184,10 @@ with its drains held reads +6.5 dBm at tt, while the whole macro reads +2.1 dBm.
 
 Both columns of that table are on the schematic, the model column at revision e15830b before
 the model had its LO lag. The recorded IIP3 holds from -35 to -25 dBm per tone, where the IM3
-slope reads 3.00 to 3.09. @@RANGE
+slope reads 3.00 to 3.09. Above it the IM3 slope steepens. At the fast corner, tones of -20 and -15 dBm read IIP3 of -1.76
+and -3.45 dBm with an IM3 slope of 3.45 (`make twotone_range`, `records/twotone_range.md`,
+schematic). Use the IIP3 for levels up to about -25 dBm per tone and the compression point above
+that.
 
 ## Offset trim
 
@@ -162,7 +197,13 @@ each trial by its signed change, so a reversed sign or bit stops it with an erro
 
 | Figure | Value |
 |---|---|
-@@TRIM
+| untrimmed offset mean, 20 samples (mV) | 1.91 |
+| untrimmed offset sigma (mV) | 9.01 |
+| worst untrimmed offset (mV) | 17.95 |
+| worst trimmed offset (mV) | 1.56 |
+| worst held offset, 1.08 to 1.32 V and -40 to 85 C (mV) | 4.68 |
+| codes with TRIM5 set | 7 of 20 |
+| largest magnitude code | 6 |
 
 These come from `records/trim_report.md`, which reads the 20 fixed-seed samples of the CI run
 (extracted).
@@ -170,13 +211,17 @@ These come from `records/trim_report.md`, which reads the 20 fixed-seed samples 
 ![Offset before and after trim](trim_offset.png)
 
 The histogram is drawn by the trim step of `make plots` from the table that `make trim_report`
-wrote from the 20 samples of the CI run at revision e15830b, with gm_core and if_load extracted.
+wrote from the 20 samples of the same CI run, every leaf extracted. The earlier run with three
+leaves on their schematics (revision e15830b) read an untrimmed sigma of 10.55 mV. The extraction
+splits each device into one instance per finger, each with a mismatch draw of its own, so the two
+runs draw different samples.
 
 Trim with your own RF driver connected and quiet. LO feedthrough at the gates mixes to DC through
 each die's mismatch, and how much of it reaches the IF depends on the impedance behind the
 coupling. A code trimmed into 50 Ohm reads -9.8 to -13.0 mV behind 1 kOhm and -16.6 to -23.3 mV
 behind 10 kOhm on three samples, while a code trimmed behind its own driver reads 1.3 mV at worst
-(`make trim_driver`, `records/trim_driver.md`, extracted, 10 nF coupling).
+(`make trim_driver`, `records/trim_driver.md`, extracted). The trim bench couples the pins through
+10 nF, which at the LO frequency differs from the recommended 10 pF by 17 Ohm of reactance.
 
 | Trimmed with | Read with 50 Ohm (mV) | 200 Ohm (mV) | 1 kOhm (mV) | 10 kOhm (mV) |
 |---|---|---|---|---|
@@ -205,11 +250,24 @@ the CI run.
 
 | Parameter | Meaning | tt | slow | fast |
 |---|---|---|---|---|
-@@MODEL
+| g1 (mS) | transconductance of the on pair at 920 MHz | 1.393 | 1.602 | 1.250 |
+| g3 (mA/V^3) | cubic, output stage included | -5.90 | -7.20 | -8.22 |
+| eta | commutation efficiency over the lagged tanh's share | 1.031 | 1.105 | 1.019 |
+| vlo (mV) | LO voltage of the tanh, a quarter of VDD | 300 | 270 | 330 |
+| tau (ps) | LO lag | 197 | 364 | 146 |
+| rl (kOhm) | load of each output | 7.03 | 5.21 | 8.72 |
+| cl (fF) | macro's own capacitance at each output | 462 | 435 | 490 |
+| vcm (V) | IF common mode of the operating point | 0.649 | 0.475 | 0.833 |
+| vb (V) | RF input bias | 0.442 | 0.523 | 0.376 |
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-@@MODELPHASE
+| delay of the commutated current behind the LO pins (ps) | 156.3 | 209.5 | 131.5 |
+| phase of the pair's transconductance at 920 MHz (deg) | -8.77 | -7.88 | -9.84 |
+| delay that the lag is fitted to (ps) | 129.7 | 185.6 | 101.6 |
+| model IF phase (deg) | 33.28 | 54.36 | 21.42 |
+| transistors' IF phase (deg) | 32.63 | 53.75 | 20.69 |
+| model gain against the transistors (dB) | -0.168 | -0.246 | -0.103 |
 
 The bench stops when the model's IF phase reads 90 degrees or more, the wrong sign.
 
@@ -232,7 +290,11 @@ configuration, which also holds one row on that block alone (SIGNOFF PASS in the
 
 | Cell | Area (um2) | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
-@@CELLS
+| lo_buffer | 148.6 | delay from the LOP pin to DRVA on the slower edge, into gm_core's switch gates (ps) | at most 120 | 56.2 | 83.9 | 42.6 |
+| gm_core | 1259.4 | held-phase gm of one on transconductor, drains at the IF common mode (mS) | at least 1.0 | 1.379 | 1.590 | 1.232 |
+| if_load | 3017.4 | resistance from each output to MID with the output conductances (kOhm) | at least 5.0 | 7.11 | 5.28 | 8.79 |
+| bias_mirror | 832.0 | current of one on transconductor against 12 x IREF, drains held | 0.9 to 1.2 | 1.032 | 0.980 | 1.091 |
+| trim_dac | 1536.7 | worst DNL of 20 mismatch samples (LSB) | at most 0.5 | 0.264 | | |
 
 lo_buffer's two chains are mirror images about the axis between the phases, with the keepers on
 the axis, so DRVA and DRVB leave with equal wire. bias_mirror's replica finger has the
@@ -254,7 +316,7 @@ outside the array.
 ## Verification
 
 Four planted faults are caught in the CI run: LO phases swapped at the buffer (function_tt,
-@@FAULT1 deg), an MB1 drain strap on IFN (LVS of gm_core), pair B drawn and netlisted with 6 fingers
-instead of 12 (model_gain, @@FAULT2 dB), and a trim trial judged against the code-0 reading (the
+147.4 deg), an MB1 drain strap on IFN (LVS of gm_core), pair B drawn and netlisted with 6 fingers
+instead of 12 (model_gain, 1.17 to 1.32 dB), and a trim trial judged against the code-0 reading (the
 trim procedure's tests). The crossings (`records/crossings.md`) and the two-tones
 (`records/twotone.md`) are recorded outside CI, with the earlier views they name.

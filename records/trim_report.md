@@ -1,6 +1,6 @@
 # Trim report
 
-This record is written by `tclsh scripts/trim_report.tcl record build/signoff/shim_rail/spec/trim records/trim_report.md "signoff run signoff/shim_rail.toml" 20` at revision e15830b. It reads the 20 mismatch samples that `signoff run signoff/shim_rail.toml` left in `build/signoff/shim_rail/spec/trim`, one trim bench log per sample.
+This record is written by `tclsh scripts/trim_report.tcl record build/signoff/shim_rail/spec/trim records/trim_report.md "signoff run signoff/shim_rail.toml" 20` at revision 8d7b239. It reads the 20 mismatch samples that `signoff run signoff/shim_rail.toml` left in `build/signoff/shim_rail/spec/trim`, one trim bench log per sample.
 
 Each sample was trimmed at tt and then measured with its code held at four supplies and temperatures. The untrimmed and held offsets are signed readings of V(IFP) - V(IFN), and the trimmed offset is absolute. Sigma is the sample standard deviation, divided by N - 1.
 
@@ -8,36 +8,36 @@ Each sample was trimmed at tt and then measured with its code held at four suppl
 
 | Figure | Value | Sample |
 |---|---|---|
-| untrimmed offset mean (mV) | -2.05 | |
-| untrimmed offset sigma (mV) | 10.55 | |
-| worst untrimmed offset (mV) | 34.84 | 16 |
-| worst trimmed offset (mV) | 1.48 | 7 |
-| worst held offset (mV) | 6.95 at 1.32 V and -40 C | 16 |
-| codes with TRIM5 set | 14 of 20 | |
-| largest magnitude | 12 | 16 |
+| untrimmed offset mean (mV) | 1.91 | |
+| untrimmed offset sigma (mV) | 9.01 | |
+| worst untrimmed offset (mV) | 17.95 | 7 |
+| worst trimmed offset (mV) | 1.56 | 10 |
+| worst held offset (mV) | 4.68 at 1.08 V and 85 C | 12 |
+| codes with TRIM5 set | 7 of 20 | |
+| largest magnitude | 6 | 7 |
 | codes in range | 20 of 20 | |
 
 ## Samples
 
 | Sample | Untrimmed (mV) | Code | Trimmed (mV) | Worst held (mV) |
 |---|---|---|---|---|
-| 1 | -12.25 | 36 | 1.00 | -3.38 |
-| 2 | -4.70 | 34 | 1.39 | 3.10 |
-| 3 | 2.84 | 1 | 0.03 | 0.17 |
-| 4 | -4.81 | 34 | 1.03 | 2.07 |
-| 5 | -10.45 | 36 | 1.09 | 4.30 |
-| 6 | 3.43 | 1 | 0.54 | 1.98 |
-| 7 | -13.45 | 36 | 1.48 | -3.41 |
-| 8 | 1.22 | 0 | 1.22 | 2.09 |
-| 9 | -5.06 | 34 | 1.08 | 2.79 |
-| 10 | -3.39 | 33 | 0.48 | -1.59 |
-| 11 | -2.75 | 33 | 0.35 | 0.79 |
-| 12 | 4.88 | 2 | 1.06 | -2.16 |
-| 13 | -0.12 | 32 | 0.12 | -0.57 |
-| 14 | -5.34 | 34 | 0.34 | 2.16 |
-| 15 | -14.70 | 37 | 0.12 | -2.96 |
-| 16 | 34.84 | 12 | 0.10 | 6.95 |
-| 17 | 5.67 | 2 | 0.06 | 1.50 |
-| 18 | -10.58 | 36 | 1.22 | 3.41 |
-| 19 | -2.01 | 33 | 0.82 | 1.12 |
-| 20 | -4.29 | 33 | 1.28 | -2.25 |
+| 1 | 5.69 | 2 | 0.29 | -0.78 |
+| 2 | 3.34 | 1 | 0.40 | 0.73 |
+| 3 | 7.00 | 2 | 1.26 | 2.84 |
+| 4 | -2.32 | 33 | 0.50 | 1.01 |
+| 5 | 8.86 | 3 | 0.30 | 1.58 |
+| 6 | -8.86 | 35 | 0.43 | -2.31 |
+| 7 | 17.95 | 6 | 0.17 | 3.09 |
+| 8 | -4.75 | 34 | 0.52 | 1.62 |
+| 9 | -11.34 | 36 | 0.29 | 2.63 |
+| 10 | 7.53 | 2 | 1.56 | 1.93 |
+| 11 | -2.59 | 33 | 0.18 | 0.65 |
+| 12 | -16.15 | 38 | 1.38 | 4.68 |
+| 13 | 13.66 | 5 | 0.87 | -3.53 |
+| 14 | 2.96 | 1 | 0.15 | 1.27 |
+| 15 | 2.83 | 1 | 0.07 | -0.30 |
+| 16 | 8.51 | 3 | 0.13 | 1.64 |
+| 17 | 1.42 | 0 | 1.42 | 1.85 |
+| 18 | 3.86 | 1 | 0.98 | 1.30 |
+| 19 | -11.33 | 36 | 0.00 | 1.41 |
+| 20 | 11.96 | 4 | 0.25 | 1.97 |
