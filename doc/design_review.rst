@@ -312,7 +312,7 @@ and the catch of the pair B fault.
        gm_core-and-lo_buffer transient, less the pair's transconductance phase at 920 MHz. The
        bench runs conv on the model and stops when the model's IF phase is 90 degrees or more.
      - ``model`` bench in ``signoff run`` prints ``model_if_phase_deg``,
-       ``transistor_if_phase_deg`` and their difference at every corner (@@M3). The lag's
+       ``transistor_if_phase_deg`` and their difference at every corner (33.28, 54.36 and 21.42 deg against the transistors' 32.63, 53.75 and 20.69 deg at tt, slow and fast, CI run at b807c85, extracted). The lag's
        arithmetic is in ``tests/model_fit.test`` (model-fit-6.1 to 6.7).
    * - M4
      - The model's outputs return to a fixed vcm through rl (about 7 kOhm), while the macro's
@@ -366,7 +366,7 @@ assembled macro and the I/Q mode are not built yet.
      - major
      - Each new configuration holds one short block bench. The start-up bench runs 3.5 us with
        loose tolerances. The macro's and the I/Q configurations are not built yet.
-     - The CI log gives each configuration's time (@@N1).
+     - The CI log gives each configuration's time (clean-clone ``.ci/run`` at b807c85: 1359 s on 8 cores, of which the shim_rail spec check took 1031 s and its three faults 290 s, and the five leaf configurations 17 to 27 s side by side).
    * - N2
      - Image rejection is only ever checked with a perfect LO2.
      - major
@@ -411,7 +411,7 @@ the RF input, single-tone compression, two-tones and 40 trim samples.
      - blocking
      - The datasheet recommends 10 pF of RF coupling, which costs under 0.1 dB at 920 MHz
        against the 0.1 pF input. The locked row startup holds the bench to 20 us.
-     - ``startup`` bench at every corner in ``signoff run`` (@@H1), and ``make startup_record``
+     - ``startup`` bench at every corner in ``signoff run`` (2.30, 2.35 and 2.25 us at tt, slow and fast with 10 pF, CI run at b807c85, extracted), and ``make startup_record``
        (``records/startup.md``, extracted) against the coupling: 2.25 to 2.35 us with 10 pF and
        3.52 to 3.73 us with 20 pF.
    * - H2
@@ -429,13 +429,13 @@ the RF input, single-tone compression, two-tones and 40 trim samples.
      - major
      - The datasheet gives the power-down state (LO stopped, IREF off) and the state without
        IREF, at the three corners.
-     - ``standby`` bench at every corner in ``signoff run`` (@@H3).
+     - ``standby`` bench at every corner in ``signoff run`` (LO stopped and IREF off 20.1 nA, 2.6 nA and 741 nA, IREF off with the LO running 422, 341 and 515 uW with the outputs at 1.06, 0.85 and 1.18 V, at tt, slow and fast, CI run at b807c85, extracted), held by the project's row power_down_current.
    * - H4
      - The RF input is about 20 kOhm in parallel with 0.1 pF, not 100 Ohm.
      - minor
      - The datasheet gives the input impedance at each corner, and says that gain and input
        power refer to the pin voltage.
-     - ``rfin`` bench at every corner in ``signoff run`` (@@H4).
+     - ``rfin`` bench at every corner in ``signoff run`` (20.4, 18.2 and 22.7 kOhm in parallel with 102.6, 102.8 and 103.8 fF at tt, slow and fast, CI run at b807c85, extracted), held by the project's row rf_input_capacitance.
    * - H5
      - The datasheet gives IIP3 but no compression point.
      - minor
