@@ -29,107 +29,135 @@ threshold meet.
 
 ## Results
 
-The figures below come from `signoff run signoff/shim_rail.toml` in a clean-clone run of
-`.ci/run`, with gm_core and if_load drawn by `layout/core.tcl` and simulated from their C-only
-extraction (marked extracted). lo_buffer, bias_mirror and trim_dac are not drawn and are simulated
-from their schematics with estimated route loads between the blocks. signoff's own table calls
-these runs "on the schematic", because three of the five blocks have no layout, while its log
-names gm_core and if_load as extracted by Magic. Corners are those of the specification: tt
-(1.2 V, 27 C), slow (ss, 1.08 V, -40 C, bcs passives) and fast (ff, 1.32 V, 85 C, wcs passives).
+The figures below come from `signoff run signoff/shim_rail.toml` in the clean-clone run of
+`.ci/run` at revision b807c85. All five leaves are drawn and simulated from their C-only
+extraction (marked extracted), with estimated loads for the routes between them, each named in
+`circuits/shim_rail.spice`. signoff's log calls these "configured netlists". Corners are those of
+the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, bcs passives) and fast (ff,
+1.32 V, 85 C, wcs passives).
 
 | Row | Figure | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| function_tt, function | IF phase against RF times LO (deg) | at most 90 | 30.0 | 49.1 | 19.0 | met, extracted |
-| gain | conversion gain from the RF pin voltage (dB) | at least 12 | 15.87 | 14.51 | 16.69 | met, extracted |
-| power | supply power, LO buffer and IREF included (mW) | at most 0.85 at tt | 0.673 | 0.528 | 0.824 | met, extracted |
+| function_tt, function | IF phase against RF times LO (deg) | at most 90 | 32.6 | 53.8 | 20.7 | met, extracted |
+| gain | conversion gain from the RF pin voltage (dB) | at least 12 | 15.86 | 14.50 | 16.68 | met, extracted |
+| power | supply power, LO buffer and IREF included (mW) | at most 0.85 at tt | 0.694 | 0.546 | 0.848 | met, extracted |
 | noise | input-referred noise at 5 MHz, estimate (nV/rtHz) | at most 25 (stretch 15) | 12.59 | 10.37 | 14.70 | met, extracted |
 | cm_stability | common-mode loop phase margin (deg) | at least 60 | 100.5 | 97.1 | 101.8 | met, extracted |
-| offset_trimmed | worst trimmed offset of 20 samples (mV) | at most 3 | 1.48 | | | met, extracted |
-| offset_held | worst held offset of 20 samples (mV) | at most 15 | 6.95 | | | met, extracted |
-| iip3 | IIP3 of the Verilog-A model, tones at 5.0 and 5.4 MHz IF (dBm) | at least -4 (stretch +2) | 1.92 | 1.67 | -0.01 | met, model fitted to extracted; stretch missed |
-| model_gain | model gain against the transistors' conversion run (dB) | at most 0.5 | 0.157 | 0.226 | 0.104 | met, model and extracted |
+| startup | start-up from a 1 us supply ramp, 10 pF RF coupling (us) | at most 20 | 2.30 | 2.35 | 2.25 | met, extracted |
+| offset_trimmed | worst trimmed offset of 20 samples (mV) | at most 3 | 1.56 | | | met, extracted |
+| offset_held | worst held offset of 20 samples (mV) | at most 15 | 4.68 | | | met, extracted |
+| iip3 | IIP3 of the Verilog-A model, tones at 5.0 and 5.4 MHz IF (dBm) | at least -4 (stretch +2) | 1.93 | 1.68 | -0.01 | met, model fitted to extracted; stretch missed |
+| model_gain | model gain against the transistors' conversion run (dB) | at most 0.5 | 0.168 | 0.246 | 0.103 | met, model and extracted |
+| rf_input_capacitance | RF input capacitance at 920 MHz, the project's row (fF) | at most 200 | 102.6 | 102.8 | 103.8 | met, extracted |
+| power_down_current | supply current, LO stopped and IREF off, the project's row (nA) | at most 2000 | 20.1 | 2.6 | 741 | met, extracted |
 
 The benches print more than their rows judge. These figures come from the same run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| LO path from the LOP pin to SRCA (ps) | 96.4 | 145.6 | 72.3 |
-| IF common mode (V) | 0.664 | 0.496 | 0.848 |
-| held-phase gain at 5 MHz (V/V) | 9.55 | 8.20 | 10.49 |
+| LO path from the LOP pin to SRCA (ps) | 105.3 | 161.8 | 78.1 |
+| IF common mode (V) | 0.665 | 0.497 | 0.848 |
+| held-phase gain at 5 MHz (V/V) | 9.54 | 8.20 | 10.48 |
 | absorber saturation margin, from nets (mV) | 354.6 | 440.0 | 264.1 |
 | common-mode loop gain at 10 kHz (dB) | 27.8 | 28.1 | 27.9 |
-| common-mode loop crossover (MHz) | 165 | 179 | 163 |
-| IF pole with 0.3 pF per output (MHz) | 29.1 | 40.8 | 22.7 |
-| worst rppd, referred to the pins (nV/rtHz) | 0.063 | 0.059 | 0.066 |
-| both rsil loads, referred to the pins (nV/rtHz) | 1.18 | 1.09 | 1.25 |
+| IF pole with 0.3 pF per output (MHz) | 29.0 | 40.8 | 22.6 |
+| RF input resistance in parallel (kOhm) | 20.4 | 18.2 | 22.7 |
+| power with IREF off and the LO running (uW) | 422 | 341 | 515 |
+| IF level with IREF off and the LO running (V) | 1.06 | 0.85 | 1.18 |
+| model IF phase against the transistors' (deg) | +0.65 | +0.61 | +0.73 |
 
-Over the 20 mismatch samples at tt the untrimmed offset has a mean of -2.05 mV and a sigma of
-10.55 mV, and the worst untrimmed sample reads 34.84 mV. The chosen codes set TRIM5 on 14 of the
-samples and a magnitude of at most 12. The
-noise figure is an estimate from .noise with the switches held in one LO phase and the voltage
-density scaled by pi/2, because ngspice has no periodic noise analysis. The on transconductor's
-drain current is a device probe, so it comes from `make probe` on the schematic (123.5, 117.1
-and 130.8 uA at tt, slow and fast), outside CI.
+Over the 20 mismatch samples at tt the untrimmed offset has a mean of 1.91 mV and a sigma of
+9.01 mV, and the worst untrimmed sample reads 17.95 mV (`records/trim_report.md`, from this run's
+samples). The noise figure is an estimate from .noise with the switches held in one LO phase and
+the voltage density scaled by pi/2, because ngspice has no periodic noise analysis. The on
+transconductor's drain current is a device probe, so it comes from `make probe` on the schematic
+(123.5, 117.1 and 130.8 uA at tt, slow and fast), outside CI. The power-down current's operating
+point converges only through ngspice's transient fallback, because VB and the switched source
+nodes float with IREF off, and signoff notes it.
 
 Every row of the specification is met at every corner, and `signoff/pending` is empty. The IIP3
-stretch row of +2 dBm is missed at every corner (1.92, 1.67 and -0.01 dBm); stretch rows gate
-nothing. The trim figures above are in `records/trim_report.md`, written from this run's 20
-samples.
+stretch row of +2 dBm is missed at every corner (1.93, 1.68 and -0.01 dBm); stretch rows gate
+nothing. Drawing lo_buffer, bias_mirror and trim_dac lengthened the LO path by 6 to 16 ps
+and raised the power at tt from 0.673 to 0.694 mW against the earlier run at e15830b.
 
 ### Model
 
 `model/shim_rail.va` is the Verilog-A model, compiled by OpenVAF (`make model`, which `make test`
 runs first). Its differential IF current is tanh-commutated transconductance with a cubic term and
 an offset current, half into each output, each loaded by rl and cl to the IF common mode of the
-transistors' operating point. The model bench (`benches/model_bench.tcl`) fits it at each corner
-from block runs of the same corner: g1 and the transconductor's cubic from a DC sweep of pair A
-with its drains held, scaled to the pair's transconductance at 920 MHz by an .ac; the output
-stage's own cubic from a sweep of the same pair into if_load, referred to the running mixer's IF
-swing; rl and cl from an .ac of if_load driven by the held pair; and the commutation efficiency
-from gm_core driven by lo_buffer. It then runs the two-tone deck on the model and the conversion
-deck on the transistors. `doc/datasheet.md` gives the fitted values and what the model leaves out.
-
+transistors' operating point. The LO drive reaches the tanh through a first-order lag held in an
+internal node. The model bench (`benches/model_bench.tcl`) fits it at each corner from block runs
+of the same corner: g1 and the transconductor's cubic from a DC sweep of pair A with its drains
+held, scaled to the pair's transconductance at 920 MHz by an .ac; the output stage's own cubic
+from a sweep of the same pair into if_load, referred to the running mixer's IF swing; rl and cl
+from an .ac of if_load driven by the held pair; the commutation efficiency and the lag from
+gm_core driven by lo_buffer, the lag less the pair's phase at 920 MHz. It then runs the two-tone
+and conversion decks on the model and the conversion deck on the transistors, and stops on a
+model whose IF phase is 90 degrees or more. `doc/datasheet.md` gives the fitted values and what
+the model leaves out.
 
 ### Drawn cells
 
-`layout/core.tcl` draws both cells from the kit's device generators. Each has its own sign-off
-configuration of kind analog, with zero DRC errors in the kit's KLayout deck, an LVS match, and
-one row on its own extraction, from the same CI run.
+Each leaf is drawn from the kit's device generators by a short Magic script (`layout/core.tcl`
+for gm_core and if_load, and `layout/lo_buffer.tcl`, `layout/bias_mirror.tcl` and
+`layout/trim_dac.tcl`), with the shared drawing procedures in `layout/draw.tcl`. Each has its own
+sign-off configuration of kind analog, with zero DRC errors in the kit's KLayout deck, an LVS
+match, and one row on its own extraction, from the same CI run.
 
 | Cell | Area (um2) | Wiring (fF) | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|---|
+| lo_buffer | 148.6 | 24.0 | delay from the LOP pin to DRVA on the slower edge, into gm_core's switch gates (ps) | at most 120 | 56.2 | 83.9 | 42.6 |
 | gm_core | 1259.4 | 133.8 | held-phase gm of one on transconductor, drains at the IF common mode (mS) | at least 1.0 | 1.379 | 1.590 | 1.232 |
 | if_load | 3017.4 | 337.9 | resistance from each output to MID with the absorber's and the on pair's output conductance (kOhm) | at least 5.0 | 7.11 | 5.28 | 8.79 |
+| bias_mirror | 832.0 | 25.8 | current of one on transconductor against 12 x IREF, drains held (ratio) | 0.9 to 1.2 | 1.032 | 0.980 | 1.091 |
+| trim_dac | 1536.7 | 125.2 | worst DNL of 20 mismatch samples at tt (LSB) | at most 0.5 | 0.264 | | |
 
-gm_core places the 48 transconductor fingers of 2 um by 0.75 um in two rows in common centroid,
-with a dummy at each row end and each switch inverter beside its own pair's source bus.
+lo_buffer's two chains are mirror images about the axis between the phases, with the keepers on
+the axis. gm_core places the 48 transconductor fingers of 2 um by 0.75 um in two rows in common
+centroid, with a dummy at each row end and each switch inverter beside its own pair's source bus.
 if_load holds the two rsil loads as interleaved segments with dummies, the two cap_cmim across
-them and the absorbers as one interdigitated pair. The planted fault `tests/faults/mb1_drain_on_ifn.patch`
-moves one IF drain strap of MB1 to IFN and is caught by LVS.
+them and the absorbers as one interdigitated pair. bias_mirror's replica finger has the
+transconductor finger's size and orientation, beside the series stack of the DAC reference sink,
+and its rppd resistors are placed as read-only GDS cells that keep the kit's marker layer.
+trim_dac's 34 unit PMOS form one common-centroid array in a ring of dummies, each bit's units in
+pairs about the centre. The planted fault `tests/faults/mb1_drain_on_ifn.patch` moves one IF
+drain strap of MB1 to IFN and is caught by LVS.
+
+![lo_buffer layout](doc/lo_buffer.png)
 
 ![gm_core layout](doc/gm_core.png)
 
 ![if_load layout](doc/if_load.png)
 
+![bias_mirror layout](doc/bias_mirror.png)
+
+![trim_dac layout](doc/trim_dac.png)
+
 The pictures are made by `make layout_png` from the GDS that `signoff extract` writes.
 
 ### Records
 
-Runs too long for CI are make targets that write a committed record naming its command.
+Runs too long for CI are make targets that write a committed record naming its command and
+revision.
 
 | Record | Command | Result |
 |---|---|---|
-| `records/twotone.md` | `make twotone` | the whole macro and the model fitted to it, on the schematic, tones at 920.0 and 920.4 MHz, -35 and -25 dBm per tone. Transistors +2.09, +2.15 and -0.31 dBm at tt, slow and fast, IM3 slope 3.00 to 3.09. Model +1.95, +1.71 and -0.02 dBm, within 1 dB at every corner (the specification checks tt) |
-| `records/trim_report.md` | `make trim_report` | the 20 trim samples of the CI run at e15830b: untrimmed mean -2.05 mV and sigma 10.55 mV, worst trimmed 1.48 mV, worst held 6.95 mV |
-| `records/sweeps.md` | `make plots` | conv from 920 to 970 MHz RF and noise from 0.1 to 100 MHz at the three corners, extracted, and the datasheet plots in `doc/` |
-| `records/crossings.md` | `make crossings` | conv, noise, cmloop and the lo_buffer and trim_dac block benches at the three crossings, on the extracted core. Gain 15.47, 14.99 and 15.91 dB, IF phase 46.3, 32.3 and 28.9 deg, noise 15.35, 9.94 and 14.87 nV/rtHz, phase margin 100.9, 98.0 and 101.6 deg at ss_wcs_hot, ff_bcs_cold and ff_wcs_hot, every row met |
+| `records/startup.md` | `make startup_record` | start-up with 5, 10 and 20 pF on each RF pin, extracted: 1.71 to 1.74, 2.25 to 2.35 and 3.52 to 3.73 us over the three corners |
+| `records/compression.md` | `make compression` | conv at seven RF levels, extracted: input 1 dB compression at -9.3, -9.9 and -12.1 dBm at tt, slow and fast |
+| `records/trim_driver.md` | `make trim_driver` | three samples trimmed with 50, 200 and 1000 Ohm behind each pin, extracted: a 50 Ohm code reads -9.8 to -13.0 mV with 1 kOhm, a code trimmed with its own driver 1.3 mV at worst |
+| `records/lo_tolerance.md` | `make lo_tolerance` | conv at tt on three samples, extracted: 45 and 55 % duty cost 0.11 dB and move the offset by up to 1.21 mV, 200 ps edges add 13 deg of IF phase, 50 ps of skew costs 0.07 dB |
+| `records/twotone_range.md` | `make twotone_range` | the transistor two-tone at fast, schematic: IIP3 -1.76 and -3.45 dBm at -20 and -15 dBm per tone, IM3 slope 3.45 |
+| `records/twotone.md` | `make twotone` | the whole macro and the model fitted to it, on the schematic, tones at 920.0 and 920.4 MHz, -35 and -25 dBm per tone. Transistors +2.09, +2.15 and -0.31 dBm at tt, slow and fast, IM3 slope 3.00 to 3.09. Model +1.95, +1.71 and -0.02 dBm at revision e15830b, before its LO lag, within 1 dB at every corner (the specification checks tt) |
+| `records/trim_report.md` | `make trim_report` | the 20 trim samples of the CI run at b807c85: untrimmed mean 1.91 mV and sigma 9.01 mV, worst trimmed 1.56 mV, worst held 4.68 mV |
+| `records/sweeps.md` | `make plots` | conv from 920 to 970 MHz RF and noise from 0.1 to 100 MHz at the three corners, gm_core and if_load extracted at revision 5dd68b3, and the datasheet plots in `doc/` |
+| `records/crossings.md` | `make crossings` | conv, noise, cmloop and the lo_buffer and trim_dac block benches at the three crossings, gm_core and if_load extracted at revision 073a05f. Gain 15.47, 14.99 and 15.91 dB, IF phase 46.3, 32.3 and 28.9 deg, noise 15.35, 9.94 and 14.87 nV/rtHz, phase margin 100.9, 98.0 and 101.6 deg at ss_wcs_hot, ff_bcs_cold and ff_wcs_hot, every row met |
 
 ## Ports
 
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V nominal, 1.08 V to 1.32 V |
-| RFP, RFN | input | RF, biased inside at VB through rppd resistors, so the driver must be AC-coupled |
+| RFP, RFN | input | RF, biased inside at VB through rppd resistors, so the driver must be AC-coupled, through 10 pF on each pin for a start-up within 2.4 us |
 | LOP, LON | input | complementary rail-to-rail LO squares |
 | IFP, IFN | output | IF, specified with 0.3 pF on each, common mode 0.50 V (slow) to 0.85 V (fast) |
 | IREF | input | 10 uA reference current flowing into the pin |
@@ -176,15 +204,25 @@ means that everything that failed stands in `signoff/pending`.
 | `make lo_tolerance` | conv at tt on three mismatch samples with 45 and 55 % LO duty, 200 ps edges and 50 ps skew, writing `records/lo_tolerance.md` |
 | `make twotone_range` | the transistor two-tone at -20 and -15 dBm per tone at fast, writing `records/twotone_range.md` |
 
-A second clean-clone `.ci/run`, of revision c372f9a after the records and documents, passed in
-1151 s with every configuration at SIGNOFF PASS. In the clean-clone run behind the figures above (revision e15830b), `.ci/run` took 1195 s on
-8 cores while a three-core model run shared the machine for part of it. The shim_rail spec check
-took 636 s, its three planted faults 540 s, and the gm_core and if_load configurations 8 s and
-6 s. The faults are caught as follows: swapped LO phases by function_tt (150 deg), pair B drawn
-and netlisted with 6 fingers instead of 12 by model_gain (1.18 to 1.32 dB), a trim trial judged
-against the code-0 reading by the trim procedure's tests (`make trim_unit`), and, in the gm_core
-configuration, an MB1 drain strap on IFN by LVS. `make test` prints each
-configuration's time.
+The clean-clone `.ci/run` at revision b807c85 passed in 1359 s (22.7 minutes) on 8 cores with an
+empty HOME, every configuration at SIGNOFF PASS. `make test` prints each configuration's time.
+
+| Configuration | Time (s) | Content |
+|---|---|---|
+| `signoff/bias_mirror.toml` | 17 | DRC, LVS and extraction of bias_mirror and gm_core, the mirror row at three corners |
+| `signoff/gm_core.toml` | 23 | DRC, LVS and extraction of gm_core, the gm row, the drain-strap fault |
+| `signoff/if_load.toml` | 17 | DRC, LVS and extraction of if_load, the load row |
+| `signoff/lo_buffer.toml` | 27 | DRC, LVS and extraction of lo_buffer and gm_core, the delay row |
+| `signoff/trim_dac.toml` | 20 | DRC, LVS and extraction of trim_dac, the DNL row over 20 samples |
+| `signoff/shim_rail.toml` | 1321 | the spec check (1031 s) and three planted faults (290 s) |
+
+The five leaf configurations run side by side before the macro's, so together they take about
+30 s. signoff shares its jobs among the planted faults, so `make test` gives it one job more than
+the machine's cores, and each fault then reruns its row at the three corners at once. The faults
+are caught as follows: swapped LO phases by function_tt (147.4 deg), pair B drawn and netlisted
+with 6 fingers instead of 12 by model_gain (1.17 to 1.32 dB), a trim trial judged against the
+code-0 reading by the trim procedure's tests (`make trim_unit`), and, in the gm_core
+configuration, an MB1 drain strap on IFN by LVS.
 
 The trim procedure is `trim/trim.tcl`. It reads the offset at code 0, picks the sign, sets the
 magnitude from TRIM4 down and judges every trial by its signed change, so a reversed sign or bit
