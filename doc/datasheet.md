@@ -97,8 +97,8 @@ The time grows with the coupling, because the reference charges it (`make startu
 | 10 pF | 2.30 | 2.35 | 2.25 |
 | 20 pF | 3.59 | 3.73 | 3.52 |
 
-With the 10 nF that the first datasheet recommended, the macro takes over a millisecond to start,
-so keep the coupling near 10 pF. Power up, wait at least 10 us with 10 pF before the first trim
+With the 10 nF that the first datasheet recommended, the reference alone must charge 20 nF to
+about 0.45 V, which takes about 0.9 ms by that charge alone, so keep the coupling near 10 pF. Power up, wait at least 10 us with 10 pF before the first trim
 reading, and scale the wait with the table above for a larger coupling.
 
 The noise figure below comes from a bench that couples the pins through 10 nF. That bench holds
