@@ -217,6 +217,8 @@ proc model_fit::lo_drive {vlo swing edge period tau} {
     return [dict create share [expr {$fundamental / (4.0 / $pi)}] delay $delay]
 }
 
+# LO fundamental of tanh(v_LO / vlo), as a share of an ideal square's
+# v_LO is the differential LO of the bench, a trapezoid between -swing and +swing.
 proc model_fit::lo_share {vlo swing edge period} {
     return [dict get [lo_drive $vlo $swing $edge $period 0.0] share]
 }
@@ -243,6 +245,10 @@ proc model_fit::lag {vlo swing edge period delay} {
     return [expr {0.5 * ($low + $high)}]
 }
 
+# Model vlo, eta and the LO lag for a measured commutation efficiency and delay
+# vlo is held at a quarter of the LO swing, where tanh gives 99.9 percent of a square, and eta
+# carries the measured efficiency, above or below 1. The transistors' own buffer squares the LO,
+# so a vlo fitted to their losses would make the model's gain follow the driver's edges instead.
 proc model_fit::commutation {efficiency swing edge period {delay 0.0}} {
     set efficiency [wave::Number $efficiency "commutation efficiency"]
     if {$efficiency <= 0.0} {
@@ -254,6 +260,7 @@ proc model_fit::commutation {efficiency swing edge period {delay 0.0}} {
     return [dict create vlo $vlo eta [expr {$efficiency / $share}] tau $tau]
 }
 
+# IF gain of the running mixer, from the held pair, its load and the commutation
 proc model_fit::if_gain {g1 efficiency real imaginary} {
     variable pi
     foreach name {g1 efficiency real imaginary} {
