@@ -37,7 +37,7 @@ VINJ joint mid dc 0 ac 0
 VGATE joint cmg dc 0
 IINJ 0 joint dc 0 ac 0
 
-XDUT vdd 0 rfp rfn lop lon ifp ifn iref t5 t4 t3 t2 t1 t0 mid cmg shim_rail_core
+XDUT vdd 0 rfp rfn lop lon ifp ifn iref vdd t5 t4 t3 t2 t1 t0 mid cmg shim_rail_core
 
 * Absorber copies outside the macro, the size of XPP and XPN in if_load. Unity sources copy
 * the macro's VDD, CMG and IFP or IFN onto them, so they load no net of the macro and their

@@ -26,7 +26,7 @@ VDA drva 0 {vdd}
 VDB drvb 0 0
 
 XDUT vdd 0 gp gn drva drvb hp hn gm_core
-XBIAS vdd 0 iref rfp rfn dacref bias_mirror
+XBIAS vdd 0 iref vdd rfp rfn dacref bias_mirror
 
 .control
 set num_threads=1

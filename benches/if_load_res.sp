@@ -20,7 +20,7 @@ VDREF dacref 0 {vdd-0.5}
 
 XDUT vdd 0 ifp ifn mid mid if_load
 XCORE vdd 0 rfp rfn drva drvb ifp ifn gm_core
-XBIAS vdd 0 iref rfp rfn dacref bias_mirror
+XBIAS vdd 0 iref vdd rfp rfn dacref bias_mirror
 
 .control
 set num_threads=1

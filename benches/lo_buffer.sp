@@ -32,10 +32,10 @@ RSN rfsn rfcn 50
 CCP rfcp rfp 10n
 CCN rfcn rfn 10n
 
-XLO vbuf 0 lop lon drva drvb lo_buffer
+XLO vbuf 0 lop lon vbuf drva drvb lo_buffer
 XCORE vcore 0 rfp rfn drva drvb ifp ifn gm_core
 XLOAD vdd 0 ifp ifn mid mid if_load
-XBIAS vdd 0 iref rfp rfn dacref bias_mirror
+XBIAS vdd 0 iref vdd rfp rfn dacref bias_mirror
 
 * The trim DAC's reference diode stands about 0.5 V below VDD
 VDACREF vdd dacref 0.5

@@ -28,9 +28,9 @@ RLON lons lon 50
 VHP hp 0 {vcm}
 VHN hn 0 {vcm}
 
-XLO vdd 0 lop lon drva drvb lo_buffer
+XLO vdd 0 lop lon vdd drva drvb lo_buffer
 XCORE vdd 0 rfp rfn drva drvb hp hn gm_core
-XBIAS vdd 0 iref rfp rfn dacref bias_mirror
+XBIAS vdd 0 iref vdd rfp rfn dacref bias_mirror
 
 .control
 set num_threads=1

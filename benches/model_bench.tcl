@@ -110,7 +110,7 @@ VT1 t1 0 0
 VT0 t0 0 0
 CLP ifp 0 0.3p
 CLN ifn 0 0.3p
-XDUT vdd 0 rfp rfn lop lon ifp ifn iref t5 t4 t3 t2 t1 t0 shim_rail
+XDUT vdd 0 rfp rfn lop lon ifp ifn iref vdd t5 t4 t3 t2 t1 t0 shim_rail
 .control
 set num_threads=1
 op
@@ -234,7 +234,7 @@ VLOP losp 0 pulse(0 {vdd} 0 $edge $edge [expr {$period / 2 - $edge}] $period)
 VLON losn 0 pulse({vdd} 0 0 $edge $edge [expr {$period / 2 - $edge}] $period)
 RLP losp lop 50
 RLN losn lon 50
-XLO vdd 0 lop lon drva drvb lo_buffer
+XLO vdd 0 lop lon vdd drva drvb lo_buffer
 CWDA drva 0 8f
 CWDB drvb 0 8f
 VRP rfp 0 $plus

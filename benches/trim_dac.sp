@@ -22,7 +22,7 @@ VDRVA drva 0 {vdd}
 VDRVB drvb 0 0
 XCORE vdd 0 rfp rfn drva drvb ifp ifn gm_core
 XLOAD vdd 0 ifp ifn mid mid if_load
-XBIAS vdd 0 iref rfp rfn dacref bias_mirror
+XBIAS vdd 0 iref vdd rfp rfn dacref bias_mirror
 CLP ifp 0 0.3p
 CLN ifn 0 0.3p
 

@@ -45,7 +45,7 @@ VT0 t0 0 0
 CLP ifp 0 0.3p
 CLN ifn 0 0.3p
 
-XDUT vdd 0 rfp rfn lop lon ifp ifn iref t5 t4 t3 t2 t1 t0 shim_rail
+XDUT vdd 0 rfp rfn lop lon ifp ifn iref vdd t5 t4 t3 t2 t1 t0 shim_rail
 
 .options method=gear reltol=1e-4
 .save v(rfp) v(rfn) v(ifp) v(ifn)

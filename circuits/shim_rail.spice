@@ -1,11 +1,11 @@
 * shim-rail mixer macro
 
 * Every block with the common-mode joint brought out as MID and CMG
-.subckt shim_rail_core VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MID CMG
-XLO VDD VSS LOP LON DRVA DRVB lo_buffer
+.subckt shim_rail_core VDD VSS RFP RFN LOP LON IFP IFN IREF EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MID CMG
+XLO VDD VSS LOP LON EN DRVA DRVB lo_buffer
 XCORE VDD VSS RFP RFN DRVA DRVB IFP IFN gm_core
 XLOAD VDD VSS IFP IFN MID CMG if_load
-XBIAS VDD VSS IREF RFP RFN DACREF bias_mirror
+XBIAS VDD VSS IREF EN RFP RFN DACREF bias_mirror
 XDAC VDD VSS IFP IFN DACREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_dac
 
 * Routes between blocks, estimated
@@ -21,6 +21,6 @@ CWREF DACREF VSS 4f  ; bias_mirror to the trim_dac reference
 .ends shim_rail_core
 
 * The macro, with the common-mode loop closed
-.subckt shim_rail VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-XTOP VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MID MID shim_rail_core
+.subckt shim_rail VDD VSS RFP RFN LOP LON IFP IFN IREF EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+XTOP VDD VSS RFP RFN LOP LON IFP IFN IREF EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MID MID shim_rail_core
 .ends shim_rail
