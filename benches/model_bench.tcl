@@ -345,11 +345,8 @@ print if_cm
     set transistorGain [wave::figure $post(transistor) gain_db]
     set transistorCommonMode [wave::figure $post(transistor) if_cm_v]
 
-    # Stop on a model whose IF comes out inverted, as the function row judges the transistors
-    if {$modelPhase >= 90.0} {
-        error [format "model IF phase of %.1f deg has the wrong sign (transistors %.1f deg)" \
-            $modelPhase $transistorPhase]
-    }
+    # Stop on a model whose IF comes out inverted
+    model_fit::if_sign $modelPhase $transistorPhase
 } on error {message} {
     puts stderr "model bench: $message"
     exit 1

@@ -43,7 +43,7 @@ XDUT vdd 0 rfp rfn lop lon ifp ifn iref vdd t5 t4 t3 t2 t1 t0 shim_rail
 * Loose tolerances and a 300 ps step ceiling read the strobed levels within 1.5 mV of reltol
 * 1e-4, trtol 7 and a 50 ps ceiling, in a quarter of the time
 .options method=gear reltol=1e-3 trtol=20 klu
-.save v(vdd) v(ifp) v(ifn) v(iref) v(xdut.xtop.dacref)
+.save v(vdd) v(ifp) v(ifn) v(xdut.xtop.xbias.vb) v(xdut.xtop.dacref)
 
 .control
 set num_threads=1
@@ -54,9 +54,10 @@ tran 50p $&tstop 0 300p
 * hand the waveforms to the post script
 set wr_singlescale
 set wr_vecnames
-wrdata startup.data v(vdd) v(ifp) v(ifn) v(iref) v(xdut.xtop.dacref)
+wrdata startup.data v(vdd) v(ifp) v(ifn) v(xdut.xtop.xbias.vb) v(xdut.xtop.dacref)
 echo "flo $&flo" > startup.setup
 echo "tstop $&tstop" >> startup.setup
 echo "supply $&supply" >> startup.setup
+echo "start 0" >> startup.setup
 .endc
 .end

@@ -1,11 +1,12 @@
-# Start-up bench figures
+# Start-up and enable bench figures
 
 source [file join [file dirname [info script]] .. scripts wave.tcl]
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set setup [wave::read_setup [file join $folder startup.setup] {flo tstop supply}]
+set bench [expr {$argc > 0 ? [lindex $argv 0] : "startup"}]
+set setup [wave::read_setup [file join $folder $bench.setup] {flo tstop supply start}]
 dict with setup {}
-set table [wave::read_table [file join $folder startup.data]]
+set table [wave::read_table [file join $folder $bench.data]]
 set times [dict get $table time]
 set period [expr {1.0 / $flo}]
 
@@ -20,7 +21,7 @@ set left 2e-3
 set flat 0.3e-3
 
 set common [lmap p [dict get $table v(ifp)] m [dict get $table v(ifn)] {expr {0.5 * ($p + $m)}}]
-set signals [list if_cm $common vb [dict get $table v(iref)] dacref [dict get $table v(xdut.xtop.dacref)]]
+set signals [list if_cm $common vb [dict get $table v(xdut.xtop.xbias.vb)] dacref [dict get $table v(xdut.xtop.dacref)]]
 
 # Read each level once per LO period, a quarter period after the LOP rising edge
 set settled 0.0
@@ -52,18 +53,18 @@ foreach {name values} $signals {
         set remaining inf
     }
     if {abs($remaining) > $left} {
-        puts stderr [format "startup: %s moves by %.2f and %.2f mV over the halves of the last %.2f us, so the run is too short" \
+        puts stderr [format "$bench: %s moves by %.2f and %.2f mV over the halves of the last %.2f us, so the run is too short" \
             $name [expr {1e3 * $earlier}] [expr {1e3 * $later}] [expr {1e6 * $still}]]
         exit 1
     }
     set time [wave::settle $strobes $final $band]
     if {$time > $tstop - $still} {
-        puts stderr [format "startup: %s settles at %.2f us, inside the run's last 0.5 us" \
+        puts stderr [format "$bench: %s settles at %.2f us, inside the run's last 0.5 us" \
             $name [expr {1e6 * $time}]]
         exit 1
     }
     puts [format "%s_final_v = %.4f" $name $final]
-    puts [format "%s_settle_us = %.3f" $name [expr {1e6 * $time}]]
+    puts [format "%s_settle_us = %.3f" $name [expr {1e6 * ($time - $start)}]]
     set settled [expr {max($settled, $time)}]
 }
-puts [format "settle_us = %.3f" [expr {1e6 * $settled}]]
+puts [format "settle_us = %.3f" [expr {1e6 * ($settled - $start)}]]

@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval model_fit {
     namespace export polynomial transconductor cubic_ratio load plateaus efficiency \
-        lo_share commutation iip3_dbm mixer_cubic
+        lo_share commutation iip3_dbm mixer_cubic if_sign
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -295,4 +295,15 @@ proc model_fit::mixer_cubic {g1 g3 heldGain heldRatio ifGain} {
     set outputRatio [expr {$heldRatio - $ownRatio}]
     set ratio [expr {$ownRatio + $outputRatio * pow($ifGain / $heldGain, 2)}]
     return [expr {$g1 * $ratio}]
+}
+
+# Refuse a model whose IF comes out inverted, as the function row judges the transistors
+proc model_fit::if_sign {modelPhase transistorPhase} {
+    set modelPhase [wave::Number $modelPhase "model IF phase"]
+    set transistorPhase [wave::Number $transistorPhase "transistor IF phase"]
+    if {$modelPhase >= 90.0} {
+        error [format "model IF phase of %.1f deg has the wrong sign (transistors %.1f deg)" \
+            $modelPhase $transistorPhase] {} [list MODEL SIGN]
+    }
+    return $modelPhase
 }

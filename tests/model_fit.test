@@ -275,4 +275,40 @@ test model-fit-6.7 {an RF phase lag of 9 degrees shortens the model's delay by 2
     near [model_fit::model_delay 150e-12 -9.0 915e6] [expr {150e-12 - 9.0 / 360.0 * $period}] 1e-9
 } -result 1
 
+puts "model_fit.test: IF sign stop"
+
+source [file join $root tests cases conv_run.tcl]
+
+# Read a synthetic run through the conversion bench's own post script
+proc if_phase {sign} {
+    global root env
+    set folder [makeDirectory conv_sign_$sign]
+    conv_run $folder $sign
+    set saved [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]
+    set env(SIGNOFF_DIR) $folder
+    try {
+        set output [exec tclsh [file join $root benches conv_post.tcl]]
+    } finally {
+        if {$saved eq ""} {
+            unset env(SIGNOFF_DIR)
+        } else {
+            set env(SIGNOFF_DIR) $saved
+        }
+    }
+    return [wave::figure $output if_phase_deg]
+}
+
+test model-fit-7.1 {an IF that follows RF times LO passes the sign stop} -body {
+    set phase [if_phase 1]
+    list [expr {$phase < 90.0}] [expr {$phase == [model_fit::if_sign $phase 30.0]}]
+} -result {1 1}
+
+test model-fit-7.2 {an inverted synthetic run stops the model bench} -body {
+    model_fit::if_sign [if_phase -1] 30.0
+} -returnCodes error -match glob -result {model IF phase of * deg has the wrong sign (transistors 30.0 deg)}
+
+test model-fit-7.3 {a phase that is not a number is refused} -body {
+    model_fit::if_sign nan 30.0
+} -returnCodes error -match glob -result {*model IF phase*}
+
 cleanupTests

@@ -1,6 +1,6 @@
 * Stand-in core with a known loop
 
-.subckt shim_rail_core VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MID CMG
+.subckt shim_rail_core VDD VSS RFP RFN LOP LON IFP IFN IREF EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MID CMG
 
 * loop path from CMG back to MID, T = loop_gain gm (RMID || CMID + CGATE) / (1 + s R1 C1)
 * MID and CMG rest at mid_dc, which the loop holds whatever its gain
@@ -27,6 +27,6 @@ RBP RFP 0 1k noisy=0
 RBN RFN 0 1k noisy=0
 .ends shim_rail_core
 
-.subckt shim_rail VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-XTOP VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MID MID shim_rail_core
+.subckt shim_rail VDD VSS RFP RFN LOP LON IFP IFN IREF EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+XTOP VDD VSS RFP RFN LOP LON IFP IFN IREF EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MID MID shim_rail_core
 .ends shim_rail

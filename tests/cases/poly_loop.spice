@@ -8,7 +8,7 @@ XRB RFP VSS VSS rppd w=0.5u l=20u
 XRL IFN VSS VSS rsil w=0.5u l=100u
 .ends load_stand
 
-.subckt shim_rail_core VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MID CMG
+.subckt shim_rail_core VDD VSS RFP RFN LOP LON IFP IFN IREF EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MID CMG
 
 * IF path with a gain of 10 into IFP, and IFN held only by the rsil
 EIF NIF 0 RFP RFN 10
@@ -23,6 +23,6 @@ RMID MID 0 1k noisy=0
 RCMG CMG 0 1k noisy=0
 .ends shim_rail_core
 
-.subckt shim_rail VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-XTOP VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MID MID shim_rail_core
+.subckt shim_rail VDD VSS RFP RFN LOP LON IFP IFN IREF EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+XTOP VDD VSS RFP RFN LOP LON IFP IFN IREF EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MID MID shim_rail_core
 .ends shim_rail

@@ -1,4 +1,4 @@
-shim-rail power-down and missing reference
+shim-rail running LO with the reference missing
 
 .include circuits/shim_rail.spice
 
@@ -16,7 +16,7 @@ RSN rfcn 0 50
 CCP rfcp rfp 10p
 CCN rfcn rfn 10p
 
-* LO squares through 50 Ohm, which the operating point takes as stopped with LOP low
+* LO squares through 50 Ohm
 VLOP losp 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
 VLON losn 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
 RLP losp lop 50
@@ -42,14 +42,7 @@ XDUT vdd 0 rfp rfn lop lon ifp ifn iref vdd t5 t4 t3 t2 t1 t0 shim_rail
 .control
 set num_threads=1
 
-* power-down, LO stopped and IREF off
-op
-let off_current_na = -1e9*i(vsup)
-let off_if_cm_v = (v(ifp)+v(ifn))/2
-echo "off_current_na = $&off_current_na"
-echo "off_if_cm_v = $&off_if_cm_v"
-
-* IREF still off, the LO running
+* IREF off, the LO running from the operating point with LOP low
 let tend = 120*tlo
 set tend = "$&tend"
 tran 5p $tend
