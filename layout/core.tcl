@@ -230,12 +230,13 @@ for {set group 0} {$group < $rsil_segments} {incr group} {
     rect m2 [expr {$left - 0.1}] [expr {$pad_y - 0.145}] [expr {$right + 0.1}] [expr {$pad_y + 0.145}]
 }
 
-# bottom tracks
-set track(P) [expr {-$pad_y - 1.2}]
-set track(N) [expr {-$pad_y - 2.0}]
-set track(IFP) [expr {-$pad_y - 2.8}]
-set track(IFN) [expr {-$pad_y - 3.6}]
-set track(MID) [expr {-$pad_y - 4.4}]
+# Bottom tracks. The outputs leave at opposite ends of the array, so IFP and
+# IFN share the top track, and each is crossed by one P drop and one MID drop.
+set track(IFP) [expr {-$pad_y - 1.2}]
+set track(IFN) $track(IFP)
+set track(P) [expr {-$pad_y - 2.0}]
+set track(N) [expr {-$pad_y - 2.8}]
+set track(MID) [expr {-$pad_y - 3.6}]
 set vertical(IFP) [expr {-$tie_x - 2.0}]
 set vertical(IFN) [expr {$tie_x + 2.0}]
 
@@ -247,27 +248,45 @@ proc drop {index track_y} {
     return $x
 }
 
-# chain each resistor through its U turns
+# P runs from its left end to MID at the right, and N from its right end to
+# MID at the left, so each output leaves from the end nearest its own vertical.
+set mid_x {}
 foreach {resistor terminal} {P IFP N IFN} {
-    set previous ""
+    set turns {}
     for {set group 0} {$group < $rsil_segments} {incr group} {
         if {[lindex $groups $group] ne $resistor} continue
-        set left [expr {2 * $group + 1}]
-        set right [expr {2 * $group + 2}]
+        lappend turns [list [expr {2 * $group + 1}] [expr {2 * $group + 2}]]
+    }
+    if {$resistor eq "N"} {
+        set turns [lreverse [lmap turn $turns {lreverse $turn}]]
+    }
+
+    # chain each resistor through its U turns
+    set previous ""
+    foreach turn $turns {
+        lassign $turn entry exit
         if {$previous eq ""} {
-            set x [drop $left $track($terminal)]
-            set x_end $vertical($terminal)
-            rect m3 [expr {min($x, $x_end) - 0.2}] [expr {$track($terminal) - 0.2}] [expr {max($x, $x_end) + 0.2}] [expr {$track($terminal) + 0.2}]
+            set end_x($terminal) [drop $entry $track($terminal)]
         } else {
             set x0 [drop $previous $track($resistor)]
-            set x1 [drop $left $track($resistor)]
-            rect m3 [expr {$x0 - 0.2}] [expr {$track($resistor) - 0.2}] [expr {$x1 + 0.2}] [expr {$track($resistor) + 0.2}]
+            set x1 [drop $entry $track($resistor)]
+            rect m3 [expr {min($x0, $x1) - 0.2}] [expr {$track($resistor) - 0.2}] [expr {max($x0, $x1) + 0.2}] [expr {$track($resistor) + 0.2}]
         }
-        set previous $right
+        set previous $exit
     }
-    set x [drop $previous $track(MID)]
-    rect m3 [expr {min($x, 0) - 0.2}] [expr {$track(MID) - 0.2}] [expr {max($x, 0) + 0.2}] [expr {$track(MID) + 0.2}]
+    lappend mid_x [drop $previous $track(MID)]
 }
+
+# Both output tracks reach in to the inner end drop on their side, and MID's
+# track spans both outer ones, so the outputs see mirrored wire.
+set reach [tcl::mathfunc::min {*}[lmap x [list $end_x(IFP) $end_x(IFN) {*}$mid_x] {expr {abs($x)}}]]
+set span [tcl::mathfunc::max {*}[lmap x $mid_x {expr {abs($x)}}]]
+foreach {net side} {IFP -1 IFN 1} {
+    set x_inner [expr {$side * $reach}]
+    set x_end $vertical($net)
+    rect m3 [expr {min($x_inner, $x_end) - 0.2}] [expr {$track($net) - 0.2}] [expr {max($x_inner, $x_end) + 0.2}] [expr {$track($net) + 0.2}]
+}
+rect m3 [expr {-$span - 0.2}] [expr {$track(MID) - 0.2}] [expr {$span + 0.2}] [expr {$track(MID) + 0.2}]
 
 # tie both ends of each dummy to the substrate
 foreach {index side} [list 0 -1 [expr {$segment_count - 1}] 1] {
@@ -318,7 +337,10 @@ set drain_order {}
 for {set index 0} {$index < $absorber_fingers} {incr index} {
     lappend drain_order [expr {($index % 4 == 0 || $index % 4 == 3) ? "IFP" : "IFN"}]
 }
-set drain_y {IFP 0.8 IFN -0.8}
+
+# IFP takes the lower drain line, whose longer vertical and nearness to the
+# VDD bar balance the N chain's drop beside IFN's exit.
+set drain_y {IFP -0.8 IFN 0.8}
 for {set strip 0} {$strip <= $finger_count} {incr strip} {
     set x [expr {($strip - $finger_count / 2.0) * $finger_pitch}]
     if {$strip % 2 == 0 && $strip > 0 && $strip < $finger_count} {
