@@ -263,3 +263,21 @@ twotone_range: model
 	$(call sweep,twotone_range,TWOTONE_RANGE)
 	tclsh scripts/records.tcl twotone_range records/twotone_range.md "make twotone_range: $(TWOTONE_RANGE)" \
 	    build/twotone_range.log build/twotone_range $(TWOTONE_RANGE_CORNERS) -20,-15
+
+# Extracted capacitance on both nets of every differential pair, each leaf extracted alone
+PAIRS := lo_buffer:DRVA/DRVB,LOP/LON gm_core:DRVA/DRVB,SRCA/SRCB,RFP/RFN,IFP/IFN \
+    if_load:IFP/IFN bias_mirror:RFP/RFN trim_dac:IFP/IFN
+
+# A leaf that signoff refuses to extract leaves no netlist behind, so none is read stale.
+.PHONY: pairs
+pairs: layout
+	@mkdir -p build
+	@echo "$(REVISION)" > build/pairs.log
+	@for leaf in $(foreach pair,$(PAIRS),$(firstword $(subst :, ,$(pair)))); do \
+	    command="signoff extract signoff/$$leaf.toml $$leaf"; \
+	    rm -f build/extracted/$$leaf.spice; \
+	    echo "== $$command" | tee -a build/pairs.log; \
+	    $$command 2>&1 | tee -a build/pairs.log; \
+	    echo "== exit $${PIPESTATUS[0]}" | tee -a build/pairs.log; \
+	done
+	tclsh scripts/pairs.tcl records/pairs.md "make pairs" build/pairs.log build/extracted $(PAIRS)
