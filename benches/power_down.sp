@@ -5,8 +5,8 @@ shim-rail power-down entry with the LO and IREF running
 .param flo=915e6 tedge=40p couple=10p
 .param tlo={1/flo}
 * EN falls after the mixer has run for 20 ns, and the current is read 1 us later
-.param tfall=20n after=1u periods=10
-.csparam tlo={tlo} tfall={tfall} after={after} periods={periods} supply={vdd}
+.param tfall=20n after=1u periods=10 loose=0 held=0
+.csparam tlo={tlo} tfall={tfall} after={after} periods={periods} loose={loose} supply={vdd}
 
 * supply, and EN from the running state to low
 VSUP vdd 0 {vdd}
@@ -22,9 +22,9 @@ RSN rfcn 0 50
 CCP rfcp rfp {couple}
 CCN rfcn rfn {couple}
 
-* LO squares through 50 Ohm, running throughout
-VLOP losp 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-VLON losn 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+* LO squares through 50 Ohm, running throughout, or held with LOP low for the long record
+VLOP losp 0 pulse(0 {vdd*(1-held)} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+VLON losn 0 pulse({vdd} {vdd*held} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
 RLP losp lop 50
 RLN losn lon 50
 
@@ -42,44 +42,92 @@ CLN ifn 0 0.3p
 
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref en t5 t4 t3 t2 t1 t0 shim_rail
 
-* Integrate the supply current on a capacitor of its own
+* Integrate the supply current over each window of whole LO periods on a capacitor
 * meas avg integrates the sampled current by trapezoids, which reads the LO edges' charge
-* into VDD a few hundred nA wrong. The capacitor is integrated by the same method as the
-* circuit's own charges, so a window of whole periods reads their true net.
-FQ 0 charge VSUP 1
-CQ charge 0 1n
-RQ charge 0 1e15
-.ic v(charge)=0
+* into VDD a few hundred nA wrong, and one integrator over the whole run leaves the window's
+* few fC below the solver's tolerance on its voltage. Each capacitor here is integrated by the
+* same method as the circuit's own charges, and only inside its window, a quarter period
+* after an LOP rising edge.
+.param window={periods*tlo}
+.param wrun={(floor(tfall/tlo)-periods-0.75)*tlo}
+.param w1={(floor((tfall+1u)/tlo)+1.25)*tlo}
+.param w2={(floor((tfall+2u)/tlo)+1.25)*tlo}
+.param w5={(floor((tfall+5u)/tlo)+1.25)*tlo}
+.param w10={(floor((tfall+10u)/tlo)+1.25)*tlo}
+.param w20={(floor((tfall+20u)/tlo)+1.25)*tlo}
+.param w50={(floor((tfall+50u)/tlo)+1.25)*tlo}
+.param w100={(floor((tfall+100u)/tlo)+1.25)*tlo}
+.csparam window={window} wrun={wrun} w1={w1} w2={w2} w5={w5} w10={w10} w20={w20} w50={w50} w100={w100}
+BQRUN 0 qrun i=i(vsup)*((time >= wrun) && (time < wrun+window) ? 1 : 0)
+CQRUN qrun 0 1p
+RQRUN qrun 0 1e15
+BQ1 0 q1 i=i(vsup)*((time >= w1) && (time < w1+window) ? 1 : 0)
+CQ1 q1 0 10f
+RQ1 q1 0 1e15
+BQ2 0 q2 i=i(vsup)*((time >= w2) && (time < w2+window) ? 1 : 0)
+CQ2 q2 0 10f
+RQ2 q2 0 1e15
+BQ5 0 q5 i=i(vsup)*((time >= w5) && (time < w5+window) ? 1 : 0)
+CQ5 q5 0 10f
+RQ5 q5 0 1e15
+BQ10 0 q10 i=i(vsup)*((time >= w10) && (time < w10+window) ? 1 : 0)
+CQ10 q10 0 10f
+RQ10 q10 0 1e15
+BQ20 0 q20 i=i(vsup)*((time >= w20) && (time < w20+window) ? 1 : 0)
+CQ20 q20 0 10f
+RQ20 q20 0 1e15
+BQ50 0 q50 i=i(vsup)*((time >= w50) && (time < w50+window) ? 1 : 0)
+CQ50 q50 0 10f
+RQ50 q50 0 1e15
+BQ100 0 q100 i=i(vsup)*((time >= w100) && (time < w100+window) ? 1 : 0)
+CQ100 q100 0 10f
+RQ100 q100 0 1e15
 
 .options method=gear reltol=1e-4 klu
-.save i(vsup) v(charge) v(ifp) v(ifn) v(iref) v(xdut.xtop.xcore.srca) v(xdut.xtop.xcore.srcb)
+.save i(vsup) v(qrun) v(q1) v(q2) v(q5) v(q10) v(q20) v(q50) v(q100) v(ifp) v(ifn) v(iref) v(xdut.xtop.xcore.srca) v(xdut.xtop.xcore.srcb)
 
 .control
 set num_threads=1
 
-* run from the running operating point to the reading window
-let tstart = tfall + after
-let tstop = tstart + periods*tlo
-tran 5p $&tstop 0 50p
+* Loosen the tolerances for the long record runs
+if loose > 0
+  option reltol=1e-3 trtol=20
+end
 
-* running current just before EN falls, over whole LO periods
-let before = tfall - 10*tlo
-meas tran running_start find v(charge) at=$&before
-meas tran running_end find v(charge) at=$&tfall
-let running_ua = -1e6*1n*(running_end-running_start)/(tfall-before)
+* run from the operating point past the last window
+let tlast = w1
+foreach mark 2 5 10 20 50 100
+  if after >= $mark*1e-6
+    let tlast = w$mark
+  end
+end
+let tstop = tlast + window + tlo/2
+let ceiling = 50p + 250p*loose
+tran 5p $&tstop 0 $&ceiling
+
+* running current before EN falls
+meas tran running_charge find v(qrun) at=$&tstop
+let running_ua = -1e6*1p*running_charge/window
 echo "running_current_ua = $&running_ua"
 
-* current and levels over whole LO periods 1 us after EN falls
-meas tran charge_start find v(charge) at=$&tstart
-meas tran charge_end find v(charge) at=$&tstop
-meas tran level avg v(ifp) from=$&tstart to=$&tstop
-meas tran other avg v(ifn) from=$&tstart to=$&tstop
-meas tran pin avg v(iref) from=$&tstart to=$&tstop
-meas tran srca_low min v(xdut.xtop.xcore.srca) from=$&tstart to=$&tstop
-meas tran srcb_low min v(xdut.xtop.xcore.srcb) from=$&tstart to=$&tstop
-let current_na = -1e9*1n*(charge_end-charge_start)/(tstop-tstart)
-let if_cm_v = (level+other)/2
+* current at each mark up to the last window, the last one judged
+foreach mark 1 2 5 10 20 50 100
+  if w$mark <= tlast
+    meas tran mark_charge find v(q$mark) at=$&tstop
+    let current_na = -1e9*10f*mark_charge/window
+    echo "current_{$mark}us_na = $&current_na"
+  end
+end
 echo "current_na = $&current_na"
+
+* levels in the last window
+let tend = tlast + window
+meas tran level avg v(ifp) from=$&tlast to=$&tend
+meas tran other avg v(ifn) from=$&tlast to=$&tend
+meas tran pin avg v(iref) from=$&tlast to=$&tend
+meas tran srca_low min v(xdut.xtop.xcore.srca) from=$&tlast to=$&tend
+meas tran srcb_low min v(xdut.xtop.xcore.srcb) from=$&tlast to=$&tend
+let if_cm_v = (level+other)/2
 echo "if_cm_v = $&if_cm_v"
 echo "iref_pin_v = $&pin"
 echo "srca_min_v = $&srca_low"
