@@ -68,9 +68,13 @@ while step < 32
   let step = step + 1
 end
 
+* MSB carry, code 15 to 16
+let carry_step = (ifp_na[16] - ifp_na[15])/lsb_na
+
 echo "dac_lsb_na = $&lsb_na"
 echo "dac_inl_lsb = $&worst_inl"
 echo "dac_dnl_lsb = $&worst_dnl"
+echo "carry_step_lsb = $&carry_step"
 .endc
 
 .end

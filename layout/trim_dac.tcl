@@ -18,17 +18,18 @@ set pattern {
     {D 4 3 4 R 4 3 4 D}
     {D D D D D D D D D}
 }
-set pitch_x 3.8
+set pitch_x 4.8
 set pitch_y 3.0
 set rows [llength $pattern]
 set columns [llength [lindex $pattern 0]]
 set half_x [expr {($columns - 1) / 2}]
 set half_y [expr {($rows - 1) / 2}]
 
-# unit pads, from the generator's drawing of w 0.3 l 2.5
-set pad_x 1.44
+# unit size and its pads, from the generator's drawing of that size
+set unit {w 0.42 l 3.5}
+set pad_x 1.94
 set pad_y -0.095
-set gate_y 0.275
+set gate_y 0.335
 
 # Each row's drains run on lanes in the channel under it, over that row's n-tap
 set tap_offset -1.3
@@ -91,14 +92,14 @@ for {set row 0} {$row < $rows} {incr row} {
         set x [expr {($column - $half_x) * $pitch_x}]
         set dummy [expr {$kind eq "D"}]
         set vias [expr {$dummy ? "viasrc 0 viadrn 0" : "viasrc 0"}]
-        place unit_r${row}c${column} sg13_lv_pmos $x $y w 0.3 l 2.5 nf 1 topc 1 botc 0 {*}$vias
+        place unit_r${row}c${column} sg13_lv_pmos $x $y {*}$unit nf 1 topc 1 botc 0 {*}$vias
 
         # source down to the tap
         rect m1 [expr {$x + $pad_x - 0.1}] [expr {$y + $tap_offset}] [expr {$x + $pad_x + 0.1}] [expr {$y + $pad_y}]
 
         # Short dummies to VDD, gate onto the source and drain down to the tap
         if {$dummy} {
-            rect m1 [expr {$x + 0.99}] [expr {$y - 0.2}] [expr {$x + $pad_x + 0.15}] [expr {$y + 0.38}]
+            rect m1 [expr {$x + 1.49}] [expr {$y - 0.26}] [expr {$x + $pad_x + 0.15}] [expr {$y + 0.44}]
             rect m1 [expr {$x - $pad_x - 0.1}] [expr {$y + $tap_offset}] [expr {$x - $pad_x + 0.1}] [expr {$y + $pad_y}]
             continue
         }
@@ -110,7 +111,7 @@ for {set row 0} {$row < $rows} {incr row} {
 
         # reference drain onto its own gate
         if {$kind eq "R"} {
-            rect m2 [expr {$x - $pad_x - 0.1}] [expr {$y - 0.24}] [expr {$x - 0.94}] [expr {$y + 0.42}]
+            rect m2 [expr {$x - $pad_x - 0.1}] [expr {$y - 0.24}] [expr {$x - 1.44}] [expr {$y + 0.48}]
             continue
         }
 
