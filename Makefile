@@ -281,3 +281,20 @@ pairs: layout
 	    echo "== exit $${PIPESTATUS[0]}" | tee -a build/pairs.log; \
 	done
 	tclsh scripts/pairs.tcl records/pairs.md "make pairs" build/pairs.log build/extracted $(PAIRS)
+
+# Power-down current from 1 to 100 us after EN falls. The LO runs to 10 us, and runs with the
+# LO held reach 100 us, because each running 10 us costs tens of minutes.
+POWER_DOWN_MARKS := 1,2,5,10,20,50,100
+POWER_DOWN_RUNNING := signoff sim $(CONFIG) power_down --corner $(RECORD_CORNERS) --at after=10u --at loose=1 -j 3 --out build/power_down_running
+POWER_DOWN_HELD := signoff sim $(CONFIG) power_down --corner $(RECORD_CORNERS) --at after=100u --at loose=1 --at held=1 -j 3 --out build/power_down_held
+
+.PHONY: power_down_record
+power_down_record: layout model
+	@mkdir -p build
+	@echo "$(REVISION)" > build/power_down_record.log
+	@for command in "$(POWER_DOWN_RUNNING)" "$(POWER_DOWN_HELD)"; do \
+	    echo "== $$command" | tee -a build/power_down_record.log; \
+	    $$command 2>&1 | tee -a build/power_down_record.log; \
+	done
+	tclsh scripts/records.tcl power_down records/power_down.md "make power_down_record: $(POWER_DOWN_RUNNING); $(POWER_DOWN_HELD)" \
+	    build/power_down_record.log "build/power_down_running build/power_down_held" $(RECORD_CORNERS) $(POWER_DOWN_MARKS)

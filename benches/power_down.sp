@@ -6,7 +6,7 @@ shim-rail power-down entry with the LO and IREF running
 .param tlo={1/flo}
 * EN falls after the mixer has run for 20 ns, and the current is read 1 us later
 .param tfall=20n after=1u periods=10 loose=0 held=0
-.csparam tlo={tlo} tfall={tfall} after={after} periods={periods} loose={loose} supply={vdd}
+.csparam tlo={tlo} tfall={tfall} after={after} periods={periods} loose={loose} held={held} supply={vdd}
 
 * supply, and EN from the running state to low
 VSUP vdd 0 {vdd}
@@ -23,8 +23,10 @@ CCP rfcp rfp {couple}
 CCN rfcn rfn {couple}
 
 * LO squares through 50 Ohm, running throughout, or held with LOP low for the long record
-VLOP losp 0 pulse(0 {vdd*(1-held)} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-VLON losn 0 pulse({vdd} {vdd*held} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+* A held LO gets a period of a second, so that its sources set no breakpoints.
+.param lo_period={tlo+held}
+VLOP losp 0 pulse(0 {vdd*(1-held)} 0 {tedge} {tedge} {tlo/2-tedge} {lo_period})
+VLON losn 0 pulse({vdd} {vdd*held} 0 {tedge} {tedge} {tlo/2-tedge} {lo_period})
 RLP losp lop 50
 RLN losn lon 50
 
@@ -58,28 +60,37 @@ XDUT vdd 0 rfp rfn lop lon ifp ifn iref en t5 t4 t3 t2 t1 t0 shim_rail
 .param w50={(floor((tfall+50u)/tlo)+1.25)*tlo}
 .param w100={(floor((tfall+100u)/tlo)+1.25)*tlo}
 .csparam window={window} wrun={wrun} w1={w1} w2={w2} w5={w5} w10={w10} w20={w20} w50={w50} w100={w100}
-BQRUN 0 qrun i=i(vsup)*((time >= wrun) && (time < wrun+window) ? 1 : 0)
+* gate of each window, whose corners are breakpoints
+VGRUN grun 0 pwl(0 0 {wrun} 0 {wrun+1p} 1 {wrun+window} 1 {wrun+window+1p} 0)
+BQRUN 0 qrun i=i(vsup)*v(grun)
 CQRUN qrun 0 1p
 RQRUN qrun 0 1e15
-BQ1 0 q1 i=i(vsup)*((time >= w1) && (time < w1+window) ? 1 : 0)
+VG1 g1 0 pwl(0 0 {w1} 0 {w1+1p} 1 {w1+window} 1 {w1+window+1p} 0)
+BQ1 0 q1 i=i(vsup)*v(g1)
 CQ1 q1 0 10f
 RQ1 q1 0 1e15
-BQ2 0 q2 i=i(vsup)*((time >= w2) && (time < w2+window) ? 1 : 0)
+VG2 g2 0 pwl(0 0 {w2} 0 {w2+1p} 1 {w2+window} 1 {w2+window+1p} 0)
+BQ2 0 q2 i=i(vsup)*v(g2)
 CQ2 q2 0 10f
 RQ2 q2 0 1e15
-BQ5 0 q5 i=i(vsup)*((time >= w5) && (time < w5+window) ? 1 : 0)
+VG5 g5 0 pwl(0 0 {w5} 0 {w5+1p} 1 {w5+window} 1 {w5+window+1p} 0)
+BQ5 0 q5 i=i(vsup)*v(g5)
 CQ5 q5 0 10f
 RQ5 q5 0 1e15
-BQ10 0 q10 i=i(vsup)*((time >= w10) && (time < w10+window) ? 1 : 0)
+VG10 g10 0 pwl(0 0 {w10} 0 {w10+1p} 1 {w10+window} 1 {w10+window+1p} 0)
+BQ10 0 q10 i=i(vsup)*v(g10)
 CQ10 q10 0 10f
 RQ10 q10 0 1e15
-BQ20 0 q20 i=i(vsup)*((time >= w20) && (time < w20+window) ? 1 : 0)
+VG20 g20 0 pwl(0 0 {w20} 0 {w20+1p} 1 {w20+window} 1 {w20+window+1p} 0)
+BQ20 0 q20 i=i(vsup)*v(g20)
 CQ20 q20 0 10f
 RQ20 q20 0 1e15
-BQ50 0 q50 i=i(vsup)*((time >= w50) && (time < w50+window) ? 1 : 0)
+VG50 g50 0 pwl(0 0 {w50} 0 {w50+1p} 1 {w50+window} 1 {w50+window+1p} 0)
+BQ50 0 q50 i=i(vsup)*v(g50)
 CQ50 q50 0 10f
 RQ50 q50 0 1e15
-BQ100 0 q100 i=i(vsup)*((time >= w100) && (time < w100+window) ? 1 : 0)
+VG100 g100 0 pwl(0 0 {w100} 0 {w100+1p} 1 {w100+window} 1 {w100+window+1p} 0)
+BQ100 0 q100 i=i(vsup)*v(g100)
 CQ100 q100 0 10f
 RQ100 q100 0 1e15
 
@@ -102,7 +113,7 @@ foreach mark 2 5 10 20 50 100
   end
 end
 let tstop = tlast + window + tlo/2
-let ceiling = 50p + 250p*loose
+let ceiling = 50p + 250p*loose + 10n*held
 tran 5p $&tstop 0 $&ceiling
 
 * running current before EN falls

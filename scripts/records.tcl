@@ -328,6 +328,44 @@ proc records::twotone_range {folder corners levels command view} {
     return [list [join [concat $lines [Problems $problems]] \n] [lsort -unique $problems]]
 }
 
+# Supply current against the time after EN falls, the LO running and then held
+proc records::power_down {folders corners marks command view} {
+    lassign $folders runningFolder heldFolder
+    set running [runs $runningFolder power_down]
+    set held [runs $heldFolder power_down]
+    set runningLast [Last $running]
+    set problems {}
+    set lines [Head "Power-down current against time" $command $view [list \
+        "EN falls after 20 ns of the running mixer, with IREF fed by a source that cannot lift its\
+        pin above VDD and its current counted in the supply. The current is the supply's net charge\
+        over ten LO periods from each mark, divided by their length. The first runs keep the LO\
+        running to $runningLast us. A run with the LO at 915 MHz costs tens of minutes per\
+        simulated 10 us, so the later marks come from runs whose LO is held with LOP low from the\
+        start. The marks that both runs read show how little the running LO adds."]]
+    lappend lines "" "| Corner | After EN falls (us) | LO running (nA) | LO held (nA) |" "|---|---|---|---|"
+    foreach corner $corners {
+        foreach mark $marks {
+            set name current_${mark}us_na
+            set first [expr {$mark <= $runningLast ? [cell $running $corner {} $name %.1f problems] : "not run"}]
+            lappend lines "| $corner | $mark | $first | [cell $held $corner {} $name %.1f problems] |"
+        }
+    }
+    lappend lines "" "| Corner | Running current before EN falls (uA) | IF level at $runningLast us, LO running (V) | IF level at [lindex $marks end] us, LO held (V) |" "|---|---|---|---|"
+    foreach corner $corners {
+        lappend lines "| $corner | [cell $running $corner {} running_current_ua %.1f problems] | [cell $running $corner {} if_cm_v %.3f problems] | [cell $held $corner {} if_cm_v %.3f problems] |"
+    }
+    return [list [join [concat $lines [Problems $problems]] \n] [lsort -unique $problems]]
+}
+
+# The last mark that a set of power-down runs reads, from their after parameter
+proc records::Last {runs} {
+    set afters [lsort -unique [lmap run $runs {dict get $run parameters after}]]
+    if {[llength $afters] != 1 || ![regexp {^(\d+)u$} [lindex $afters 0] -> mark]} {
+        error "power-down runs with after [join $afters {, }], not one whole number of us" {} [list RECORDS MARK]
+    }
+    return $mark
+}
+
 # Write a record, and fail after writing it when any run gave no value
 proc records::write {path result} {
     lassign $result text problems
@@ -364,6 +402,10 @@ if {[info exists argv0] && [file tail $argv0] eq "records.tcl"} {
         twotone_range {
             lassign $arguments folder corners levels
             records::write $out [records::twotone_range $folder [split $corners ,] [split $levels ,] $command $logView]
+        }
+        power_down {
+            lassign $arguments folders corners marks
+            records::write $out [records::power_down $folders [split $corners ,] [split $marks ,] $command $logView]
         }
         default {
             puts stderr "records: unknown record $kind"

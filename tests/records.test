@@ -87,4 +87,35 @@ test records-2.6 {a two-tone range record takes each level's figures and the slo
     list $problems [lsearch -inline [split $text \n] {| fast | high *}] [lsearch -inline [split $text \n] {| fast | 3.40 |}]
 } -result {{} {| fast | high | 1.00 | 1.00 | 1.00 | 1.00 | -3.70 |} {| fast | 3.40 |}}
 
+test records-3.1 {a power-down record reads the running runs to their last mark and the held runs to 100 us} -body {
+    set running [makeDirectory runs_power_running]
+    set held [makeDirectory runs_power_held]
+    write_run $running power_down tt_after_10u_loose_1.0 run.log [join {current_1us_na=32.0 \
+        current_2us_na=16.0 current_5us_na=7.0 current_10us_na=4.5 running_current_ua=475.0 if_cm_v=1.12} \n]
+    write_run $held power_down tt_after_100u_held_1.0_loose_1.0 run.log [join {current_1us_na=31.0 \
+        current_2us_na=16.1 current_5us_na=7.4 current_10us_na=4.6 current_20us_na=3.2 \
+        current_50us_na=2.3 current_100us_na=2.0 running_current_ua=258.0 if_cm_v=1.18} \n]
+    lassign [records::power_down [list $running $held] tt {1 2 5 10 20 50 100} "make x: sim" {{Not a sign-off.} abc1234}] text problems
+    set lines [split $text \n]
+    list $problems [lsearch -inline $lines {| tt | 10 |*}] [lsearch -inline $lines {| tt | 100 |*}] \
+        [lsearch -inline $lines {| tt | 475.0 |*}]
+} -result {{} {| tt | 10 | 4.5 | 4.6 |} {| tt | 100 | not run | 2.0 |} {| tt | 475.0 | 1.120 | 1.180 |}}
+
+test records-3.2 {a held run that stopped early is named, not read as zero} -body {
+    set running [makeDirectory runs_power_running_2]
+    set held [makeDirectory runs_power_held_2]
+    write_run $running power_down fast_after_10u_loose_1.0 run.log [join {current_1us_na=140.0 \
+        current_2us_na=80.0 current_5us_na=40.0 current_10us_na=20.0 running_current_ua=527.0 if_cm_v=1.28} \n]
+    write_run $held power_down fast_after_100u_held_1.0_loose_1.0 run.log "Error: timestep too small"
+    lassign [records::power_down [list $running $held] fast {1 100} "make x: sim" {{Not a sign-off.} abc1234}] text problems
+    list [llength $problems] [lsearch -inline [split $text \n] {| fast | 100 |*}]
+} -result {3 {| fast | 100 | not run | no value |}}
+
+test records-3.3 {running runs that read to different marks are refused} -body {
+    set running [makeDirectory runs_power_mixed]
+    write_run $running power_down tt_after_10u_loose_1.0 run.log "current_1us_na=1.0"
+    write_run $running power_down slow_after_5u_loose_1.0 run.log "current_1us_na=1.0"
+    records::power_down [list $running $running] {tt slow} {1} "make x: sim" {{Not a sign-off.} abc1234}
+} -returnCodes error -match glob -result {power-down runs with after 10u, 5u*}
+
 cleanupTests

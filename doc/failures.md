@@ -268,3 +268,35 @@ the 10 pF runs. The post script now splits the last 0.5 us into halves and extra
 shrinking tail as an exponential, which must leave under 2 mV. It refuses the three 50 pF runs
 and gives the same figures as before for every 5, 10 and 20 pF run of `records/startup.md`. The
 record stops at 20 pF, because a longer run at 50 pF did not fit this work.
+
+## Power-down current averaged from sampled points
+
+The first power-down entry deck averaged i(vsup) with meas avg over ten LO periods 1 us after EN
+fell and read -253 nA at tt (schematic), a supply that gives charge back. With EN low the LO
+edges still push several fC per edge into VDD through the gates of the first stage, and meas
+integrates the sampled current by trapezoids, while ngspice integrates the charges by gear, so
+the two disagree by about 0.1 percent of the edge current. A capacitor charged by a copy of
+the supply current reads the net charge by the circuit's own method and gave 32 nA. One such
+capacitor over the whole run then read the same 7.32 nA at 5 and 10 us, because a window's few
+fC lay below the solver's tolerance on a voltage that carried the running mixer's charge. Each
+window now has its own capacitor, charged only inside the window.
+
+## trim_dac's MSB carry too close to the DNL limit
+
+Over 40 mismatch samples at tt the code 15 to 16 step of the first trim_dac (unit PMOS 0.3 um by
+2.5 um) had a mean of 0.944 LSB and a sigma of 0.137 LSB, and sample 28 read a DNL of 0.520
+LSB against the 0.5 LSB row (`signoff sim signoff/trim_dac.toml dnl --corner tt --samples 40`,
+extracted), because the limit lay only 3.25 sigma from the mean. The unit is now 0.42 um by
+3.5 um, 1.96 times the area at the same W/L, and the array is redrawn at a 4.8 um pitch. Over
+the 40 samples the carry step reads 0.989 LSB with a sigma of 0.071 LSB and the worst DNL 0.180
+LSB. A 200-sample run reads a sigma of 0.086 LSB, 5.7 sigma from the limit.
+
+## if_load's IFN carried more wire than IFP
+
+In if_load's C-only extraction IFP carried 18.19 fF and IFN 21.46 fF, because the N resistor chain
+started on the left but left on the right-hand vertical, so IFN's metal3 track spanned the array
+beside MID's. With the N chain run in reverse, so that each output leaves at its own end, the
+pair still differed by 1.42 percent with the outputs on their own tracks and by 1.48 percent
+with both on one track, because the drain line nearer CMG gave IFP more coupling to CMG. With
+the absorbers' drain lines swapped the two read 18.424 and 18.336 fF, 0.48 percent
+(`make pairs`).
