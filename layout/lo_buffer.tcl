@@ -6,18 +6,23 @@ drc off
 
 new_cell lo_buffer
 
-# Phase A lies left of x = 0 and phase B is its mirror image. Each inverter
-# has its NMOS below and its PMOS above, gate bars facing the middle channel.
+# Phase A lies left of x = 0 and phase B is its mirror image. Each column has
+# its NMOS below and its PMOS above, gate bars facing the middle channel. The
+# EN footers hang under the NMOS with their gate bars on one line, the EN line.
 set gate_n -0.9
 set gate_p 0.9
-set vss_y -3.2
+set stack_w 1.25
+set stack_gap 0.6
+set en_y [expr {$gate_n - 2 * (0.22 + $stack_w) - $stack_gap}]
+set vss_y [expr {$en_y - 0.8}]
 set vdd_y 5.3
-set edge 7.4
 
 # columns, distance from the axis
 set keeper_x 1.1
-set first_x 3.0
-set second_x 5.4
+set enable_x 2.2
+set first_x 3.7
+set second_x 6.4
+set edge [expr {$second_x + 2.0}]
 
 # middle channel tracks
 set input_y -0.3
@@ -25,90 +30,94 @@ set mid_y 0.3
 set cross_y(-1) -0.3
 set cross_y(1) 0.3
 
-# Place one inverter from its finger width and count. Source and drain
-# strips are given as offsets from the device's centre.
-proc inverter {name x n_w p_w fingers sources drains drain_x} {
-    global gate_n gate_p vss_y vdd_y
-    set n_y [expr {$gate_n - ($n_w / 2.0 + 0.125)}]
-    set p_y [expr {$gate_p + ($p_w / 2.0 + 0.125)}]
+# strip vias: all, the MIDx and VSS strips of the stack only, or none on a single finger
+set multi {viasrc 100 viadrn 100}
+set stack {viasrc 100 viadrn 0}
+set single {viasrc 0 viadrn 0}
 
-    # A single finger's strips sit too close to its gate pad for metal2, so
-    # they stay on metal1 and reach metal3 clear of the gate.
-    set single [expr {$fingers == 1}]
-    set strip_vias [expr {$single ? 0 : 100}]
-    set common [list l 0.13 nf $fingers conn_gates 1 guard 0 viasrc $strip_vias viadrn $strip_vias]
-    place ${name}_n sg13_lv_nmos $x $n_y w $n_w topc 1 botc 0 {*}$common
-    place ${name}_p sg13_lv_pmos $x $p_y w $p_w topc 0 botc 1 {*}$common
-    set n_pad [expr {$n_y - 0.095}]
-    set p_pad [expr {$p_y + 0.095}]
-
-    # sources to the rails
-    foreach offset $sources {
-        set x_source [expr {$x + $offset}]
-        if {$single} {
-            rect m1 [expr {$x_source - 0.15}] $vss_y [expr {$x_source + 0.15}] $n_pad
-            rect m1 [expr {$x_source - 0.15}] $p_pad [expr {$x_source + 0.15}] $vdd_y
-            continue
-        }
-        rect m2 [expr {$x_source - 0.1}] $vss_y [expr {$x_source + 0.1}] $n_pad
-        via 1 $x_source $vss_y
-        rect m2 [expr {$x_source - 0.1}] $p_pad [expr {$x_source + 0.1}] $vdd_y
-        via 1 $x_source $vdd_y
-    }
-
-    # drains to metal3, each pad lengthened away from the gates to the minimum area
-    set reach [expr {$single ? 0.55 : 0}]
-    set n_drain [expr {$n_pad - $reach}]
-    set p_drain [expr {$p_pad + $reach}]
-    set x_low $drain_x
-    set x_high $drain_x
-    foreach offset $drains {
-        set x_drain [expr {$x + $offset}]
-        if {$single} {
-            foreach {pad y} [list $n_pad $n_drain $p_pad $p_drain] {
-                rect m1 [expr {$x_drain - 0.15}] $pad [expr {$x_drain + 0.15}] $y
-                via 1 $x_drain $y
-                rect m2 [expr {$x_drain - 0.15}] [expr {$y - 0.25}] [expr {$x_drain + 0.15}] [expr {$y + 0.25}]
-            }
-        } else {
-            rect m2 [expr {$x_drain - 0.1}] [expr {$n_pad - 0.6}] [expr {$x_drain + 0.1}] [expr {$n_pad + 0.15}]
-            rect m2 [expr {$x_drain - 0.1}] [expr {$p_pad - 0.15}] [expr {$x_drain + 0.1}] [expr {$p_pad + 0.6}]
-        }
-        via 2 $x_drain $n_drain
-        via 2 $x_drain $p_drain
-        set x_low [expr {min($x_low, $x_drain)}]
-        set x_high [expr {max($x_high, $x_drain)}]
-    }
-
-    # drains joined on metal3
-    foreach y [list $n_drain $p_drain] {
-        rect m3 [expr {$x_low - 0.15}] [expr {$y - 0.15}] [expr {$x_high + 0.15}] [expr {$y + 0.15}]
-    }
-    rect m3 [expr {$drain_x - 0.15}] $n_drain [expr {$drain_x + 0.15}] $p_drain
-
-    # Join the gate bars on metal2 wide enough to cover the bars' via pads,
-    # which otherwise leave a notch.
-    set half [expr {$single ? 0.15 : 0.355}]
-    rect m2 [expr {$x - $half}] $gate_n [expr {$x + $half}] $gate_p
+# Join two stacked devices' strips on metal1 across the gap between them
+proc bridge {x upper_pad upper_w lower_pad lower_w} {
+    rect m1 [expr {$x - 0.13}] [expr {$lower_pad + $lower_w / 2.0 - 0.07}] \
+        [expr {$x + 0.13}] [expr {$upper_pad - $upper_w / 2.0 + 0.07}]
 }
 
 foreach {side phase input output} {-1 A LOP DRVA 1 B LON DRVB} {
     set tag [string tolower $phase]
+    set x2 [expr {$side * $second_x}]
+    set x1 [expr {$side * $first_x}]
+    set xe [expr {$side * $enable_x}]
+    set xk [expr {$side * $keeper_x}]
+    set outward [expr {$side * 0.255}]
 
     # stage 2, the two inner strips as drains to keep DRVx light
-    set x2 [expr {$side * $second_x}]
     set drive_x [expr {$x2 + $side * 1.5}]
-    inverter stage2$tag $x2 0.75 1.5 4 {-1.02 0 1.02} {-0.51 0.51} $drive_x
+    set pad [device stage2${tag}_n sg13_lv_nmos $x2 $gate_n 0.75 4 1 {*}$multi]
+    foreach offset {-1.02 0 1.02} {
+        to_rail [expr {$x2 + $offset}] $pad $vss_y 0
+    }
+    set low [drains $x2 {-0.51 0.51} $pad -1 0 $drive_x]
+    set pad [device stage2${tag}_p sg13_lv_pmos $x2 $gate_p 1.5 4 -1 {*}$multi]
+    foreach offset {-1.02 0 1.02} {
+        to_rail [expr {$x2 + $offset}] $pad $vdd_y 0
+    }
+    set high [drains $x2 {-0.51 0.51} $pad 1 0 $drive_x]
+    rect m3 [expr {$drive_x - 0.15}] $low [expr {$drive_x + 0.15}] $high
+    gate_join $x2 4 $gate_n $gate_p
 
-    # stage 1, one shared drain strip
-    set x1 [expr {$side * $first_x}]
-    set middle_x($side) [expr {$x1 - $side * 0.6}]
-    inverter stage1$tag $x1 1.25 3 2 {-0.51 0.51} {0} $middle_x($side)
+    # The EN pull-up's drain strip is the middle node's column
+    set middle_x($side) [expr {$xe + $outward}]
+
+    # stage 1 pull-up from LOx
+    set pad [device stage1${tag}_p sg13_lv_pmos $x1 $gate_p 3 2 -1 {*}$multi]
+    foreach offset {-0.51 0.51} {
+        to_rail [expr {$x1 + $offset}] $pad $vdd_y 0
+    }
+    set high [drains $x1 {0} $pad 1 0 $middle_x($side)]
+
+    # Stage 1 stack, LOx next to MIDx. The EN device's gate bar carries no
+    # vias, so its VSS straps can cross it on metal2.
+    set upper [device stage1${tag}_n sg13_lv_nmos $x1 $gate_n $stack_w 4 1 {*}$stack]
+    set low [drains $x1 {-0.51 0.51} $upper -1 0 $middle_x($side)]
+    set lower [device enable${tag}_n sg13_lv_nmos $x1 $en_y $stack_w 4 -1 {*}$stack viagate 0]
+    foreach offset {-1.02 0 1.02} {
+        bridge [expr {$x1 + $offset}] $upper $stack_w $lower $stack_w
+    }
+    set gap_y [expr {($upper + $lower) / 2.0}]
+    rect m1 [expr {$x1 - 1.15}] [expr {$gap_y - 0.1}] [expr {$x1 + 1.15}] [expr {$gap_y + 0.1}]
+    foreach offset {-0.51 0.51} {
+        to_rail [expr {$x1 + $offset}] $lower $vss_y 0
+    }
+    via 1 $x1 $en_y
+    via 2 $x1 $en_y
+    rect m2 [expr {$x1 - 0.15}] [expr {$en_y - 0.25}] [expr {$x1 + 0.15}] [expr {$en_y + 0.25}]
+    rect m3 [expr {$middle_x($side) - 0.15}] $low [expr {$middle_x($side) + 0.15}] $high
+    gate_join $x1 2 $gate_n $gate_p
+
+    # EN pull-up, its gate carried down to the EN line on metal2
+    set pad [device enable${tag}_p sg13_lv_pmos $xe $gate_p 0.5 1 -1 {*}$single]
+    to_rail [expr {$xe - $outward}] $pad $vdd_y 1
+    drains $xe [list $outward] $pad 1 1 $middle_x($side)
+    rect m2 [expr {$xe - 0.15}] $en_y [expr {$xe + 0.15}] $gate_p
+    via 1 $xe $en_y
+    via 2 $xe $en_y
 
     # keeper, drain strip toward the axis
-    set xk [expr {$side * $keeper_x}]
     set keeper_drain($side) [expr {$xk - $side * 0.6}]
-    inverter keeper$tag $xk 0.4 0.8 1 [list [expr {$side * 0.255}]] [list [expr {-$side * 0.255}]] $keeper_drain($side)
+    set pad [device keeper${tag}_p sg13_lv_pmos $xk $gate_p 0.8 1 -1 {*}$single]
+    to_rail [expr {$xk + $outward}] $pad $vdd_y 1
+    set high [drains $xk [list [expr {-$outward}]] $pad 1 1 $keeper_drain($side)]
+    set upper [device keeper${tag}_n sg13_lv_nmos $xk $gate_n 0.6 1 1 {*}$single]
+    set low [drains $xk [list [expr {-$outward}]] $upper -1 1 $keeper_drain($side)]
+    rect m3 [expr {$keeper_drain($side) - 0.15}] $low [expr {$keeper_drain($side) + 0.15}] $high
+    gate_join $xk 1 $gate_n $gate_p
+
+    # Keeper footer. Its VSS strap crosses its own gate bar on metal2, and the
+    # gate bar reaches the EN pull-up's gate line on metal1.
+    set lower [device footer${tag}_n sg13_lv_nmos $xk $en_y 1.2 1 -1 {*}$single viagate 0]
+    bridge [expr {$xk + $outward}] $upper 0.6 $lower 1.2
+    via 1 [expr {$xk - $outward}] $lower
+    to_rail [expr {$xk - $outward}] $lower $vss_y 0
+    rect m1 $xk [expr {$en_y - 0.08}] $xe [expr {$en_y + 0.08}]
 
     # middle node to the stage 2 and keeper gates
     rect m3 [expr {min($x2, $xk) - 0.15}] [expr {$mid_y - 0.15}] [expr {max($x2, $xk) + 0.15}] [expr {$mid_y + 0.15}]
@@ -123,6 +132,9 @@ foreach {side phase input output} {-1 A LOP DRVA 1 B LON DRVB} {
     rect m3 [expr {min($x1 + $side * 0.5, $x1 - $side * 0.145)}] [expr {$input_y - 0.145}] [expr {max($x1 + $side * 0.5, $x1 - $side * 0.145)}] [expr {$input_y + 0.145}]
     set input_pin($phase) [list $input m4 [expr {$x_edge - $side * 0.3}] $input_y]
     set output_pin($phase) [list $output m3 $drive_x 0]
+
+    # middle node named for benches that read it on the extraction
+    name_net MID$phase m3 $middle_x($side) $mid_y
 }
 
 # Each middle node crosses the axis on metal4 to the drain of the other
@@ -135,6 +147,9 @@ foreach side {-1 1} {
     via 3 $x_from $y
     via 3 $x_to $y
 }
+
+# EN line on metal3 joining both phases' footers and pull-ups
+rect m3 [expr {-$first_x - 0.2}] [expr {$en_y - 0.15}] [expr {$first_x + 0.2}] [expr {$en_y + 0.15}]
 
 # substrate tie and VSS rail
 box values [grid -$edge]um [grid [expr {$vss_y - 0.25}]]um [grid $edge]um [grid [expr {$vss_y + 0.25}]]um
@@ -152,8 +167,9 @@ pin VDD m2 0 $vdd_y 1
 pin VSS m2 0 $vss_y 2
 pin {*}$input_pin(A) 3
 pin {*}$input_pin(B) 4
-pin {*}$output_pin(A) 5
-pin {*}$output_pin(B) 6
+pin EN m3 0 $en_y 5
+pin {*}$output_pin(A) 6
+pin {*}$output_pin(B) 7
 
 writeall force
 quit -noprompt
