@@ -32,10 +32,14 @@ XBIAS vdd 0 iref vdd rfp rfn dacref bias_mirror
 set num_threads=1
 
 * pair A on
+* VB sits behind the enable gate, so it is read on the labelled diode node and the
+* IREF pin is printed beside it to show the drop across the gate.
 op
-let vb_v = v(iref)
+let vb_v = v(xbias.vb)
+let iref_pin_v = v(iref)
 let id_a_ua = -1e6*(i(vhp)+i(vhn))/2
 echo "vb_v = $&vb_v"
+echo "iref_pin_v = $&iref_pin_v"
 echo "id_a_ua = $&id_a_ua"
 let mirror_ratio = id_a_ua/mirror_ua
 echo "mirror_ratio = $&mirror_ratio"

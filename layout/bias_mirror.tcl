@@ -9,6 +9,9 @@ set rppd_w 0.5
 set rppd_l 20
 set cap_w 20
 set cap_l 20
+set pass_w 2
+set pull_down_w 0.5
+set inverter_w 0.3
 
 # Write into the folder that make layout empties first, beside the other leaves
 source [file join [file dirname [info script]] draw.tcl]
@@ -84,7 +87,7 @@ for {set column 0} {$column < $columns} {incr column} {
     }
 }
 
-# gate bar of the replica and the stack, IREF
+# gate bar of the replica and the stack, VB
 set first_gate [expr {$pitch - 0.265}]
 set last_gate [expr {$last_x - $pitch + 0.265}]
 rect m2 $first_gate [expr {$gate_bar_y - 0.2}] $last_gate [expr {$gate_bar_y + 0.2}]
@@ -151,7 +154,92 @@ set dacref_x [expr {2 * $pitch - 0.565}]
 set dacref_y [expr {$top_tie_y + 0.6}]
 rect m2 [expr {$dacref_x - 0.1}] 1.0 [expr {$dacref_x + 0.1}] [expr {$dacref_y + 0.2}]
 
-# resistors to the right, IREF ends level with the gate bar
+# Enable block above the top tie, under the decoupling capacitor, whose bottom
+# plate on metal5 is VSS and shields it from VB. The transmission gate joins
+# the IREF pin to VB, the pull-down empties VB and the inverter makes ENB. The
+# NMOS strap to the top tie and the PMOS sit above the channel in a well of
+# their own.
+set channel_y [expr {$top_tie_y + 3.9}]
+set enable_gate_n [expr {$channel_y - 0.9}]
+set enable_gate_p [expr {$channel_y + 0.9}]
+set enable_vdd_y [expr {$channel_y + 4.0}]
+set en_track [expr {$channel_y - 0.3}]
+set enb_track [expr {$channel_y + 0.3}]
+set pass_x 5.0
+set pull_down_x 7.0
+set inverter_x 8.6
+set feed_x [expr {$inverter_x + 1.2}]
+set pin_x -2.0
+set single {viasrc 0 viadrn 0}
+
+# Lift metal2 to metal4, with a metal3 pad of the minimum area between
+proc lift {x y} {
+    via 2 $x $y
+    via 3 $x $y
+    rect m3 [expr {$x - 0.23}] [expr {$y - 0.16}] [expr {$x + 0.23}] [expr {$y + 0.16}]
+}
+
+# transmission gate, IREF strips on the left and VB strips on the right
+set iref_x [expr {$pass_x - 0.6}]
+set vb_x [expr {$pass_x + 0.6}]
+set pad [device pass_n sg13_lv_nmos $pass_x $enable_gate_n $pass_w 1 1 {*}$single]
+set iref_low [drains $pass_x {-0.255} $pad -1 1 $iref_x]
+set vb_low [drains $pass_x {0.255} $pad -1 1 $vb_x]
+set pad [device pass_p sg13_lv_pmos $pass_x $enable_gate_p $pass_w 1 -1 {*}$single]
+set iref_high [drains $pass_x {-0.255} $pad 1 1 $iref_x]
+drains $pass_x {0.255} $pad 1 1 $vb_x
+rect m3 [expr {$iref_x - 0.15}] $iref_low [expr {$iref_x + 0.15}] $iref_high
+rect m3 [expr {$vb_x - 0.15}] $vb_low [expr {$vb_x + 0.15}] $iref_high
+
+# pass gates to EN and ENB
+rect m2 [expr {$pass_x - 0.15}] $enable_gate_n [expr {$pass_x + 0.15}] $en_track
+lift $pass_x $en_track
+rect m2 [expr {$pass_x - 0.15}] $enb_track [expr {$pass_x + 0.15}] $enable_gate_p
+lift $pass_x $enb_track
+
+# VB pull-down on ENB
+set pad [device pull_down_n sg13_lv_nmos $pull_down_x $enable_gate_n $pull_down_w 1 1 {*}$single]
+to_rail [expr {$pull_down_x + 0.255}] $pad $top_tie_y 1
+drains $pull_down_x {-0.255} $pad -1 1 $vb_x
+rect m2 [expr {$pull_down_x - 0.15}] $enable_gate_n [expr {$pull_down_x + 0.15}] $enb_track
+lift $pull_down_x $enb_track
+
+# inverter, ENB on its drain column
+set enb_x [expr {$inverter_x + 0.6}]
+set pad [device inverter_n sg13_lv_nmos $inverter_x $enable_gate_n $inverter_w 1 1 {*}$single]
+to_rail [expr {$inverter_x - 0.255}] $pad $top_tie_y 1
+set low [drains $inverter_x {0.255} $pad -1 1 $enb_x]
+set pad [device inverter_p sg13_lv_pmos $inverter_x $enable_gate_p $inverter_w 1 -1 {*}$single]
+to_rail [expr {$inverter_x - 0.255}] $pad $enable_vdd_y 1
+set high [drains $inverter_x {0.255} $pad 1 1 $enb_x]
+rect m3 [expr {$enb_x - 0.15}] $low [expr {$enb_x + 0.15}] $high
+gate_join $inverter_x 1 $enable_gate_n $enable_gate_p
+lift $inverter_x $en_track
+via 3 $enb_x $enb_track
+
+# EN and ENB tracks, and IREF out to the cell's side above the capacitor's VSS stack
+rect m4 $pin_x [expr {$en_track - 0.15}] [expr {$inverter_x + 0.15}] [expr {$en_track + 0.15}]
+rect m4 [expr {$pass_x - 0.15}] [expr {$enb_track - 0.15}] [expr {$enb_x + 0.15}] [expr {$enb_track + 0.15}]
+via 3 $iref_x $iref_high
+rect m4 $pin_x [expr {$iref_high - 0.15}] [expr {$iref_x + 0.15}] [expr {$iref_high + 0.15}]
+
+# VB down across the row to the replica's gate bar
+via 3 $vb_x $vb_low
+rect m4 [expr {$vb_x - 0.15}] $gate_bar_y [expr {$vb_x + 0.15}] $vb_low
+lift $vb_x $gate_bar_y
+
+# well, 1 um n-tap and VDD rail of the enable block, fed from the switch gates' VDD line
+set well_left [expr {$iref_x - 0.6}]
+set well_right [expr {$feed_x + 0.6}]
+rect nwell $well_left $channel_y $well_right [expr {$enable_vdd_y + 0.8}]
+rect nsc [expr {$well_left + 0.37}] [expr {$enable_vdd_y - 0.43}] [expr {$well_right - 0.37}] [expr {$enable_vdd_y + 0.43}]
+rect nsd [expr {$well_left + 0.3}] [expr {$enable_vdd_y - 0.5}] [expr {$well_right - 0.3}] [expr {$enable_vdd_y + 0.5}]
+rect m2 [expr {$well_left + 0.3}] [expr {$enable_vdd_y - 0.15}] [expr {$well_right - 0.3}] [expr {$enable_vdd_y + 0.15}]
+via 1 $feed_x $enable_vdd_y
+via 2 $feed_x $enable_vdd_y
+rect m3 [expr {$feed_x - 0.15}] $vdd_y [expr {$feed_x + 0.15}] $enable_vdd_y
+
+# resistors to the right, VB ends level with the gate bar
 set resistor_x {RFP 24.0 RFN 25.6}
 set end_y [expr {$rppd_l / 2.0 + 0.24}]
 set resistor_y [expr {$gate_bar_y + $end_y}]
@@ -164,7 +252,7 @@ foreach {net x} $resistor_x {
 }
 set resistor_top [expr {$resistor_y + $end_y}]
 
-# IREF line from the gate bar to the resistors
+# VB line from the gate bar to the resistors
 set bar_via_x [expr {$last_gate - 0.5}]
 via 2 $bar_via_x $gate_bar_y
 rect m3 [expr {$bar_via_x - 0.2}] [expr {$gate_bar_y - 0.2}] [expr {[dict get $resistor_x RFN] + 0.3}] [expr {$gate_bar_y + 0.2}]
@@ -175,7 +263,7 @@ set cap_x [expr {$last_x / 2.0}]
 set cap_y [expr {$top_tie_y + 1.0 + $cap_half}]
 place cap cap_cmim $cap_x $cap_y w $cap_w l $cap_l guard 0
 
-# top plate out to the IREF line through TopVia1
+# top plate out to the VB line through TopVia1
 set plate_x [expr {$cap_x + $cap_w / 2.0 - 1.0}]
 set drop_x [expr {$cap_x + $cap_half + 1.7}]
 rect m6 $plate_x [expr {$cap_y - 1.0}] [expr {$drop_x + 0.8}] [expr {$cap_y + 1.0}]
@@ -200,10 +288,14 @@ foreach level {1 2 3} {
 # ports in the schematic's order
 pin VDD m3 [expr {($rsw_x + $ds8_x) / 2.0}] $vdd_y 1
 pin VSS m1 -0.9 $top_tie_y 2
-pin IREF m3 [expr {$last_x + 1.0}] $gate_bar_y 3
-pin RFP m2 [dict get $resistor_x RFP] $resistor_top 4
-pin RFN m2 [dict get $resistor_x RFN] $resistor_top 5
-pin DACREF m2 $dacref_x $dacref_y 6
+pin IREF m4 [expr {$pin_x + 0.2}] $iref_high 3
+pin EN m4 [expr {$pin_x + 0.2}] $en_track 4
+pin RFP m2 [dict get $resistor_x RFP] $resistor_top 5
+pin RFN m2 [dict get $resistor_x RFN] $resistor_top 6
+pin DACREF m2 $dacref_x $dacref_y 7
+
+# The diode node is labelled for benches that read VB on the extraction
+name_net VB m3 [expr {$last_x + 1.0}] $gate_bar_y
 
 # write every cell and its devices
 
