@@ -7,7 +7,7 @@
 * when LOP rises and the judged edge (MIDA falling, DRVA rising) sees no charge sharing.
 XN1A MIDA LOP STKA VSS sg13_lv_nmos w=5u l=0.13u ng=4 ; twice the old inverter's 2.5 um, so the stack pulls down as it did
 XNEA STKA EN VSS VSS sg13_lv_nmos w=5u l=0.13u ng=4 ; as XN1A, static gate, no pin load on the LO
-XP1A MIDA LOP VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ; 2.4 times the old NMOS to centre the DRVA, DRVB crossing
+XP1A MIDA LOP VDD VDD sg13_lv_pmos w=6.5u l=0.13u ng=2 ; sets MIDA's rise level with the stack's fall, which the EN devices' drains slowed
 XPEA MIDA EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; holds MIDA high with EN low, small to keep MIDA light
 XN2A DRVA MIDA VSS VSS sg13_lv_nmos w=3u l=0.13u ng=4 ; 35 ps edges into 25 fF of switch gate and wire
 XP2A DRVA MIDA VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 ; twice NMOS for equal edges at DRVA
@@ -15,7 +15,7 @@ XP2A DRVA MIDA VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 ; twice NMOS for equal edg
 * phase B chain
 XN1B MIDB LON STKB VSS sg13_lv_nmos w=5u l=0.13u ng=4 ; as XN1A
 XNEB STKB EN VSS VSS sg13_lv_nmos w=5u l=0.13u ng=4 ; as XNEA
-XP1B MIDB LON VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ; as XP1A
+XP1B MIDB LON VDD VDD sg13_lv_pmos w=6.5u l=0.13u ng=2 ; as XP1A
 XPEB MIDB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; as XPEA
 XN2B DRVB MIDB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=4 ; as XN2A
 XP2B DRVB MIDB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 ; as XP2A

@@ -68,7 +68,7 @@ foreach {side phase input output} {-1 A LOP DRVA 1 B LON DRVB} {
     set middle_x($side) [expr {$xe + $outward}]
 
     # stage 1 pull-up from LOx
-    set pad [device stage1${tag}_p sg13_lv_pmos $x1 $gate_p 3 2 -1 {*}$multi]
+    set pad [device stage1${tag}_p sg13_lv_pmos $x1 $gate_p 3.25 2 -1 {*}$multi]
     foreach offset {-0.51 0.51} {
         to_rail [expr {$x1 + $offset}] $pad $vdd_y 0
     }
