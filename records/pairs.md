@@ -1,6 +1,6 @@
 # Extracted capacitance of the differential pairs
 
-This record is written by `make pairs` at revision 1298a90, which ran
+This record is written by `make pairs` at revision b991bc0, which ran
 
     signoff extract signoff/lo_buffer.toml lo_buffer
     signoff extract signoff/gm_core.toml gm_core
@@ -12,28 +12,22 @@ Each leaf is extracted alone, capacitance only, from the layout that `make layou
 
 | Leaf | Pair | First net (fF) | Second net (fF) | Mismatch (%) | Result |
 |---|---|---|---|---|---|
-| lo_buffer | DRVA/DRVB | no value | no value | no value | not measured |
-| lo_buffer | LOP/LON | no value | no value | no value | not measured |
+| lo_buffer | DRVA/DRVB | 3.632 | 3.632 | 0.00 | met |
+| lo_buffer | LOP/LON | 2.486 | 2.479 | 0.29 | met |
 | gm_core | DRVA/DRVB | 1.895 | 1.895 | 0.00 | met |
 | gm_core | SRCA/SRCB | 37.019 | 36.994 | 0.07 | met |
 | gm_core | RFP/RFN | 21.680 | 21.451 | 1.06 | met |
 | gm_core | IFP/IFN | 38.844 | 39.002 | 0.41 | met |
 | if_load | IFP/IFN | 18.424 | 18.336 | 0.48 | met |
-| bias_mirror | RFP/RFN | no value | no value | no value | not measured |
-| trim_dac | IFP/IFN | 0.576 | 0.565 | 1.96 | met |
+| bias_mirror | RFP/RFN | 0.224 | 0.220 | 1.72 | met |
+| trim_dac | IFP/IFN | 0.572 | 0.567 | 0.83 | met |
 
 ## Extractions
 
 | Leaf | signoff extract reported |
 |---|---|
-| lo_buffer | FAIL lo_buffer: the layout does not match the schematic: the port EN has no label on a drawn shape of the top cell |
+| lo_buffer | wrote build/extracted/lo_buffer.spice |
 | gm_core | wrote build/extracted/gm_core.spice |
 | if_load | wrote build/extracted/if_load.spice |
-| bias_mirror | FAIL bias_mirror: the layout does not match the schematic: the port EN has no label on a drawn shape of the top cell |
+| bias_mirror | wrote build/extracted/bias_mirror.spice |
 | trim_dac | wrote build/extracted/trim_dac.spice |
-
-## Pairs missed or not measured
-
-- lo_buffer DRVA/DRVB: not measured, signoff extract exited with 1 and reported "FAIL lo_buffer: the layout does not match the schematic: the port EN has no label on a drawn shape of the top cell"
-- lo_buffer LOP/LON: not measured, signoff extract exited with 1 and reported "FAIL lo_buffer: the layout does not match the schematic: the port EN has no label on a drawn shape of the top cell"
-- bias_mirror RFP/RFN: not measured, signoff extract exited with 1 and reported "FAIL bias_mirror: the layout does not match the schematic: the port EN has no label on a drawn shape of the top cell"
