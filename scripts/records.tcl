@@ -338,10 +338,11 @@ proc records::power_down {folders corners marks command view} {
     set lines [Head "Power-down current against time" $command $view [list \
         "EN falls after 20 ns of the running mixer, with IREF fed by a source that cannot lift its\
         pin above VDD and its current counted in the supply. The current is the supply's net charge\
-        over ten LO periods from each mark, divided by their length. The first runs keep the LO\
-        running to $runningLast us. A run with the LO at 915 MHz costs tens of minutes per\
-        simulated 10 us, so the later marks come from runs whose LO is held with LOP low from the\
-        start. The marks that both runs read show how little the running LO adds."]]
+        over ten LO periods from each mark, divided by their length. Both runs use the loose\
+        tolerances of the start-up bench (reltol 1e-3, trtol 20). The first runs keep the LO\
+        running to $runningLast us. The LO at 915 MHz costs about ten minutes of a run per simulated\
+        10 us of the extracted macro, so the later marks come from runs whose LO is held with LOP\
+        low from the start. The marks that both runs read show how little the running LO adds."]]
     lappend lines "" "| Corner | After EN falls (us) | LO running (nA) | LO held (nA) |" "|---|---|---|---|"
     foreach corner $corners {
         foreach mark $marks {
