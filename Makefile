@@ -281,3 +281,24 @@ pairs: layout
 	    echo "== exit $${PIPESTATUS[0]}" | tee -a build/pairs.log; \
 	done
 	tclsh scripts/pairs.tcl records/pairs.md "make pairs" build/pairs.log build/extracted $(PAIRS)
+
+# Held-phase noise at the recommended and the bench's own coupling, beside the running injection
+# NOISE_VIEW=schematic runs the leaves' schematics where a drawn layout does not match its
+# schematic yet.
+NOISE_VIEW ?= extracted
+NOISE_COUPLINGS := 10p,10n
+NOISE_FLAGS = $(if $(filter schematic,$(NOISE_VIEW)),--schematic)
+NOISE_HELD = signoff sim records/noise.toml noise --corner $(RECORD_CORNERS) --at couple=$(NOISE_COUPLINGS) $(NOISE_FLAGS) -j 2 --out build/noise_held
+NOISE_INJECTION = signoff sim records/noise.toml injection --corner $(RECORD_CORNERS) $(NOISE_FLAGS) -j 2 --out build/noise_injection
+
+.PHONY: noise_record
+noise_record: layout model
+	@case "$(NOISE_VIEW)" in schematic|extracted) ;; *) echo "NOISE_VIEW must be schematic or extracted"; exit 2;; esac
+	@mkdir -p build
+	@echo "$(REVISION)" > build/noise_record.log
+	@for command in "$(NOISE_HELD)" "$(NOISE_INJECTION)"; do \
+	    echo "== $$command" | tee -a build/noise_record.log; \
+	    $$command 2>&1 | tee -a build/noise_record.log; \
+	done
+	tclsh scripts/records.tcl noise records/noise.md "make noise_record NOISE_VIEW=$(NOISE_VIEW): $(NOISE_HELD); $(NOISE_INJECTION)" \
+	    build/noise_record.log "build/noise_held build/noise_injection" $(RECORD_CORNERS) $(NOISE_COUPLINGS)

@@ -328,6 +328,186 @@ proc records::twotone_range {folder corners levels command view} {
     return [list [join [concat $lines [Problems $problems]] \n] [lsort -unique $problems]]
 }
 
+# Every closing line of signoff sim in a sweep log
+proc records::closings {path} {
+    set found {}
+    foreach line [split [wave::Text $path "sweep log" RECORDS] \n] {
+        set line [string trim $line]
+        if {[string match "Not a sign-off.*" $line]} {
+            lappend found $line
+        }
+    }
+    return $found
+}
+
+# The netlists that every sweep of a log simulated, from signoff's closing lines
+proc records::netlists {closings} {
+    set schematic [llength [lsearch -all $closings "*Schematic of*"]]
+    if {![llength $closings]} {
+        error "the sweep log has no closing line of signoff sim" {} [list RECORDS NETLISTS]
+    }
+    if {$schematic == [llength $closings]} {
+        return schematic
+    }
+    if {$schematic == 0} {
+        return extracted
+    }
+    error "the sweeps of one record ran on different netlists" {} [list RECORDS NETLISTS]
+}
+
+# One figure of the single run that matches, "not run" or "failed" in its place
+proc records::Reading {runs corner parameters name problemsVar} {
+    upvar 1 $problemsVar problems
+    set chosen [select $runs $corner $parameters]
+    set where [string trim "$corner [join $parameters { }]"]
+    if {![llength $chosen]} {
+        lappend problems "$where: no run"
+        return "not run"
+    }
+    if {[llength $chosen] > 1} {
+        lappend problems "$where: [llength $chosen] runs match"
+        return failed
+    }
+
+    # Refuse every figure of a run that ngspice voided
+    set problem [wave::simulation_problem [dict get [lindex $chosen 0] text]]
+    if {$problem ne ""} {
+        lappend problems "$where: $problem"
+        return failed
+    }
+    if {[catch {value [lindex $chosen 0] $name} value]} {
+        lappend problems $value
+        return failed
+    }
+    return $value
+}
+
+proc records::Show {value format} {
+    if {[string is double -strict $value]} {
+        return [format $format $value]
+    }
+    return $value
+}
+
+# Input noise with the rppd resistors' share of the output noise power taken out
+proc records::without_share {density percent} {
+    set density [wave::Number $density "input noise"]
+    set percent [wave::Number $percent "rppd share"]
+    if {$percent < 0.0 || $percent >= 100.0} {
+        error "rppd share of $percent % lies outside 0 to 100 %" {} [list RECORDS SHARE]
+    }
+    return [expr {$density * sqrt(1.0 - $percent / 100.0)}]
+}
+
+# How far a running IF tone in uV lies below a held one in mV, in dB
+proc records::below_db {heldMillivolts runningMicrovolts} {
+    set held [wave::Number $heldMillivolts "held IF amplitude"]
+    set running [wave::Number $runningMicrovolts "running IF amplitude"]
+    if {$held <= 0.0 || $running <= 0.0} {
+        error "IF amplitudes must be positive, got $held mV held and $running uV running" {} [list RECORDS BELOW]
+    }
+    return [expr {20.0 * log10(1e3 * $held / $running)}]
+}
+
+# The running level below the held one, a lower bound while the second window still falls
+proc records::injection_below {heldMillivolts earlyMicrovolts lateMicrovolts} {
+    set below [format %.1f [below_db $heldMillivolts $lateMicrovolts]]
+    set early [wave::Number $earlyMicrovolts "first window's IF amplitude"]
+    if {$lateMicrovolts < 0.5 * $early} {
+        return "at least $below"
+    }
+    return $below
+}
+
+# Held-phase noise at two couplings with the rppd share, and the running-mixer injection
+proc records::noise {folders corners couplings closings command view} {
+    set problems {}
+    foreach {name bench} {held noise injected injection} {
+        if {[catch {runs $folders $bench} $name]} {
+            lappend problems [set $name]
+            set $name {}
+        }
+    }
+    set netlist unknown
+    if {[catch {netlists $closings} netlist]} {
+        lappend problems $netlist
+        set netlist unknown
+    }
+    set netlistText [dict get {
+        schematic "Every run simulated the leaves' schematics (signoff sim --schematic)."
+        extracted "Every run simulated the leaves' extraction, from the layouts that the configuration lists."
+        unknown "The runs did not all simulate the same netlists, so the view is not stated."
+    } $netlist]
+    lassign $couplings recommended reference
+    set lines [Head "Noise with the recommended coupling" $command $view [list $netlistText "" \
+        "The noise bench holds the LO in phase A and refers the 5 MHz output noise to the differential\
+        pin voltage, times pi/2. Each RF pin is coupled through the capacitor below to a noiseless 50 Ohm\
+        half of the source. The rppd share is the two rppd bias resistors' part of the output noise\
+        power, and the last column is the input noise with that share taken out."]]
+    lappend lines "" "## Held-phase noise" "" \
+        "| Corner | Coupling | Input noise (nV/rtHz) | rppd share (%) | rppd, one device (nV/rtHz) | Without rppd (nV/rtHz) |" \
+        "|---|---|---|---|---|---|"
+    set differences {}
+    foreach corner $corners {
+        set without [dict create]
+        foreach coupling $couplings {
+            set parameters [list couple $coupling]
+            set density [Reading $held $corner $parameters input_nv problems]
+            set share [Reading $held $corner $parameters rppd_share_pct problems]
+            set device [Reading $held $corner $parameters rppd_in_nv problems]
+            set rest "no value"
+            if {[string is double -strict $density] && [string is double -strict $share]} {
+                if {[catch {without_share $density $share} rest]} {
+                    lappend problems "$corner couple $coupling: $rest"
+                    set rest failed
+                }
+            }
+            dict set without $coupling [list $density $rest]
+            lappend lines "| $corner | $coupling | [Show $density %.2f] | [Show $share %.1f] | [Show $device %.2f] | [Show $rest %.2f] |"
+        }
+        set cells {}
+        foreach index {0 1} {
+            lassign [list [lindex [dict get $without $recommended] $index] [lindex [dict get $without $reference] $index]] high low
+            if {[string is double -strict $high] && [string is double -strict $low]} {
+                lappend cells [format %.2f [expr {$high - $low}]]
+            } else {
+                lappend cells "no value"
+            }
+        }
+        lappend differences "| $corner | [join $cells { | }] |"
+    }
+    lappend lines "" "| Corner | $recommended minus $reference (nV/rtHz) | Without rppd, $recommended minus $reference (nV/rtHz) |" \
+        "|---|---|---|" {*}$differences
+
+    lappend lines "" "## Running-mixer injection" "" \
+        "The injection bench drives a 5 MHz current of the amplitude below into RFP and out of RFN, with\
+        each pin coupled through 10 pF to a 50 Ohm termination. The held level comes from an .ac with\
+        the LO held in phase A. The running level is the 5 MHz tone of the IF difference with the LO\
+        running, over the second of two windows of one IF period (200 ns) that follow the start-up.\
+        Where the second window reads under half the first, the start-up is still dying out, so the\
+        running level can only be lower and the difference is given as a lower bound." "" \
+        "| Corner | Injected (uA) | Pins, held (mV) | Pins, running (mV) | IF, held (mV) | IF running, first window (uV) | IF running (uV) | Running below held (dB) |" \
+        "|---|---|---|---|---|---|---|---|"
+    foreach corner $corners {
+        set cells {}
+        foreach {name format} {inject_ua %.2f held_pin_mv %.3f running_pin_mv %.3f held_if_mv %.2f \
+                running_if_early_uv %.3f running_if_uv %.3f} {
+            set $name [Reading $injected $corner {} $name problems]
+            lappend cells [Show [set $name] $format]
+        }
+        set below "no value"
+        if {[string is double -strict $held_if_mv] && [string is double -strict $running_if_uv]
+                && [string is double -strict $running_if_early_uv]} {
+            if {[catch {injection_below $held_if_mv $running_if_early_uv $running_if_uv} below]} {
+                lappend problems "$corner injection: $below"
+                set below failed
+            }
+        }
+        lappend lines "| $corner | [join $cells { | }] | $below |"
+    }
+    return [list [join [concat $lines [Problems $problems]] \n] [lsort -unique $problems]]
+}
+
 # Write a record, and fail after writing it when any run gave no value
 proc records::write {path result} {
     lassign $result text problems
@@ -364,6 +544,11 @@ if {[info exists argv0] && [file tail $argv0] eq "records.tcl"} {
         twotone_range {
             lassign $arguments folder corners levels
             records::write $out [records::twotone_range $folder [split $corners ,] [split $levels ,] $command $logView]
+        }
+        noise {
+            lassign $arguments folders corners couplings
+            records::write $out [records::noise $folders [split $corners ,] [split $couplings ,] \
+                [records::closings $view] $command $logView]
         }
         default {
             puts stderr "records: unknown record $kind"

@@ -87,4 +87,62 @@ test records-2.6 {a two-tone range record takes each level's figures and the slo
     list $problems [lsearch -inline [split $text \n] {| fast | high *}] [lsearch -inline [split $text \n] {| fast | 3.40 |}]
 } -result {{} {| fast | high | 1.00 | 1.00 | 1.00 | 1.00 | -3.70 |} {| fast | 3.40 |}}
 
+puts "records.test: noise record"
+
+set noiseCase [file join $here cases noise_record]
+
+test records-3.1 {a 36 percent rppd share takes 15 nV/rtHz to 12} -body {
+    format %.2f [records::without_share 15.0 36.0]
+} -result 12.00
+
+test records-3.2 {a share outside 0 to 100 percent is refused} -body {
+    records::without_share 15.0 100.0
+} -returnCodes error -match glob -result {rppd share of 100.0 % lies outside*}
+
+test records-3.3 {1 uV running against 100 mV held lies 100 dB below} -body {
+    list [format %.1f [records::below_db 100.0 1.0]] [catch {records::below_db 100.0 0.0}]
+} -result {100.0 1}
+
+test records-3.4 {a running tone still falling from the first window gives a lower bound} -body {
+    list [records::injection_below 100.0 1.1 1.0] [records::injection_below 100.0 3.0 1.0]
+} -result {100.0 {at least 100.0}}
+
+test records-3.5 {the view is read from every closing line of signoff sim} -body {
+    set schematic "Not a sign-off. Schematic of gm_core; runs in x"
+    set configured "Not a sign-off. Configured netlists; runs in y"
+    list [records::netlists [list $schematic $schematic]] [records::netlists [list $configured]] \
+        [catch {records::netlists [list $schematic $configured]}] \
+        [records::netlists [records::closings [file join $noiseCase sweep.log]]]
+} -result {schematic extracted 1 schematic}
+
+test records-3.6 {the noise record gives the held noise without rppd and the running injection} -body {
+    lassign [records::noise [list [file join $noiseCase held] [file join $noiseCase injection]] {tt fast} {10p 10n} \
+        [records::closings [file join $noiseCase sweep.log]] "make x: sim a; sim b" \
+        [records::view [file join $noiseCase sweep.log]]] text problems
+    set lines [split $text \n]
+    list [lsearch -inline $lines {| tt | 10p *}] [lsearch -inline $lines {| tt | 3.00 *}] \
+        [lsearch -inline $lines {| tt | 2.00 *}] [regexp {leaves' schematics} $text]
+} -result {{| tt | 10p | 15.00 | 36.0 | 3.50 | 12.00 |} {| tt | 3.00 | 0.00 |} {| tt | 2.00 | 12.000 | 12.000 | 100.00 | 1.100 | 1.000 | 100.0 |} 1}
+
+test records-3.7 {a missing run and one that ngspice voided show as such, never as numbers} -body {
+    lassign [records::noise [list [file join $noiseCase held] [file join $noiseCase injection]] {tt fast} {10p 10n} \
+        [records::closings [file join $noiseCase sweep.log]] "make x: sim a; sim b" \
+        [records::view [file join $noiseCase sweep.log]]] text problems
+    set lines [split $text \n]
+    list [lsearch -inline $lines {| fast | 10n *}] [lsearch -inline $lines {| fast | no value *}] \
+        [lsearch -inline $lines {| fast | failed *}] [llength $problems] [regexp {## Runs that gave no value} $text]
+} -result {{| fast | 10n | not run | not run | not run | no value |} {| fast | no value | no value |} {| fast | failed | failed | failed | failed | failed | failed | no value |} 2 1}
+
+test records-3.8 {the noise record is written, and its command fails, when a run gave no value} -body {
+    set out [file join [temporaryDirectory] noise.md]
+    set code [catch {exec tclsh [file join $root scripts records.tcl] noise $out "make x: sim a; sim b" \
+        [file join $noiseCase sweep.log] "[file join $noiseCase held] [file join $noiseCase injection]" tt,fast 10p,10n} message]
+    set channel [open $out]
+    set text [read $channel]
+    close $channel
+    list $code [regexp {^# Noise with the recommended coupling} $text] [regexp {at revision abc1234} $text]
+} -cleanup {
+    file delete $out
+} -result {1 1 1}
+
 cleanupTests
