@@ -491,7 +491,7 @@ proc records::noise {folders corners couplings closings command view} {
     foreach corner $corners {
         set cells {}
         foreach {name format} {inject_ua %.2f held_pin_mv %.3f running_pin_mv %.3f held_if_mv %.2f \
-                running_if_early_uv %.3f running_if_uv %.3f} {
+                running_if_early_uv %.3g running_if_uv %.3g} {
             set $name [Reading $injected $corner {} $name problems]
             lappend cells [Show [set $name] $format]
         }

@@ -122,7 +122,7 @@ test records-3.6 {the noise record gives the held noise without rppd and the run
     set lines [split $text \n]
     list [lsearch -inline $lines {| tt | 10p *}] [lsearch -inline $lines {| tt | 3.00 *}] \
         [lsearch -inline $lines {| tt | 2.00 *}] [regexp {leaves' schematics} $text]
-} -result {{| tt | 10p | 15.00 | 36.0 | 3.50 | 12.00 |} {| tt | 3.00 | 0.00 |} {| tt | 2.00 | 12.000 | 12.000 | 100.00 | 1.100 | 1.000 | 100.0 |} 1}
+} -result {{| tt | 10p | 15.00 | 36.0 | 3.50 | 12.00 |} {| tt | 3.00 | 0.00 |} {| tt | 2.00 | 12.000 | 12.000 | 100.00 | 1.1 | 1 | 100.0 |} 1}
 
 test records-3.7 {a missing run and one that ngspice voided show as such, never as numbers} -body {
     lassign [records::noise [list [file join $noiseCase held] [file join $noiseCase injection]] {tt fast} {10p 10n} \
