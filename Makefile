@@ -283,7 +283,7 @@ pairs: layout
 	tclsh scripts/pairs.tcl records/pairs.md "make pairs" build/pairs.log build/extracted $(PAIRS)
 
 # Power-down current from 1 to 100 us after EN falls. The LO runs to 10 us, and runs with the
-# LO held reach 100 us, because each running 10 us costs tens of minutes.
+# LO held reach 100 us, because each running 10 us costs about ten minutes on the extraction.
 POWER_DOWN_MARKS := 1,2,5,10,20,50,100
 POWER_DOWN_RUNNING := signoff sim $(CONFIG) power_down --corner $(RECORD_CORNERS) --at after=10u --at loose=1 -j 3 --out build/power_down_running
 POWER_DOWN_HELD := signoff sim $(CONFIG) power_down --corner $(RECORD_CORNERS) --at after=100u --at loose=1 --at held=1 -j 3 --out build/power_down_held
@@ -298,3 +298,24 @@ power_down_record: layout model
 	done
 	tclsh scripts/records.tcl power_down records/power_down.md "make power_down_record: $(POWER_DOWN_RUNNING); $(POWER_DOWN_HELD)" \
 	    build/power_down_record.log "build/power_down_running build/power_down_held" $(RECORD_CORNERS) $(POWER_DOWN_MARKS)
+
+# Held-phase noise at the recommended and the bench's own coupling, beside the running injection
+# NOISE_VIEW=schematic runs the leaves' schematics where a drawn layout does not match its
+# schematic yet.
+NOISE_VIEW ?= extracted
+NOISE_COUPLINGS := 10p,10n
+NOISE_FLAGS = $(if $(filter schematic,$(NOISE_VIEW)),--schematic)
+NOISE_HELD = signoff sim records/noise.toml noise --corner $(RECORD_CORNERS) --at couple=$(NOISE_COUPLINGS) $(NOISE_FLAGS) -j 2 --out build/noise_held
+NOISE_INJECTION = signoff sim records/noise.toml injection --corner $(RECORD_CORNERS) $(NOISE_FLAGS) -j 2 --out build/noise_injection
+
+.PHONY: noise_record
+noise_record: layout model
+	@case "$(NOISE_VIEW)" in schematic|extracted) ;; *) echo "NOISE_VIEW must be schematic or extracted"; exit 2;; esac
+	@mkdir -p build
+	@echo "$(REVISION)" > build/noise_record.log
+	@for command in "$(NOISE_HELD)" "$(NOISE_INJECTION)"; do \
+	    echo "== $$command" | tee -a build/noise_record.log; \
+	    $$command 2>&1 | tee -a build/noise_record.log; \
+	done
+	tclsh scripts/records.tcl noise records/noise.md "make noise_record NOISE_VIEW=$(NOISE_VIEW): $(NOISE_HELD); $(NOISE_INJECTION)" \
+	    build/noise_record.log "build/noise_held build/noise_injection" $(RECORD_CORNERS) $(NOISE_COUPLINGS)
