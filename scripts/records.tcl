@@ -161,7 +161,9 @@ proc records::startup {folders corners couplings command view} {
         "The supply ramps from 0 V to VDD in 1 us with the LO running and IREF from a source that\
         cannot lift its pin above VDD. Each RF pin is coupled through the capacitor below to a quiet\
         50 Ohm driver. The start-up time runs from the start of the ramp until the IF common mode,\
-        VB and DACREF, read once per LO period, stay within 10 mV of their final values."]]
+        VB and DACREF, read once per LO period, stay within 10 mV of their final values. Each final\
+        level is the mean of those strobed samples over the last 0.2 us, so the IF common mode\
+        carries the LO-rate ripple and sits a few mV above its average over whole periods."]]
     lappend lines "" "| Coupling | [join [lmap corner $corners {string cat $corner " (us)"}] { | }] |" \
         "|---|[string repeat ---| [llength $corners]]"
     foreach coupling $couplings {
@@ -171,7 +173,7 @@ proc records::startup {folders corners couplings command view} {
         lappend lines "| $coupling | [join $cells { | }] |"
     }
     lappend lines "" "## Each level" ""
-    lappend lines "| Coupling | Corner | IF common mode (us) | VB (us) | DACREF (us) | IF common mode (V) | VB (V) | DACREF (V) |" \
+    lappend lines "| Coupling | Corner | IF common mode (us) | VB (us) | DACREF (us) | IF common mode, strobed (V) | VB (V) | DACREF (V) |" \
         "|---|---|---|---|---|---|---|---|"
     foreach coupling $couplings {
         foreach corner $corners {
