@@ -24,6 +24,7 @@ Unless a row says otherwise, the run is the clean-clone `.ci/run` at revision b8
 | LOP, LON | input | complementary rail-to-rail LO squares |
 | IFP, IFN | output | differential IF |
 | IREF | input | 10 uA reference current flowing into the pin |
+| EN | input | enable, static CMOS level, 1 runs the mixer and 0 powers it down |
 | TRIM5 | input | trim sign, static CMOS level, 1 raises V(IFP) - V(IFN) |
 | TRIM4..TRIM0 | input | trim magnitude, binary, TRIM4 is the MSB |
 
@@ -57,7 +58,10 @@ mismatch samples (`make lo_tolerance`, `records/lo_tolerance.md`, extracted), th
 | 200 ps edges | 0.01 | 45.5 to 45.8 | -0.07 to -0.02 |
 | 50 ps skew, LON late | -0.07 | 31.8 to 32.1 | 0.05 to 0.16 |
 
-Sink 10 uA into IREF. Each output is specified with 0.3 pF to ground. The IF pole with that load
+Sink 10 uA into IREF. A transmission gate joins the pin to the bias diode while EN is high, so
+the pin sits above VB: 0.455, 0.695 and 0.382 V at tt, slow and fast (gm bench of
+`signoff/bias_mirror.toml`, extracted). A PMOS mirror from VDD that feeds the pin keeps about
+0.39 V across itself at the slow corner. Each output is specified with 0.3 pF to ground. The IF pole with that load
 is 29.0 MHz at tt, 40.8 MHz at slow and 22.6 MHz at fast (cmloop, extracted). The outputs sit at the common mode set by the absorbers, which
 follows VDD less a PMOS source-gate voltage.
 
@@ -98,8 +102,9 @@ The time grows with the coupling, because the reference charges it (`make startu
 | 20 pF | 3.59 | 3.73 | 3.52 |
 
 With the 10 nF that the first datasheet recommended, the reference alone must charge 20 nF to
-about 0.45 V, which takes about 0.9 ms by that charge alone, so keep the coupling near 10 pF. Power up, wait at least 10 us with 10 pF before the first trim
-reading, and scale the wait with the table above for a larger coupling.
+about 0.45 V, which takes about 0.9 ms by that charge alone, so keep the coupling near 10 pF. Wait at least 10 us with 10 pF before the first trim reading, counted
+from the moment that VDD and IREF are both valid and EN is high, and scale the wait with the table
+above for a larger coupling.
 
 The noise figure below comes from a bench that couples the pins through 10 nF. That bench holds
 the switches in one phase, where the pins must see about 50 Ohm at the 5 MHz IF, as the running
@@ -109,16 +114,65 @@ there, so the estimate stands for the recommended coupling.
 
 ## Power-down
 
-The macro has no power-down pin. Stop the LO (LOP low, LON high) and turn IREF off to power it
-down. With IREF off and the LO still running, the LO buffer and the switch inverters still draw
-power and the outputs rise out of their range. Both states come from the standby bench
-(extracted, RF pins coupled through 10 pF).
+Drive EN low to power the macro down. You can leave the LO and IREF running. EN low makes both
+first stages of the LO buffer force DRVA and DRVB low, so both switch inverters hold their source
+nodes at VDD and every transconductor is cut off at its source. In the bias block it opens the
+IREF pin from the bias diode and pulls VB to VSS, which also turns the DAC reference off. Nothing
+then switches inside the macro, and the current is leakage and the slow charging of the outputs.
 
-| Corner | Supply current, LO stopped and IREF off (nA) | IF level (V) | Power, IREF off and LO running (uW) | IF level (V) |
+While EN is low, the IREF pin draws only leakage, so your reference source rests at its
+compliance (the pin rises to VDD with a mirror from VDD). VB sits within a few uV of VSS 1 us
+after EN falls, and the RF pins follow it through the 10 kOhm bias resistors. The outputs rise
+towards VDD through the absorbers, so a DC-coupled next stage sees them leave their range.
+
+The power-down bench enters the state from the running mixer. EN falls after 20 ns with the LO
+at 915 MHz and IREF fed by a source that cannot lift its pin above VDD, whose current is counted in
+the supply, and the RF pins coupled through 10 pF. The current is the supply's net charge over
+ten LO periods 1 us after EN falls.
+
+| Corner | Supply current 1 us after EN falls (nA) | Limit (nA) | IF level then (V) | Running current before (uA) |
 |---|---|---|---|---|
-| tt | 20.1 | 1.06 | 422 | 1.06 |
-| slow | 2.6 | 0.85 | 341 | 0.85 |
-| fast | 741 | 1.18 | 515 | 1.18 |
+| tt | @pd_tt@ | 1000 | @pdif_tt@ | @run_tt@ |
+| slow | @pd_slow@ | 1000 | @pdif_slow@ | @run_slow@ |
+| fast | @pd_fast@ | 1000 | @pdif_fast@ | @run_fast@ |
+
+The current keeps falling as the outputs charge (`make power_down_record`,
+`records/power_down.md`, extracted). The LO runs to 10 us in that record and is held with LOP low
+in its runs to 100 us, because a running LO costs about ten minutes of simulation per 10 us. The
+marks that both runs read agree within 6 percent.
+
+| After EN falls (us) | tt (nA) | slow (nA) | fast (nA) |
+|---|---|---|---|
+| 1, LO running | 37.5 | 28.8 | 148.4 |
+| 10, LO running | 5.7 | 4.3 | 110.8 |
+| 10, LO held | 4.8 | 2.5 | 104.2 |
+| 100, LO held | 2.0 | 0.3 | 104.1 |
+
+At the fast corner the current settles near 104 nA, the off leakage of the switch NMOS at 85 C.
+After 100 us the outputs sit at 1.18, 0.91 and 1.32 V.
+
+Raise EN to run the mixer again. The reference then charges VB and the RF couplings as it does
+at power-up. The enable bench starts from the EN-low operating point with the LO and IREF running,
+raises EN after 20 ns and reads the IF common mode, VB and DACREF as the start-up bench does. The
+enable time runs from EN rising until all three stay within 10 mV of their final values.
+
+| Corner | Enable time (us) | Limit (us) |
+|---|---|---|
+| tt | @en_tt@ | 5 |
+| slow | @en_slow@ | 5 |
+| fast | @en_fast@ | 5 |
+
+DACREF settles last, because its 2.3 pF decoupling is charged by the DAC reference of 1.25 uA.
+Wait as long after EN rises as after power-up before a trim reading.
+
+Without EN, the macro draws about 0.4 mW whenever the LO runs, even with IREF off. The noref bench
+(extracted) reads the state with IREF turned off, EN high and the LO running.
+
+| Corner | Power, IREF off and LO running (uW) | IF level (V) |
+|---|---|---|
+| tt | @noref_tt@ | @norefif_tt@ |
+| slow | @noref_slow@ | @norefif_slow@ |
+| fast | @noref_fast@ | @norefif_fast@ |
 
 ## Performance
 
