@@ -427,9 +427,10 @@ the RF input, single-tone compression, two-tones and 40 trim samples.
      - With IREF absent and the LO running the macro draws power and its outputs leave their
        range, and the datasheet gave no power-down state.
      - major
-     - The datasheet gives the power-down state (LO stopped, IREF off) and the state without
-       IREF, at the three corners.
-     - ``standby`` bench at every corner in ``signoff run`` (LO stopped and IREF off 20.1 nA, 2.6 nA and 741 nA, IREF off with the LO running 422, 341 and 515 uW with the outputs at 1.06, 0.85 and 1.18 V, at tt, slow and fast, CI run at b807c85, extracted), held by the project's row power_down_current.
+     - The macro has an EN pin (finding D3). The datasheet gives the EN-low state and the state
+       without IREF, at the three corners.
+     - ``power_down`` and ``noref`` benches at every corner in ``signoff run`` (@pd_cite@),
+       held by the project's row power_down_current.
    * - H4
      - The RF input is about 20 kOhm in parallel with 0.1 pF, not 100 Ohm.
      - minor
@@ -445,3 +446,118 @@ the RF input, single-tone compression, two-tones and 40 trim samples.
        and fast, every leaf extracted. ``make twotone_range`` (``records/twotone_range.md``,
        schematic): at fast, -1.76 and -3.45 dBm of IIP3 at -20 and -15 dBm per tone, IM3 slope
        3.45.
+
+Held-out review of the drawn leaves
+-----------------------------------
+
+The macro with all five leaves drawn was run outside its own benches: unseen mismatch samples,
+crossings, each differential net's capacitance, power-down from a running mixer, noise with the
+recommended coupling, LO leakage, and start-up with the LO or IREF arriving late.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - trim_dac's DNL row failed on an unseen sample (0.520 LSB at tt), because the MSB carry's
+       sigma put the 0.5 LSB limit only about 3.3 sigma from its mean.
+     - major
+     - The unit PMOS is 0.42 um by 3.5 um, 1.96 times the area at the same W/L, redrawn in one
+       common-centroid array with its dummy ring. dac_dnl is judged on 40 samples, and two rows
+       hold the carry step's mean (at least 0.95 LSB) and sigma (at most 0.1 LSB).
+     - ``signoff/trim_dac.toml`` in CI (@dnl_cite@). A 200-sample run
+       (``signoff sim signoff/trim_dac.toml dnl --corner tt --samples 200``, extracted) reads a
+       sigma of 0.086 LSB, 5.7 sigma from the limit. The headroom at the fast corner's IF level:
+       the LSB falls 2 percent only at 1.0 V, 0.16 V above it (the same bench at fast with
+       ``--at vcm``).
+   * - D2
+     - if_load's IFN carried 16 percent more wire than IFP.
+     - minor
+     - The N chain leaves at the end that mirrors P, both outputs share one track, MID's track
+       lies the same distance from both, and the absorbers' drain lines are swapped to balance
+       the coupling to CMG.
+     - ``make pairs`` (``records/pairs.md``): every differential pair of every leaf within 2
+       percent, if_load's IFP and IFN 0.48 percent apart, the largest 1.72 percent (bias_mirror's
+       RFP and RFN).
+   * - D3
+     - The power-down figure was the state after milliseconds, and the macro could be powered
+       down only by stopping its LO.
+     - blocking
+     - An EN pin (E1). EN low forces both switch nodes to VDD through lo_buffer, opens the IREF
+       pin and pulls VB to VSS.
+     - ``power_down`` and ``enable`` benches at every corner in ``signoff run`` (@en_cite@),
+       the planted fault ``phase_b_ungated``, and ``make power_down_record``
+       (``records/power_down.md``) from 1 to 100 us.
+   * - D4
+     - The noise estimate's evidence never ran the recommended 10 pF coupling.
+     - minor
+     - The noise record gives the held-phase figure with 10 pF beside 10 nF, the rppd share, and
+       a running-mixer injection of a 5 MHz current at the pins.
+     - ``make noise_record`` (``records/noise.md``, extracted): @noise_cite@
+   * - D5
+     - The datasheet gave no LO leakage.
+     - minor
+     - A short bench prints the fLO and 2fLO tones at the driver side of each 10 pF coupling.
+     - ``lo_leakage`` bench at every corner in ``signoff run`` (@leak_cite@).
+   * - D6
+     - Figures that held, and two wording points: the trim wait did not say that it counts from
+       VDD and IREF both valid, and the start-up record's IF column is a strobed sample.
+     - minor
+     - The datasheet counts the wait from VDD and IREF valid and EN high, and the start-up
+       record labels its IF column as strobed.
+     - With EN in lo_buffer, 10 samples at slow give DRVA to DRVB skew of 0.32 to 2.36 ps, duty
+       49.81 to 50.21 percent and delays within 89.2 ps (``signoff sim
+       records/lo_buffer_enable.toml skew --corner slow --samples 10``, extracted).
+       ``make startup_record`` (``records/startup.md``).
+
+Review of the enable plan
+-------------------------
+
+The plan for the enable pin, the trim_dac repair and the I/Q mode was reviewed by reading only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - lo_buffer's keepers would fight the forced power-down state.
+     - blocking
+     - Each keeper pull-down has an EN footer, identical in both phases, 1.2 um under a 0.6 um
+       keeper. The NAND's stacked NMOS are 5 um each, and the stage 1 PMOS grew to 6.5 um to
+       balance the extra drain on the middle nodes.
+     - lo_delay in ``signoff/lo_buffer.toml`` (@lo_cite@), and power_down_current. With EN low and
+       the LO running, DRVA and DRVB stay under 8 mV and lo_buffer draws 24, 16 and 87 nA at tt,
+       slow and fast (``signoff sim records/lo_buffer_enable.toml off``, extracted).
+   * - E2
+     - Splitting the MSB does not reduce the DNL.
+     - major
+     - The area route only (D1).
+     - As D1.
+   * - E3
+     - The LO2 pin tolerance spends more phase than the budget counted.
+     - major
+     - Not built yet. The I/Q mode does not exist in this revision.
+     - None yet.
+   * - E4
+     - EN cannot stop the divider by gating its clocks.
+     - major
+     - Not built yet. The I/Q mode does not exist in this revision.
+     - None yet.
+   * - E5
+     - A power-down bench of 17 us would take 40 minutes a corner.
+     - major
+     - An entry run from the running operating point reads the current 1 us after EN falls, and
+       an exit run from the EN-low operating point reads the enable time within 3.5 us. The
+       current out to 100 us is a recorded make target.
+     - The CI log times both runs (@ci_cite@).
+
