@@ -1,13 +1,13 @@
 # Noise with the recommended coupling
 
-This record is written by `make noise_record NOISE_VIEW=schematic` at revision 23ff7bb, which ran
+This record is written by `make noise_record NOISE_VIEW=extracted` at revision 503fe0e with uncommitted changes, which ran
 
-    signoff sim records/noise.toml noise --corner tt,slow,fast --at couple=10p,10n --schematic -j 2 --out build/noise_held
-    signoff sim records/noise.toml injection --corner tt,slow,fast --schematic -j 2 --out build/noise_injection
+    signoff sim records/noise.toml noise --corner tt,slow,fast --at couple=10p,10n  -j 2 --out build/noise_held
+    signoff sim records/noise.toml injection --corner tt,slow,fast  -j 2 --out build/noise_injection
 
-signoff reported: "Not a sign-off. Schematic of lo_buffer, gm_core, if_load, bias_mirror, trim_dac; runs in build/noise_injection/spec"
+signoff reported: "Not a sign-off. Configured netlists; runs in build/noise_injection/spec"
 
-Every run simulated the leaves' schematics (signoff sim --schematic).
+Every run simulated the leaves' extraction, from the layouts that the configuration lists.
 
 The noise bench holds the LO in phase A and refers the 5 MHz output noise to the differential pin voltage, times pi/2. Each RF pin is coupled through the capacitor below to a noiseless 50 Ohm half of the source. The rppd share is the two rppd bias resistors' part of the output noise power, and the last column is the input noise with that share taken out.
 
@@ -15,18 +15,18 @@ The noise bench holds the LO in phase A and refers the 5 MHz output noise to the
 
 | Corner | Coupling | Input noise (nV/rtHz) | rppd share (%) | rppd, one device (nV/rtHz) | Without rppd (nV/rtHz) |
 |---|---|---|---|---|---|
-| tt | 10p | 15.13 | 30.8 | 3.78 | 12.59 |
-| tt | 10n | 12.60 | 0.0 | 0.06 | 12.60 |
-| slow | 10p | 12.94 | 35.8 | 3.49 | 10.37 |
+| tt | 10p | 15.12 | 30.7 | 3.77 | 12.58 |
+| tt | 10n | 12.59 | 0.0 | 0.06 | 12.59 |
+| slow | 10p | 12.92 | 35.7 | 3.48 | 10.36 |
 | slow | 10n | 10.37 | 0.0 | 0.06 | 10.37 |
-| fast | 10p | 17.11 | 26.3 | 3.95 | 14.69 |
+| fast | 10p | 17.10 | 26.2 | 3.94 | 14.69 |
 | fast | 10n | 14.70 | 0.0 | 0.07 | 14.70 |
 
 | Corner | 10p minus 10n (nV/rtHz) | Without rppd, 10p minus 10n (nV/rtHz) |
 |---|---|---|
-| tt | 2.54 | -0.01 |
-| slow | 2.57 | -0.01 |
-| fast | 2.41 | -0.01 |
+| tt | 2.52 | -0.01 |
+| slow | 2.55 | -0.01 |
+| fast | 2.40 | -0.01 |
 
 ## Running-mixer injection
 
@@ -34,6 +34,27 @@ The injection bench drives a 5 MHz current of the amplitude below into RFP and o
 
 | Corner | Injected (uA) | Pins, held (mV) | Pins, running (mV) | IF, held (mV) | IF running, first window (uV) | IF running (uV) | Running below held (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.00 | 11.921 | 11.925 | 112.34 | 0.018 | 0.0033 | at least 150.7 |
-| slow | 2.00 | 11.791 | 11.797 | 94.99 | 0.0124 | 0.00154 | at least 155.8 |
-| fast | 2.00 | 12.019 | 12.023 | 124.97 | 0.0246 | 0.00333 | at least 151.5 |
+| tt | failed | failed | failed | failed | failed | failed | no value |
+| slow | failed | failed | failed | failed | failed | failed | no value |
+| fast | failed | failed | failed | failed | failed | failed | no value |
+
+## Runs that gave no value
+
+- fast: figure held_if_mv is missing
+- fast: figure held_pin_mv is missing
+- fast: figure inject_ua is missing
+- fast: figure running_if_early_uv is missing
+- fast: figure running_if_uv is missing
+- fast: figure running_pin_mv is missing
+- slow: figure held_if_mv is missing
+- slow: figure held_pin_mv is missing
+- slow: figure inject_ua is missing
+- slow: figure running_if_early_uv is missing
+- slow: figure running_if_uv is missing
+- slow: figure running_pin_mv is missing
+- tt: figure held_if_mv is missing
+- tt: figure held_pin_mv is missing
+- tt: figure inject_ua is missing
+- tt: figure running_if_early_uv is missing
+- tt: figure running_if_uv is missing
+- tt: figure running_pin_mv is missing
