@@ -10,22 +10,27 @@ both outputs equally and cancels in the differential IF. A 920 MHz input comes o
 ```
              +-----------+ DRVA,DRVB +-----------------+
  LOP,LON --->| lo_buffer |---------->|     gm_core     |------+------------> IFP,IFN
-             +-----------+           | quad + switches |      |             (0.3 pF each)
- RFP,RFN ----------------+---------->|                 |  +---------+
-                         |           +-----------------+  | if_load |---+ MID
-                         | VB via rppd                    +---------+   |
- IREF ------------>+-------------+                        CMG |<--------+ (joined)
-                   | bias_mirror |
-                   +-------------+ DACREF  +----------+
-                          +--------------->| trim_dac |------------------> IFP,IFN
- TRIM5..TRIM0 ---------------------------->+----------+
+ EN -----+-->|           |           | quad + switches |      |             (0.3 pF each)
+         |   +-----------+           |                 |  +---------+
+ RFP,RFN ------------------+-------->|                 |  | if_load |---+ MID
+         |                 |         +-----------------+  +---------+   |
+         |                 | VB via rppd                  CMG |<--------+ (joined)
+         +--------->+-------------+
+ IREF ------------->| bias_mirror |
+                    +-------------+ DACREF  +----------+
+                           +--------------->| trim_dac |------------------> IFP,IFN
+ TRIM5..TRIM0 ----------------------------->+----------+
 ```
-
 The PMOS absorbers in if_load take the common-mode current of the pairs, with their gates on the
 midpoint of the two rsil load resistors. No current is drawn from that midpoint, so the outputs
 sit at the absorbers' gate voltage and can rise a full PMOS threshold before an absorber leaves
 saturation. That keeps the output swing at the fast corner, where hot wcs rsil and the lowest PMOS
 threshold meet.
+
+EN low powers the macro down with the LO and IREF still running. Both first stages of lo_buffer
+are NANDs with EN, so DRVA and DRVB go low and both switch inverters hold their source nodes at
+VDD, and bias_mirror opens the IREF pin and pulls VB to VSS, which turns the DAC reference off
+too.
 
 ## Results
 
@@ -161,6 +166,7 @@ revision.
 | LOP, LON | input | complementary rail-to-rail LO squares |
 | IFP, IFN | output | IF, specified with 0.3 pF on each, common mode 0.50 V (slow) to 0.85 V (fast) |
 | IREF | input | 10 uA reference current flowing into the pin |
+| EN | input | enable, static CMOS level, 1 runs the mixer and 0 powers it down with the LO and IREF running |
 | TRIM5 | input | trim sign, static CMOS level, 1 raises V(IFP) - V(IFN) |
 | TRIM4..TRIM0 | input | trim magnitude, binary, TRIM4 is the MSB |
 
@@ -198,11 +204,14 @@ means that everything that failed stands in `signoff/pending`.
 | `make trim_unit` | the trim procedure's tests alone |
 | `make plots` | the conv and noise sweeps and the datasheet plots in `doc/`, about 13 minutes on three cores (the trim histogram needs `make trim_report` first) |
 | `make unit` | the tcltest suites alone |
-| `make startup_record` | the start-up bench at 5, 10, 20 and 50 pF of RF coupling at the three corners, writing `records/startup.md` |
+| `make startup_record` | the start-up bench at 5, 10 and 20 pF of RF coupling at the three corners, writing `records/startup.md` |
 | `make compression` | conv at seven RF levels at the three corners, writing `records/compression.md` |
 | `make trim_driver` | three trim samples with 50, 200 and 1000 Ohm behind each RF pin, each code read again with the others, writing `records/trim_driver.md` |
 | `make lo_tolerance` | conv at tt on three mismatch samples with 45 and 55 % LO duty, 200 ps edges and 50 ps skew, writing `records/lo_tolerance.md` |
 | `make twotone_range` | the transistor two-tone at -20 and -15 dBm per tone at fast, writing `records/twotone_range.md` |
+| `make power_down_record` | the power-down current from 1 to 100 us after EN falls at the three corners, writing `records/power_down.md` |
+| `make noise_record` | the held-phase noise with 10 pF and 10 nF of coupling and the running-mixer injection at the three corners, writing `records/noise.md` |
+| `make pairs` | every leaf's differential pairs from their extractions, writing `records/pairs.md` |
 
 The clean-clone `.ci/run` at revision b807c85 passed in 1359 s (22.7 minutes) on 8 cores with an
 empty HOME, every configuration at SIGNOFF PASS. `make test` prints each configuration's time.
@@ -240,6 +249,6 @@ sample.
 | `signoff/` | the sign-off configurations of the macro and of each drawn leaf, the copy of the specification's limits and the pending list |
 | `layout/` | the Magic scripts that draw the five leaves, their shared helpers and the picture script |
 | `model/` | the Verilog-A model |
-| `records/` | the records made outside CI (two-tones, crossings, trim, sweeps, start-up, compression, driver trim and LO tolerance) and the configurations that make them |
+| `records/` | the records made outside CI (two-tones, crossings, trim, sweeps, start-up, compression, driver trim, LO tolerance, power-down, noise and differential pairs) and the configurations that make them |
 | `tests/` | tcltest suites, their cases and the planted faults |
 | `doc/` | the datasheet, the design review table, the design failure notes and the plots |
