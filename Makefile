@@ -199,18 +199,23 @@ define sweep
 	-$($(2)) 2>&1 | tee -a build/$(1).log
 endef
 
+# Run each sweep named in $(2) in turn into build/$(1).log, after the revision they run at
+define sweeps
+	@mkdir -p build
+	@echo "$(REVISION)" > build/$(1).log
+	@for command in $(foreach name,$(2),"$($(name))"); do \
+	    echo "== $$command" | tee -a build/$(1).log; \
+	    $$command 2>&1 | tee -a build/$(1).log; \
+	done
+endef
+
 # Start-up against the RF coupling, the larger coupling in a longer run
 STARTUP_SHORT := signoff sim $(CONFIG) startup --corner $(RECORD_CORNERS) --at couple=5p,10p -j 5 --out build/startup_short
 STARTUP_MIDDLE := signoff sim $(CONFIG) startup --corner $(RECORD_CORNERS) --at couple=20p --at tstop=6u -j 3 --out build/startup_middle
 
 .PHONY: startup_record
 startup_record: layout model
-	@mkdir -p build
-	@echo "$(REVISION)" > build/startup_record.log
-	@for command in "$(STARTUP_SHORT)" "$(STARTUP_MIDDLE)"; do \
-	    echo "== $$command" | tee -a build/startup_record.log; \
-	    $$command 2>&1 | tee -a build/startup_record.log; \
-	done
+	$(call sweeps,startup_record,STARTUP_SHORT STARTUP_MIDDLE)
 	tclsh scripts/records.tcl startup records/startup.md "make startup_record: $(STARTUP_SHORT); $(STARTUP_MIDDLE)" \
 	    build/startup_record.log "build/startup_short build/startup_middle" $(RECORD_CORNERS) 5p,10p,20p
 
@@ -290,12 +295,7 @@ POWER_DOWN_HELD := signoff sim $(CONFIG) power_down --corner $(RECORD_CORNERS) -
 
 .PHONY: power_down_record
 power_down_record: layout model
-	@mkdir -p build
-	@echo "$(REVISION)" > build/power_down_record.log
-	@for command in "$(POWER_DOWN_RUNNING)" "$(POWER_DOWN_HELD)"; do \
-	    echo "== $$command" | tee -a build/power_down_record.log; \
-	    $$command 2>&1 | tee -a build/power_down_record.log; \
-	done
+	$(call sweeps,power_down_record,POWER_DOWN_RUNNING POWER_DOWN_HELD)
 	tclsh scripts/records.tcl power_down records/power_down.md "make power_down_record: $(POWER_DOWN_RUNNING); $(POWER_DOWN_HELD)" \
 	    build/power_down_record.log "build/power_down_running build/power_down_held" $(RECORD_CORNERS) $(POWER_DOWN_MARKS)
 
@@ -311,11 +311,6 @@ NOISE_INJECTION = signoff sim records/noise.toml injection --corner $(RECORD_COR
 .PHONY: noise_record
 noise_record: layout model
 	@case "$(NOISE_VIEW)" in schematic|extracted) ;; *) echo "NOISE_VIEW must be schematic or extracted"; exit 2;; esac
-	@mkdir -p build
-	@echo "$(REVISION)" > build/noise_record.log
-	@for command in "$(NOISE_HELD)" "$(NOISE_INJECTION)"; do \
-	    echo "== $$command" | tee -a build/noise_record.log; \
-	    $$command 2>&1 | tee -a build/noise_record.log; \
-	done
+	$(call sweeps,noise_record,NOISE_HELD NOISE_INJECTION)
 	tclsh scripts/records.tcl noise records/noise.md "make noise_record NOISE_VIEW=$(NOISE_VIEW): $(NOISE_HELD); $(NOISE_INJECTION)" \
 	    build/noise_record.log "build/noise_held build/noise_injection" $(RECORD_CORNERS) $(NOISE_COUPLINGS)

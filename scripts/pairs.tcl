@@ -1,5 +1,7 @@
 # Extracted capacitance of the differential pairs
 
+source [file join [file dirname [file normalize [info script]]] records.tcl]
+
 namespace eval pairs {
     namespace export read value compare
     variable limit 2.0
@@ -224,19 +226,6 @@ proc pairs::record {logPath folder leafPairs command} {
     return [list [join $lines \n] $problems]
 }
 
-# Write the record, and fail after writing it when any pair is missed or not measured
-proc pairs::write {path result} {
-    lassign $result text problems
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-    puts "pairs: wrote $path"
-    if {[llength $problems]} {
-        puts stderr "pairs: [llength $problems] pairs missed or not measured, listed in $path"
-        exit 1
-    }
-}
-
 if {[info exists argv0] && [file tail $argv0] eq "pairs.tcl"} {
     set leaves [lassign $argv out command logPath folder]
     set leafPairs {}
@@ -244,5 +233,5 @@ if {[info exists argv0] && [file tail $argv0] eq "pairs.tcl"} {
         lassign [split $leaf :] name pairs
         lappend leafPairs $name [split $pairs ,]
     }
-    pairs::write $out [pairs::record $logPath $folder $leafPairs $command]
+    records::write $out [pairs::record $logPath $folder $leafPairs $command] pairs "pairs missed or not measured"
 }

@@ -549,15 +549,15 @@ proc records::Last {runs} {
     return $mark
 }
 
-# Write a record, and fail after writing it when any run gave no value
-proc records::write {path result} {
+# Write a record, and fail after writing it when any item gave no value
+proc records::write {path result {tool records} {failure "runs gave no value"}} {
     lassign $result text problems
     set channel [open $path w]
     puts $channel $text
     close $channel
-    puts "records: wrote $path"
+    puts "$tool: wrote $path"
     if {[llength $problems]} {
-        puts stderr "records: [llength $problems] runs gave no value, listed in $path"
+        puts stderr "$tool: [llength $problems] $failure, listed in $path"
         exit 1
     }
 }
