@@ -5,7 +5,7 @@ shim-rail power-down entry with the LO and IREF running
 .param flo=915e6 tedge=40p couple=10p
 .param tlo={1/flo}
 * EN falls after the mixer has run for 20 ns, and the current is read 1 us later
-.param tfall=20n after=1u periods=10 loose=0 held=0
+.param tfall=20n after=1u periods=10 loose=1 held=0
 .csparam tlo={tlo} tfall={tfall} after={after} periods={periods} loose={loose} held={held} supply={vdd}
 
 * supply, and EN from the running state to low
@@ -100,7 +100,8 @@ RQ100 q100 0 1e15
 .control
 set num_threads=1
 
-* Loosen the tolerances for the long record runs
+* Run at the start-up bench's tolerances, as the long record runs do. loose=0 tightens them to
+* reltol 1e-4 and a 50 ps ceiling, which read 35.4 nA at tt 1 us after EN falls against 37.5 nA.
 if loose > 0
   option reltol=1e-3 trtol=20
 end
