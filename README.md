@@ -154,8 +154,8 @@ revision.
 | `records/twotone_range.md` | `make twotone_range` | the transistor two-tone at fast, schematic: IIP3 -1.76 and -3.45 dBm at -20 and -15 dBm per tone, IM3 slope 3.45 |
 | `records/twotone.md` | `make twotone` | the whole macro and the model fitted to it, on the schematic, tones at 920.0 and 920.4 MHz, -35 and -25 dBm per tone. Transistors +2.09, +2.15 and -0.31 dBm at tt, slow and fast, IM3 slope 3.00 to 3.09. Model +1.95, +1.71 and -0.02 dBm at revision e15830b, before its LO lag, within 1 dB at every corner (the specification checks tt) |
 | `records/trim_report.md` | `make trim_report` | the 20 trim samples of the CI run at b807c85: untrimmed mean 1.91 mV and sigma 9.01 mV, worst trimmed 1.56 mV, worst held 4.68 mV |
-| `records/sweeps.md` | `make plots` | conv from 920 to 970 MHz RF and noise from 0.1 to 100 MHz at the three corners, gm_core and if_load extracted at revision 5dd68b3, and the datasheet plots in `doc/` |
-| `records/crossings.md` | `make crossings` | conv, noise, cmloop and the lo_buffer and trim_dac block benches at the three crossings, gm_core and if_load extracted at revision 073a05f. Gain 15.47, 14.99 and 15.91 dB, IF phase 46.3, 32.3 and 28.9 deg, noise 15.35, 9.94 and 14.87 nV/rtHz, phase margin 100.9, 98.0 and 101.6 deg at ss_wcs_hot, ff_bcs_cold and ff_wcs_hot, every row met |
+| `records/sweeps.md` | `make plots` | conv from 920 to 970 MHz RF and noise from 0.1 to 100 MHz at the three corners, every leaf extracted at revision 8c13cc2, and the datasheet plots in `doc/` |
+| `records/crossings.md` | `make crossings` | conv, noise, cmloop and the lo_buffer and trim_dac block benches at the three crossings, every leaf extracted at revision 1495c90. Gain 15.48, 14.99 and 15.93 dB, IF phase 52.1, 35.6 and 32.3 deg, noise 15.35, 9.94 and 14.87 nV/rtHz, phase margin 101.0, 98.0 and 101.6 deg at ss_wcs_hot, ff_bcs_cold and ff_wcs_hot, every row met |
 
 ## Ports
 

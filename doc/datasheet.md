@@ -70,7 +70,7 @@ follows VDD less a PMOS source-gate voltage.
 | tt | 0.665 | conv, extracted |
 | slow | 0.497 | conv, extracted |
 | fast | 0.848 | conv, extracted |
-| crossings | 0.53 to 0.62 | `make crossings`, gm_core and if_load extracted, at revision 073a05f |
+| crossings | 0.53 to 0.62 | `make crossings`, every leaf extracted, at revision 1495c90 |
 
 Neither a plain NMOS nor a plain PMOS input pair can be DC-coupled over that range, so you should
 AC-couple the next stage or use a PMOS input whose source-gate voltage stays under about 0.35 V
@@ -200,19 +200,19 @@ voltage density scaled by pi/2, because ngspice has no periodic noise analysis. 
 at every corner. The IIP3 stretch row of +2 dBm is missed at every corner, by 0.07 dB at tt and 2.0 dB
 at fast. The noise stretch row of 15 nV/rtHz is met at the three corners (14.70 nV/rtHz at fast)
 but was missed at the ss, wcs, 85 C crossing (15.35 nV/rtHz, `make crossings` at revision
-073a05f, gm_core and if_load extracted). The power-down current's operating point converges only
+1495c90, every leaf extracted). The power-down current's operating point converges only
 through ngspice's transient fallback, because VB and the switched source nodes float with IREF
 off, and signoff notes that a node may be unsettled there.
 
 ![Conversion gain and IF phase against RF frequency](conversion.png)
 
-The conversion gain falls from 15.9 dB at 5 MHz IF to 9.1 dB at 55 MHz at tt (`make plots`,
-gm_core and if_load extracted, at revision 5dd68b3, `records/sweeps.md`).
+The conversion gain falls from 15.9 dB at 5 MHz IF to 9.1 dB at 55 MHz at tt (`make plots`, every
+leaf extracted, at revision 8c13cc2, `records/sweeps.md`).
 
 ![Noise density against IF frequency](noise.png)
 
 Below about 2 MHz the input-referred noise rises, to 43.9 nV/rtHz at 100 kHz at tt (`make plots`,
-gm_core and if_load extracted, held-phase estimate).
+every leaf extracted, at revision 8c13cc2, held-phase estimate).
 
 ## Linearity
 
