@@ -1,6 +1,6 @@
 # Noise with the recommended coupling
 
-This record is written by `make noise_record NOISE_VIEW=extracted` at revision 503fe0e with uncommitted changes, which ran
+This record is written by `make noise_record NOISE_VIEW=extracted` at revision 9511f8a, which ran
 
     signoff sim records/noise.toml noise --corner tt,slow,fast --at couple=10p,10n  -j 2 --out build/noise_held
     signoff sim records/noise.toml injection --corner tt,slow,fast  -j 2 --out build/noise_injection
@@ -34,27 +34,6 @@ The injection bench drives a 5 MHz current of the amplitude below into RFP and o
 
 | Corner | Injected (uA) | Pins, held (mV) | Pins, running (mV) | IF, held (mV) | IF running, first window (uV) | IF running (uV) | Running below held (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | failed | failed | failed | failed | failed | failed | no value |
-| slow | failed | failed | failed | failed | failed | failed | no value |
-| fast | failed | failed | failed | failed | failed | failed | no value |
-
-## Runs that gave no value
-
-- fast: figure held_if_mv is missing
-- fast: figure held_pin_mv is missing
-- fast: figure inject_ua is missing
-- fast: figure running_if_early_uv is missing
-- fast: figure running_if_uv is missing
-- fast: figure running_pin_mv is missing
-- slow: figure held_if_mv is missing
-- slow: figure held_pin_mv is missing
-- slow: figure inject_ua is missing
-- slow: figure running_if_early_uv is missing
-- slow: figure running_if_uv is missing
-- slow: figure running_pin_mv is missing
-- tt: figure held_if_mv is missing
-- tt: figure held_pin_mv is missing
-- tt: figure inject_ua is missing
-- tt: figure running_if_early_uv is missing
-- tt: figure running_if_uv is missing
-- tt: figure running_pin_mv is missing
+| tt | 2.00 | 11.889 | 11.898 | 113.48 | 1.27 | 1.26 | 99.1 |
+| slow | 2.00 | 11.760 | 11.773 | 96.46 | 1.28 | 1.27 | 97.6 |
+| fast | 2.00 | 11.986 | 11.995 | 125.67 | 1.47 | 1.45 | 98.8 |
