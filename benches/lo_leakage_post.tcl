@@ -22,8 +22,9 @@ proc dbm {amplitude resistance} {
     return [expr {10.0 * log10(max($amplitude, 1e-15) ** 2 / (2.0 * $resistance) / 1e-3)}]
 }
 
-# Take each tone in both windows
+# Take each tone in both windows, and each pin's peak voltage in the later one
 set figures {}
+set peaks {}
 foreach {harmonic tag} {1 lo 2 lo2} {
     set frequency [expr {$harmonic * $flo}]
     foreach {side values resistance} [list p $plus 50.0 n $minus 50.0 diff $difference 100.0] {
@@ -33,6 +34,9 @@ foreach {harmonic tag} {1 lo 2 lo2} {
             lappend levels [dbm $amplitude $resistance]
         }
         dict set figures ${tag}_leak_${side}_dbm $levels
+        if {$side ne "diff"} {
+            dict set peaks ${tag}_leak_${side}_uv [expr {1e6 * $amplitude}]
+        }
     }
 }
 
@@ -55,6 +59,9 @@ dict for {name levels} $figures {
     if {max($early, $late) > $floor} {
         set change [expr {max($change, abs($late - $early))}]
     }
+}
+dict for {name peak} $peaks {
+    puts [format "%s = %.2f" $name $peak]
 }
 puts [format "leak_window_change_db = %.3f" $change]
 if {$change > $allowed} {

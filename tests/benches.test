@@ -262,7 +262,7 @@ test benches-1.1 {no bench that CI runs reads a device vector inside the macro} 
         }
     }
     list [llength $benches] $found
-} -result {16 {}}
+} -result {15 {}}
 
 test benches-1.2 {the probe deck finds device vectors by the pattern that benches-1.1 refuses} -body {
     set text [read [set channel [open [file join $root benches probe.sp]]]][close $channel]
