@@ -287,7 +287,7 @@ set wr_vecnames
 
     # Write the model card, with the macro's pins around the compiled model
     # IREF returns to VSS through the resistance that puts it at VB with the 10 uA reference.
-    # The model has no trim, so the TRIM pins are left open inside.
+    # The model has no trim and no power-down, so the TRIM pins and EN are left open inside.
     # The conversion run reads only the IF phase, which needs no 2 ps step, because the lag
     # stretches the commutation edge to about a hundred ps
     foreach {name file step} {card shim_rail_model.spice {} phaseCard shim_rail_phase.spice " maxstep=10e-12"} {
@@ -297,7 +297,7 @@ set wr_vecnames
 .model shim_rail_fit shim_rail_model g1=$g1 g3=$mixerCubic ios=$offset
 + vlo=[dict get $commutation vlo] eta=[dict get $commutation eta] tau=[dict get $commutation tau]
 + rl=$resistance cl=$capacitance vcm=$commonMode vb=$bias rb=10k$step
-.subckt shim_rail VDD VSS RFP RFN LOP LON IFP IFN IREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt shim_rail VDD VSS RFP RFN LOP LON IFP IFN IREF EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 NMIX VDD VSS RFP RFN LOP LON IFP IFN shim_rail_fit
 RREF IREF VSS [expr {$bias / 10e-6}]
 .ends shim_rail"
