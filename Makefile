@@ -3,11 +3,12 @@
 CONFIG := signoff/shim_rail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-# One job more than the cores. signoff shares its jobs among the planted faults, and the
-# trim-procedure fault is a test command that ends within seconds, so the other two faults then
-# each rerun their row at the three corners at once. nproc is asked without the exported
-# OMP_NUM_THREADS, which it would otherwise report.
-JOBS ?= $(shell echo $$(( $$(env -u OMP_NUM_THREADS nproc) + 1 )))
+# Four jobs more than the cores. signoff shares its jobs among the planted faults. Three of the
+# four rerun a row at the three corners and the trim-procedure fault is a test command that ends
+# within seconds, so twelve jobs on eight cores let each rerun its three corners at once, where
+# nine left two slots each and a second round of the slowest. The spec check's last long runs can also
+# start earlier. nproc is asked without the exported OMP_NUM_THREADS, which it would otherwise report.
+JOBS ?= $(shell echo $$(( $$(env -u OMP_NUM_THREADS nproc) + 4 )))
 
 # Crossings and the figures that their report lists beside the rows
 CROSSINGS := ss_wcs_hot,ff_bcs_cold,ff_wcs_hot
