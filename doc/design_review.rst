@@ -312,7 +312,7 @@ and the catch of the pair B fault.
        gm_core-and-lo_buffer transient, less the pair's transconductance phase at 920 MHz. The
        bench runs conv on the model and stops when the model's IF phase is 90 degrees or more.
      - ``model`` bench in ``signoff run`` prints ``model_if_phase_deg``,
-       ``transistor_if_phase_deg`` and their difference at every corner (33.28, 54.36 and 21.42 deg against the transistors' 32.63, 53.75 and 20.69 deg at tt, slow and fast, CI run at b807c85, extracted). The lag's
+       ``transistor_if_phase_deg`` and their difference at every corner (34.04, 55.68 and 22.03 deg against the transistors' 33.31, 54.97 and 21.22 deg at tt, slow and fast, CI run at d7d1245, extracted). The lag's
        arithmetic is in ``tests/model_fit.test`` (model-fit-6.1 to 6.7).
    * - M4
      - The model's outputs return to a fixed vcm through rl (about 7 kOhm), while the macro's
@@ -366,7 +366,7 @@ assembled macro and the I/Q mode are not built yet.
      - major
      - Each new configuration holds one short block bench. The start-up bench runs 3.5 us with
        loose tolerances. The macro's and the I/Q configurations are not built yet.
-     - The CI log gives each configuration's time (clean-clone ``.ci/run`` at b807c85: 1359 s on 8 cores, of which the shim_rail spec check took 1031 s and its three faults 290 s, and the five leaf configurations 17 to 27 s side by side).
+     - The CI log gives each configuration's time (clean-clone ``.ci/run`` at d7d1245: 1606 s on 8 cores, of which the shim_rail spec check took 1259 s and its four faults 301 s, and the five leaf configurations 18 to 31 s side by side).
    * - N2
      - Image rejection is only ever checked with a perfect LO2.
      - major
@@ -411,9 +411,9 @@ the RF input, single-tone compression, two-tones and 40 trim samples.
      - blocking
      - The datasheet recommends 10 pF of RF coupling, which costs under 0.1 dB at 920 MHz
        against the 0.1 pF input. The locked row startup holds the bench to 20 us.
-     - ``startup`` bench at every corner in ``signoff run`` (2.30, 2.35 and 2.25 us at tt, slow and fast with 10 pF, CI run at b807c85, extracted), and ``make startup_record``
-       (``records/startup.md``, extracted) against the coupling: 2.25 to 2.35 us with 10 pF and
-       3.52 to 3.73 us with 20 pF.
+     - ``startup`` bench at every corner in ``signoff run`` (2.73, 2.88 and 2.60 us at tt, slow and fast with 10 pF, CI run at d7d1245, extracted), and ``make startup_record``
+       (``records/startup.md``, extracted, at c231227) against the coupling: 2.60 to 2.88 us with
+       10 pF and 3.85 to 4.27 us with 20 pF.
    * - H2
      - A code trimmed into 50 Ohm leaves 10 to 30 mV behind a kilohm driver, because LO
        feedthrough at the gates mixes to DC through the mismatch.
@@ -429,14 +429,16 @@ the RF input, single-tone compression, two-tones and 40 trim samples.
      - major
      - The macro has an EN pin (finding D3). The datasheet gives the EN-low state and the state
        without IREF, at the three corners.
-     - ``power_down`` and ``noref`` benches at every corner in ``signoff run`` (@pd_cite@),
-       held by the project's row power_down_current.
+     - ``power_down`` bench at every corner in ``signoff run`` (37.5, 28.8 and 148.4 nA 1 us
+       after EN falls at tt, slow and fast, CI run at d7d1245, extracted), held by the project's
+       row power_down_current. The ``noref`` bench through ``records/application.toml`` reads
+       435, 352 and 532 uW with IREF off and the LO running (at d7d1245, extracted).
    * - H4
      - The RF input is about 20 kOhm in parallel with 0.1 pF, not 100 Ohm.
      - minor
      - The datasheet gives the input impedance at each corner, and says that gain and input
        power refer to the pin voltage.
-     - ``rfin`` bench at every corner in ``signoff run`` (20.4, 18.2 and 22.7 kOhm in parallel with 102.6, 102.8 and 103.8 fF at tt, slow and fast, CI run at b807c85, extracted), held by the project's row rf_input_capacitance.
+     - ``rfin`` bench at every corner in ``signoff run`` (20.4, 18.2 and 22.7 kOhm in parallel with 102.6, 102.8 and 103.8 fF at tt, slow and fast, CI run at d7d1245, extracted), held by the project's row rf_input_capacitance.
    * - H5
      - The datasheet gives IIP3 but no compression point.
      - minor
@@ -470,7 +472,7 @@ recommended coupling, LO leakage, and start-up with the LO or IREF arriving late
      - The unit PMOS is 0.42 um by 3.5 um, 1.96 times the area at the same W/L, redrawn in one
        common-centroid array with its dummy ring. dac_dnl is judged on 40 samples, and two rows
        hold the carry step's mean (at least 0.95 LSB) and sigma (at most 0.1 LSB).
-     - ``signoff/trim_dac.toml`` in CI (@dnl_cite@). A 200-sample run
+     - ``signoff/trim_dac.toml`` in CI (worst DNL 0.180 LSB over 40 samples at tt, carry step mean 0.989 LSB and sigma 0.071 LSB, 6.9 sigma from the limit, CI run at d7d1245, extracted). A 200-sample run
        (``signoff sim signoff/trim_dac.toml dnl --corner tt --samples 200``, extracted) reads a
        sigma of 0.086 LSB, 5.7 sigma from the limit. The headroom at the fast corner's IF level:
        the LSB falls 2 percent only at 1.0 V, 0.16 V above it (the same bench at fast with
@@ -490,7 +492,7 @@ recommended coupling, LO leakage, and start-up with the LO or IREF arriving late
      - blocking
      - An EN pin (E1). EN low forces both switch nodes to VDD through lo_buffer, opens the IREF
        pin and pulls VB to VSS.
-     - ``power_down`` and ``enable`` benches at every corner in ``signoff run`` (@en_cite@),
+     - ``power_down`` and ``enable`` benches at every corner in ``signoff run`` (37.5, 28.8 and 148.4 nA 1 us after EN falls, enable time 2.36, 2.40 and 2.34 us at tt, slow and fast, CI run at d7d1245, extracted),
        the planted fault ``phase_b_ungated``, and ``make power_down_record``
        (``records/power_down.md``) from 1 to 100 us.
    * - D4
@@ -498,12 +500,12 @@ recommended coupling, LO leakage, and start-up with the LO or IREF arriving late
      - minor
      - The noise record gives the held-phase figure with 10 pF beside 10 nF, the rppd share, and
        a running-mixer injection of a 5 MHz current at the pins.
-     - ``make noise_record`` (``records/noise.md``, extracted): @noise_cite@
+     - ``make noise_record`` (``records/noise.md``, extracted): 15.12, 12.92 and 17.10 nV/rtHz held with 10 pF against 12.59, 10.37 and 14.70 with 10 nF at tt, slow and fast, the same within 0.01 nV/rtHz without the rppd share, and the running injection 99.1, 97.6 and 98.8 dB under its held level.
    * - D5
      - The datasheet gave no LO leakage.
      - minor
      - A short bench prints the fLO and 2fLO tones at the driver side of each 10 pF coupling.
-     - ``lo_leakage`` bench at every corner in ``signoff run`` (@leak_cite@).
+     - ``lo_leakage`` bench at every corner in ``signoff run`` (-71.0, -72.7 and -69.8 dBm per pin at 915 MHz and -49.5, -47.4 and -54.5 dBm at 1830 MHz at tt, slow and fast, CI run at d7d1245, extracted), held by the project's rows lo_leakage and lo2_leakage (peak voltages, 1000 and 3162 uV).
    * - D6
      - Figures that held, and two wording points: the trim wait did not say that it counts from
        VDD and IREF both valid, and the start-up record's IF column is a strobed sample.
@@ -535,7 +537,7 @@ The plan for the enable pin, the trim_dac repair and the I/Q mode was reviewed b
      - Each keeper pull-down has an EN footer, identical in both phases, 1.2 um under a 0.6 um
        keeper. The NAND's stacked NMOS are 5 um each, and the stage 1 PMOS grew to 6.5 um to
        balance the extra drain on the middle nodes.
-     - lo_delay in ``signoff/lo_buffer.toml`` (@lo_cite@), and power_down_current. With EN low and
+     - lo_delay in ``signoff/lo_buffer.toml`` (58.1, 87.2 and 43.7 ps at tt, slow and fast, CI run at d7d1245, extracted), and power_down_current. With EN low and
        the LO running, DRVA and DRVB stay under 8 mV and lo_buffer draws 24, 16 and 87 nA at tt,
        slow and fast (``signoff sim records/lo_buffer_enable.toml off``, extracted).
    * - E2
@@ -559,5 +561,5 @@ The plan for the enable pin, the trim_dac repair and the I/Q mode was reviewed b
      - An entry run from the running operating point reads the current 1 us after EN falls, and
        an exit run from the EN-low operating point reads the enable time within 3.5 us. The
        current out to 100 us is a recorded make target.
-     - The CI log times both runs (@ci_cite@).
+     - The CI log times both runs (clean-clone ``.ci/run`` at d7d1245: 1606 s on 8 cores, the enable run 602 to 634 s and the entry run 121 to 143 s a corner, the phase B fault within the faults' 301 s).
 

@@ -35,7 +35,7 @@ too.
 ## Results
 
 The figures below come from `signoff run signoff/shim_rail.toml` in the clean-clone run of
-`.ci/run` at revision b807c85. All five leaves are drawn and simulated from their C-only
+`.ci/run` at revision d7d1245. All five leaves are drawn and simulated from their C-only
 extraction (marked extracted), with estimated loads for the routes between them, each named in
 `circuits/shim_rail.spice`. signoff's log calls these "configured netlists". Corners are those of
 the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, bcs passives) and fast (ff,
@@ -43,47 +43,48 @@ the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, bcs passives) and 
 
 | Row | Figure | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| function_tt, function | IF phase against RF times LO (deg) | at most 90 | 32.6 | 53.8 | 20.7 | met, extracted |
+| function_tt, function | IF phase against RF times LO (deg) | at most 90 | 33.3 | 55.0 | 21.2 | met, extracted |
 | gain | conversion gain from the RF pin voltage (dB) | at least 12 | 15.86 | 14.50 | 16.68 | met, extracted |
-| power | supply power, LO buffer and IREF included (mW) | at most 0.85 at tt | 0.694 | 0.546 | 0.848 | met, extracted |
+| power | supply power, LO buffer and IREF included (mW) | at most 0.85 at tt | 0.708 | 0.557 | 0.865 | met, extracted |
 | noise | input-referred noise at 5 MHz, estimate (nV/rtHz) | at most 25 (stretch 15) | 12.59 | 10.37 | 14.70 | met, extracted |
-| cm_stability | common-mode loop phase margin (deg) | at least 60 | 100.5 | 97.1 | 101.8 | met, extracted |
-| startup | start-up from a 1 us supply ramp, 10 pF RF coupling (us) | at most 20 | 2.30 | 2.35 | 2.25 | met, extracted |
-| offset_trimmed | worst trimmed offset of 20 samples (mV) | at most 3 | 1.56 | | | met, extracted |
-| offset_held | worst held offset of 20 samples (mV) | at most 15 | 4.68 | | | met, extracted |
+| cm_stability | common-mode loop phase margin (deg) | at least 60 | 100.4 | 97.1 | 101.8 | met, extracted |
+| startup | start-up from a 1 us supply ramp, 10 pF RF coupling (us) | at most 20 | 2.73 | 2.88 | 2.60 | met, extracted |
+| offset_trimmed | worst trimmed offset of 20 samples (mV) | at most 3 | 1.48 | | | met, extracted |
+| offset_held | worst held offset of 20 samples (mV) | at most 15 | 6.25 | | | met, extracted |
 | iip3 | IIP3 of the Verilog-A model, tones at 5.0 and 5.4 MHz IF (dBm) | at least -4 (stretch +2) | 1.93 | 1.68 | -0.01 | met, model fitted to extracted; stretch missed |
-| model_gain | model gain against the transistors' conversion run (dB) | at most 0.5 | 0.168 | 0.246 | 0.103 | met, model and extracted |
+| model_gain | model gain against the transistors' conversion run (dB) | at most 0.5 | 0.169 | 0.245 | 0.100 | met, model and extracted |
 | rf_input_capacitance | RF input capacitance at 920 MHz, the project's row (fF) | at most 200 | 102.6 | 102.8 | 103.8 | met, extracted |
-| power_down_current | supply current, LO stopped and IREF off, the project's row (nA) | at most 2000 | 20.1 | 2.6 | 741 | met, extracted |
+| power_down_current | supply current 1 us after EN falls, LO and IREF running, the project's row (nA) | at most 1000 | 37.5 | 28.8 | 148.4 | met, extracted |
+| enable_time | time from EN rising until the IF common mode, VB and DACREF settle, the project's row (us) | at most 5 | 2.36 | 2.40 | 2.34 | met, extracted |
+| lo_leakage | fLO tone at the driver side of RFP's 10 pF coupling, peak, the project's row (uV) | at most 1000 | 89.2 | 73.5 | 102.4 | met, extracted |
+| lo2_leakage | 2fLO tone at the same place, peak, the project's row (uV) | at most 3162 | 1063 | 1350 | 598 | met, extracted |
 
 The benches print more than their rows judge. These figures come from the same run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| LO path from the LOP pin to SRCA (ps) | 105.3 | 161.8 | 78.1 |
-| IF common mode (V) | 0.665 | 0.497 | 0.848 |
+| LO path from the LOP pin to SRCA (ps) | 106.9 | 165.5 | 79.5 |
+| IF common mode (V) | 0.664 | 0.497 | 0.848 |
 | held-phase gain at 5 MHz (V/V) | 9.54 | 8.20 | 10.48 |
 | absorber saturation margin, from nets (mV) | 354.6 | 440.0 | 264.1 |
 | common-mode loop gain at 10 kHz (dB) | 27.8 | 28.1 | 27.9 |
-| IF pole with 0.3 pF per output (MHz) | 29.0 | 40.8 | 22.6 |
+| IF pole with 0.3 pF per output (MHz) | 29.1 | 40.8 | 22.6 |
 | RF input resistance in parallel (kOhm) | 20.4 | 18.2 | 22.7 |
-| power with IREF off and the LO running (uW) | 422 | 341 | 515 |
-| IF level with IREF off and the LO running (V) | 1.06 | 0.85 | 1.18 |
-| model IF phase against the transistors' (deg) | +0.65 | +0.61 | +0.73 |
+| IF level 1 us after EN falls (V) | 1.037 | 0.792 | 1.280 |
+| LO leakage per pin at fLO and 2fLO (dBm) | -71.0, -49.5 | -72.7, -47.4 | -69.8, -54.5 |
+| model IF phase against the transistors' (deg) | +0.73 | +0.71 | +0.81 |
 
-Over the 20 mismatch samples at tt the untrimmed offset has a mean of 1.91 mV and a sigma of
-9.01 mV, and the worst untrimmed sample reads 17.95 mV (`records/trim_report.md`, from this run's
-samples). The noise figure is an estimate from .noise with the switches held in one LO phase and
-the voltage density scaled by pi/2, because ngspice has no periodic noise analysis. The on
-transconductor's drain current is a device probe, so it comes from `make probe` on the schematic
-(123.5, 117.1 and 130.8 uA at tt, slow and fast), outside CI. The power-down current's operating
-point converges only through ngspice's transient fallback, because VB and the switched source
-nodes float with IREF off, and signoff notes it.
+Over the 20 mismatch samples at tt the untrimmed offset has a mean of -0.81 mV and a sigma of
+13.41 mV, and the worst untrimmed sample reads -29.42 mV (`records/trim_report.md`, from this
+run's samples). The noise figure is an estimate from .noise with the switches held in one LO
+phase and the voltage density scaled by pi/2, because ngspice has no periodic noise analysis.
+The on transconductor's drain current is a device probe, so it comes from `make probe` on the
+schematic (123.5, 117.1 and 130.8 uA at tt, slow and fast), outside CI.
 
 Every row of the specification is met at every corner, and `signoff/pending` is empty. The IIP3
 stretch row of +2 dBm is missed at every corner (1.93, 1.68 and -0.01 dBm); stretch rows gate
-nothing. Drawing lo_buffer, bias_mirror and trim_dac lengthened the LO path by 6 to 16 ps
-and raised the power at tt from 0.673 to 0.694 mW against the earlier run at e15830b.
+nothing. The enable gates lengthened the LO path by 1.4 to 3.7 ps and raised the power at tt from
+0.694 to 0.708 mW against the earlier run at b807c85.
 
 ### Model
 
@@ -111,21 +112,24 @@ match, and one row on its own extraction, from the same CI run.
 
 | Cell | Area (um2) | Wiring (fF) | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|---|
-| lo_buffer | 148.6 | 24.0 | delay from the LOP pin to DRVA on the slower edge, into gm_core's switch gates (ps) | at most 120 | 56.2 | 83.9 | 42.6 |
+| lo_buffer | 203.4 | 34.5 | delay from the LOP pin to DRVA on the slower edge, into gm_core's switch gates (ps) | at most 120 | 58.1 | 87.2 | 43.7 |
 | gm_core | 1259.4 | 133.8 | held-phase gm of one on transconductor, drains at the IF common mode (mS) | at least 1.0 | 1.379 | 1.590 | 1.232 |
-| if_load | 3017.4 | 337.9 | resistance from each output to MID with the absorber's and the on pair's output conductance (kOhm) | at least 5.0 | 7.11 | 5.28 | 8.79 |
-| bias_mirror | 832.0 | 25.8 | current of one on transconductor against 12 x IREF, drains held (ratio) | 0.9 to 1.2 | 1.032 | 0.980 | 1.091 |
-| trim_dac | 1536.7 | 125.2 | worst DNL of 20 mismatch samples at tt (LSB) | at most 0.5 | 0.264 | | |
+| if_load | 2986.7 | 339.9 | resistance from each output to MID with the absorber's and the on pair's output conductance (kOhm) | at least 5.0 | 7.11 | 5.28 | 8.79 |
+| bias_mirror | 832.0 | 37.8 | current of one on transconductor against 12 x IREF, drains held (ratio) | 0.9 to 1.2 | 1.032 | 0.980 | 1.091 |
+| trim_dac | 1918.7 | 151.6 | worst DNL of 40 mismatch samples at tt (LSB), with the MSB carry's mean (at least 0.95) and sigma (at most 0.1) | at most 0.5 | 0.180 (carry 0.989, sigma 0.071) | | |
 
-lo_buffer's two chains are mirror images about the axis between the phases, with the keepers on
-the axis. gm_core places the 48 transconductor fingers of 2 um by 0.75 um in two rows in common
+lo_buffer's two chains are mirror images about the axis between the phases, each a NAND with EN
+and an inverter, with the keepers and their EN footers on the axis and one EN line across both.
+gm_core places the 48 transconductor fingers of 2 um by 0.75 um in two rows in common
 centroid, with a dummy at each row end and each switch inverter beside its own pair's source bus.
 if_load holds the two rsil loads as interleaved segments with dummies, the two cap_cmim across
-them and the absorbers as one interdigitated pair. bias_mirror's replica finger has the
+them and the absorbers as one interdigitated pair, each output leaving at its own end so that IFP
+and IFN carry the same wire. bias_mirror's replica finger has the
 transconductor finger's size and orientation, beside the series stack of the DAC reference sink,
-and its rppd resistors are placed as read-only GDS cells that keep the kit's marker layer.
-trim_dac's 34 unit PMOS form one common-centroid array in a ring of dummies, each bit's units in
-pairs about the centre. The planted fault `tests/faults/mb1_drain_on_ifn.patch` moves one IF
+its enable gates sit under the VB capacitor, and its rppd resistors are placed as read-only GDS
+cells that keep the kit's marker layer. trim_dac's 34 unit PMOS of 0.42 um by 3.5 um form one common-centroid array in a ring of dummies, each bit's units in
+pairs about the centre. Every differential pair of every leaf carries the same extracted wire
+within 2 percent (`make pairs`, `records/pairs.md`). The planted fault `tests/faults/mb1_drain_on_ifn.patch` moves one IF
 drain strap of MB1 to IFN and is caught by LVS.
 
 ![lo_buffer layout](doc/lo_buffer.png)
@@ -147,13 +151,16 @@ revision.
 
 | Record | Command | Result |
 |---|---|---|
-| `records/startup.md` | `make startup_record` | start-up with 5, 10 and 20 pF on each RF pin, extracted: 1.71 to 1.74, 2.25 to 2.35 and 3.52 to 3.73 us over the three corners |
+| `records/startup.md` | `make startup_record` | start-up with 5, 10 and 20 pF on each RF pin, every leaf extracted with EN: 2.15 to 2.36, 2.60 to 2.88 and 3.85 to 4.27 us over the three corners |
 | `records/compression.md` | `make compression` | conv at seven RF levels, extracted: input 1 dB compression at -9.3, -9.9 and -12.1 dBm at tt, slow and fast |
 | `records/trim_driver.md` | `make trim_driver` | three samples trimmed with 50, 200 and 1000 Ohm behind each pin, extracted: a 50 Ohm code reads -9.8 to -13.0 mV with 1 kOhm, a code trimmed with its own driver 1.3 mV at worst |
 | `records/lo_tolerance.md` | `make lo_tolerance` | conv at tt on three samples, extracted: 45 and 55 % duty cost 0.11 dB and move the offset by up to 1.21 mV, 200 ps edges add 13 deg of IF phase, 50 ps of skew costs 0.07 dB |
 | `records/twotone_range.md` | `make twotone_range` | the transistor two-tone at fast, schematic: IIP3 -1.76 and -3.45 dBm at -20 and -15 dBm per tone, IM3 slope 3.45 |
 | `records/twotone.md` | `make twotone` | the whole macro and the model fitted to it, on the schematic, tones at 920.0 and 920.4 MHz, -35 and -25 dBm per tone. Transistors +2.09, +2.15 and -0.31 dBm at tt, slow and fast, IM3 slope 3.00 to 3.09. Model +1.95, +1.71 and -0.02 dBm at revision e15830b, before its LO lag, within 1 dB at every corner (the specification checks tt) |
-| `records/trim_report.md` | `make trim_report` | the 20 trim samples of the CI run at b807c85: untrimmed mean 1.91 mV and sigma 9.01 mV, worst trimmed 1.56 mV, worst held 4.68 mV |
+| `records/power_down.md` | `make power_down_record` | the supply current from 1 to 100 us after EN falls, extracted: 37.5, 28.8 and 148.4 nA at 1 us with the LO running, and 2.0, 0.3 and 104.1 nA at 100 us with the LO held, at tt, slow and fast |
+| `records/noise.md` | `make noise_record` | held-phase noise with 10 pF against 10 nF of coupling (15.12, 12.92 and 17.10 against 12.59, 10.37 and 14.70 nV/rtHz), the rppd share as the whole difference, and a 5 MHz injection passed 97.6 to 99.1 dB under its held level by the running mixer, extracted |
+| `records/pairs.md` | `make pairs` | each differential pair of every leaf within 2 percent of its partner, 1.72 percent at worst |
+| `records/trim_report.md` | `make trim_report` | the 20 trim samples of the CI run at d7d1245: untrimmed mean -0.81 mV and sigma 13.41 mV, worst trimmed 1.48 mV, worst held 6.25 mV |
 | `records/sweeps.md` | `make plots` | conv from 920 to 970 MHz RF and noise from 0.1 to 100 MHz at the three corners, every leaf extracted at revision 8c13cc2, and the datasheet plots in `doc/` |
 | `records/crossings.md` | `make crossings` | conv, noise, cmloop and the lo_buffer and trim_dac block benches at the three crossings, every leaf extracted at revision 1495c90. Gain 15.48, 14.99 and 15.93 dB, IF phase 52.1, 35.6 and 32.3 deg, noise 15.35, 9.94 and 14.87 nV/rtHz, phase margin 101.0, 98.0 and 101.6 deg at ss_wcs_hot, ff_bcs_cold and ff_wcs_hot, every row met |
 
@@ -213,25 +220,28 @@ means that everything that failed stands in `signoff/pending`.
 | `make noise_record` | the held-phase noise with 10 pF and 10 nF of coupling and the running-mixer injection at the three corners, writing `records/noise.md` |
 | `make pairs` | every leaf's differential pairs from their extractions, writing `records/pairs.md` |
 
-The clean-clone `.ci/run` at revision b807c85 passed in 1359 s (22.7 minutes) on 8 cores with an
+The clean-clone `.ci/run` at revision d7d1245 passed in 1606 s (26.8 minutes) on 8 cores with an
 empty HOME, every configuration at SIGNOFF PASS. `make test` prints each configuration's time.
 
 | Configuration | Time (s) | Content |
 |---|---|---|
-| `signoff/bias_mirror.toml` | 17 | DRC, LVS and extraction of bias_mirror and gm_core, the mirror row at three corners |
-| `signoff/gm_core.toml` | 23 | DRC, LVS and extraction of gm_core, the gm row, the drain-strap fault |
-| `signoff/if_load.toml` | 17 | DRC, LVS and extraction of if_load, the load row |
-| `signoff/lo_buffer.toml` | 27 | DRC, LVS and extraction of lo_buffer and gm_core, the delay row |
-| `signoff/trim_dac.toml` | 20 | DRC, LVS and extraction of trim_dac, the DNL row over 20 samples |
-| `signoff/shim_rail.toml` | 1321 | the spec check (1031 s) and three planted faults (290 s) |
+| `signoff/bias_mirror.toml` | 18 | DRC, LVS and extraction of bias_mirror and gm_core, the mirror row at three corners |
+| `signoff/gm_core.toml` | 28 | DRC, LVS and extraction of gm_core, the gm row, the drain-strap fault |
+| `signoff/if_load.toml` | 18 | DRC, LVS and extraction of if_load, the load row |
+| `signoff/lo_buffer.toml` | 31 | DRC, LVS and extraction of lo_buffer and gm_core, the delay row |
+| `signoff/trim_dac.toml` | 28 | DRC, LVS and extraction of trim_dac, the DNL and carry rows over 40 samples |
+| `signoff/shim_rail.toml` | 1561 | the spec check (1259 s) and four planted faults (301 s) |
 
 The five leaf configurations run side by side before the macro's, so together they take about
-30 s. signoff shares its jobs among the planted faults, so `make test` gives it one job more than
-the machine's cores, and each fault then reruns its row at the three corners at once. The faults
-are caught as follows: swapped LO phases by function_tt (147.4 deg), pair B drawn and netlisted
-with 6 fingers instead of 12 by model_gain (1.17 to 1.32 dB), a trim trial judged against the
-code-0 reading by the trim procedure's tests (`make trim_unit`), and, in the gm_core
-configuration, an MB1 drain strap on IFN by LVS.
+30 s. In the spec check the start-up and enable benches take about 10 minutes a corner, the
+power-down entry 2 to 2.5 minutes and the LO leakage about 1.5 minutes. signoff shares its jobs among
+the planted faults, so `make test` gives it four jobs more than the machine's cores, and each of
+the three faults that rerun a row then reruns its three corners at once. The faults are caught as
+follows: swapped LO phases by function_tt (146.7 deg), phase B's EN devices tied high in
+lo_buffer by power_down_current (205 to 479 uA), pair B drawn and netlisted with 6 fingers
+instead of 12 by model_gain (1.17 to 1.32 dB), a trim trial judged against the code-0 reading by
+the trim procedure's tests (`make trim_unit`), and, in the gm_core configuration, an MB1 drain
+strap on IFN by LVS.
 
 The trim procedure is `trim/trim.tcl`. It reads the offset at code 0, picks the sign, sets the
 magnitude from TRIM4 down and judges every trial by its signed change, so a reversed sign or bit

@@ -12,7 +12,7 @@ Every figure below names its view and its run. "Extracted" means that all five l
 (lo_buffer, gm_core, if_load, bias_mirror and trim_dac) are simulated from their C-only
 extraction, with estimated wire loads for the routes between them, "schematic" that every block
 is simulated from its schematic, and "model" that the figure comes from the Verilog-A model.
-Unless a row says otherwise, the run is the clean-clone `.ci/run` at revision b807c85, which calls
+Unless a row says otherwise, the run is the clean-clone `.ci/run` at revision d7d1245, which calls
 `signoff run signoff/shim_rail.toml`.
 
 ## Pins
@@ -80,37 +80,74 @@ at the fast corner.
 
 The RF pins take their bias from the IREF diode node through the 10 kOhm rppd resistors, so the
 coupling capacitors are charged by the 10 uA reference alone, and DACREF's 2.3 pF decoupling by
-the DAC reference of 1.25 uA. The start-up bench ramps VDD from 0 V in 1 us with the LO running at
-a swing that follows the supply, feeds IREF from a source that cannot rise above VDD, couples
+the DAC reference of 1.25 uA. The start-up bench ramps VDD from 0 V in 1 us with EN tied to VDD
+and the LO running at a swing that follows the supply, feeds IREF from a source that cannot rise above VDD, couples
 each pin through 10 pF to a quiet 50 Ohm driver and sets no initial condition. It reads the IF
 common mode, VB and DACREF once per LO period and gives the time from the start of the ramp until
 all three stay within 10 mV of their final values.
 
 | Corner | Start-up (us) | Limit (us) | View |
 |---|---|---|---|
-| tt | 2.30 | 20 | extracted |
-| slow | 2.35 | 20 | extracted |
-| fast | 2.25 | 20 | extracted |
+| tt | 2.73 | 20 | extracted |
+| slow | 2.88 | 20 | extracted |
+| fast | 2.60 | 20 | extracted |
 
 The time grows with the coupling, because the reference charges it (`make startup_record`,
 `records/startup.md`, extracted):
 
 | Coupling per pin | tt (us) | slow (us) | fast (us) |
 |---|---|---|---|
-| 5 pF | 1.74 | 1.71 | 1.73 |
-| 10 pF | 2.30 | 2.35 | 2.25 |
-| 20 pF | 3.59 | 3.73 | 3.52 |
+| 5 pF | 2.26 | 2.36 | 2.15 |
+| 10 pF | 2.73 | 2.88 | 2.60 |
+| 20 pF | 4.01 | 4.27 | 3.85 |
+
+DACREF settles last at every coupling. With the enable gate between the IREF pin and VB, and the
+DAC's larger units on DACREF, each start-up takes 0.35 to 0.55 us longer than the record made
+before EN (revision 8302109), VB and DACREF alike.
 
 With the 10 nF that the first datasheet recommended, the reference alone must charge 20 nF to
-about 0.45 V, which takes about 0.9 ms by that charge alone, so keep the coupling near 10 pF. Wait at least 10 us with 10 pF before the first trim reading, counted
+about 0.45 V, which takes about 0.9 ms by that charge alone, so keep the coupling near 10 pF.
+Wait at least 10 us with 10 pF before the first trim reading, counted
 from the moment that VDD and IREF are both valid and EN is high, and scale the wait with the table
 above for a larger coupling.
 
-The noise figure below comes from a bench that couples the pins through 10 nF. That bench holds
-the switches in one phase, where the pins must see about 50 Ohm at the 5 MHz IF, as the running
-mixer's pins see 50 Ohm at the LO frequency plus and minus the IF, where the commutation moves
-the baseband gate noise. With 10 pF of coupling, the pins see 50 Ohm plus 17 Ohm of reactance
-there, so the estimate stands for the recommended coupling.
+The noise figure in the table below comes from a bench that couples the pins through 10 nF and
+holds the switches in one phase, where the pins must see about 50 Ohm at the 5 MHz IF, as the
+running mixer's pins see 50 Ohm at the LO frequency plus and minus the IF, where the commutation
+moves the baseband gate noise. With the recommended 10 pF, the held bench reads higher, because
+it then counts the 5 MHz noise of the two rppd bias resistors behind 3.2 kOhm of coupling
+reactance (`make noise_record`, `records/noise.md`, extracted):
+
+| Corner | Held phase, 10 pF (nV/rtHz) | Held phase, 10 nF (nV/rtHz) | rppd share at 10 pF | 10 pF without rppd (nV/rtHz) |
+|---|---|---|---|---|
+| tt | 15.12 | 12.59 | 30.7 % | 12.58 |
+| slow | 12.92 | 10.37 | 35.7 % | 10.36 |
+| fast | 17.10 | 14.70 | 26.2 % | 14.69 |
+
+The running mixer never sees that noise. It multiplies the gate voltage by a square wave with no
+DC term, so a 5 MHz current injected differentially at the pins through 10 pF reaches the IF
+99.1, 97.6 and 98.8 dB below its held-phase level at tt, slow and fast (same record). The same run on
+the schematic reads more than 150 dB, so the residue comes from the drawn layout. The 10 nF figure
+is therefore the one that stands for the recommended coupling.
+
+## LO leakage
+
+The LO reaches the RF pins through the gates of the transconductors. With RF quiet, each pin
+coupled through 10 pF to 50 Ohm and the LO at 915 MHz, the lo_leakage bench reads these tones at
+the driver side of each coupling (the CI run at revision d7d1245, extracted):
+
+| Corner | fLO per pin (dBm) | fLO differential into 100 Ohm (dBm) | 2fLO per pin (dBm) | 2fLO differential (dBm) |
+|---|---|---|---|---|
+| tt | -71.0 | -68.0 | -49.5 | -112.0 |
+| slow | -72.7 | -69.7 | -47.4 | -112.1 |
+| fast | -69.8 | -66.8 | -54.5 | -112.8 |
+
+The 2fLO tone is almost all common mode, from the two source nodes switching at twice the LO
+frequency. Its differential part still falls by about 0.3 dB between the bench's two windows,
+with the couplings' 100 ns time constant, so read it as an upper bound. The project holds each
+pin's tones to 1000 uV peak at fLO and 3162 uV at 2fLO (-50 and -40 dBm into 50 Ohm), which leave
+7 dB of LNA reverse isolation against receiver spurious limits of -57 dBm below 1 GHz and -47 dBm
+above. Budget your LO radiation through the LNA's reverse isolation from these levels.
 
 ## Power-down
 
@@ -125,16 +162,16 @@ compliance (the pin rises to VDD with a mirror from VDD). VB sits within a few u
 after EN falls, and the RF pins follow it through the 10 kOhm bias resistors. The outputs rise
 towards VDD through the absorbers, so a DC-coupled next stage sees them leave their range.
 
-The power-down bench enters the state from the running mixer. EN falls after 20 ns with the LO
+The power-down bench enters the state from the running mixer (CI run). EN falls after 20 ns with the LO
 at 915 MHz and IREF fed by a source that cannot lift its pin above VDD, whose current is counted in
 the supply, and the RF pins coupled through 10 pF. The current is the supply's net charge over
 ten LO periods 1 us after EN falls.
 
 | Corner | Supply current 1 us after EN falls (nA) | Limit (nA) | IF level then (V) | Running current before (uA) |
 |---|---|---|---|---|
-| tt | @pd_tt@ | 1000 | @pdif_tt@ | @run_tt@ |
-| slow | @pd_slow@ | 1000 | @pdif_slow@ | @run_slow@ |
-| fast | @pd_fast@ | 1000 | @pdif_fast@ | @run_fast@ |
+| tt | 37.5 | 1000 | 1.037 | 595.7 |
+| slow | 28.8 | 1000 | 0.792 | 517.4 |
+| fast | 148.4 | 1000 | 1.280 | 663.6 |
 
 The current keeps falling as the outputs charge (`make power_down_record`,
 `records/power_down.md`, extracted). The LO runs to 10 us in that record and is held with LOP low
@@ -156,23 +193,25 @@ at power-up. The enable bench starts from the EN-low operating point with the LO
 raises EN after 20 ns and reads the IF common mode, VB and DACREF as the start-up bench does. The
 enable time runs from EN rising until all three stay within 10 mV of their final values.
 
-| Corner | Enable time (us) | Limit (us) |
+| Corner | Enable time (us), CI run | Limit (us) |
 |---|---|---|
-| tt | @en_tt@ | 5 |
-| slow | @en_slow@ | 5 |
-| fast | @en_fast@ | 5 |
+| tt | 2.36 | 5 |
+| slow | 2.40 | 5 |
+| fast | 2.34 | 5 |
 
 DACREF settles last, because its 2.3 pF decoupling is charged by the DAC reference of 1.25 uA.
 Wait as long after EN rises as after power-up before a trim reading.
 
-Without EN, the macro draws about 0.4 mW whenever the LO runs, even with IREF off. The noref bench
-(extracted) reads the state with IREF turned off, EN high and the LO running.
+With EN high the macro draws about 0.4 mW whenever the LO runs, even with IREF off, so use EN,
+not IREF, to power it down. The noref bench reads that state with IREF turned off and the LO
+running (`signoff sim records/application.toml noref --corner tt,slow,fast` at revision d7d1245,
+extracted).
 
 | Corner | Power, IREF off and LO running (uW) | IF level (V) |
 |---|---|---|
-| tt | @noref_tt@ | @norefif_tt@ |
-| slow | @noref_slow@ | @norefif_slow@ |
-| fast | @noref_fast@ | @norefif_fast@ |
+| tt | 435 | 1.05 |
+| slow | 352 | 0.89 |
+| fast | 532 | 1.18 |
 
 ## Performance
 
@@ -182,27 +221,29 @@ rsil rises by 3100 ppm/K.
 
 | Row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| IF phase against RF times LO (deg) | at most 90 | 32.6 | 53.8 | 20.7 | extracted |
+| IF phase against RF times LO (deg) | at most 90 | 33.3 | 55.0 | 21.2 | extracted |
 | conversion gain at 5 MHz (dB) | at least 12 | 15.86 | 14.50 | 16.68 | extracted |
-| supply power, LO buffer and IREF included (mW) | at most 0.85 at tt | 0.694 | 0.546 | 0.848 | extracted |
+| supply power, LO buffer and IREF included (mW) | at most 0.85 at tt | 0.708 | 0.557 | 0.865 | extracted |
 | input-referred noise at 5 MHz, estimate (nV/rtHz) | at most 25, stretch 15 | 12.59 | 10.37 | 14.70 | extracted |
-| common-mode loop phase margin (deg) | at least 60 | 100.5 | 97.1 | 101.8 | extracted |
-| start-up from a 1 us supply ramp, 10 pF coupling (us) | at most 20 | 2.30 | 2.35 | 2.25 | extracted |
-| trimmed offset, worst of 20 samples (mV) | at most 3 | 1.56 | | | extracted |
-| held offset over supply and temperature, worst of 20 (mV) | at most 15 | 4.68 | | | extracted |
+| common-mode loop phase margin (deg) | at least 60 | 100.4 | 97.1 | 101.8 | extracted |
+| start-up from a 1 us supply ramp, 10 pF coupling (us) | at most 20 | 2.73 | 2.88 | 2.60 | extracted |
+| trimmed offset, worst of 20 samples (mV) | at most 3 | 1.48 | | | extracted |
+| held offset over supply and temperature, worst of 20 (mV) | at most 15 | 6.25 | | | extracted |
 | IIP3 (dBm) | at least -4, stretch +2 | 1.93 | 1.68 | -0.01 | model, fitted to extracted |
-| model gain against transistors (dB) | at most 0.5 | 0.168 | 0.246 | 0.103 | model and extracted |
+| model gain against transistors (dB) | at most 0.5 | 0.169 | 0.245 | 0.100 | model and extracted |
 | RF input capacitance at 920 MHz (fF), the project's row | at most 200 | 102.6 | 102.8 | 103.8 | extracted |
-| power-down current (nA), the project's row | at most 2000 | 20.1 | 2.6 | 741 | extracted |
+| power-down current 1 us after EN falls (nA), the project's row | at most 1000 | 37.5 | 28.8 | 148.4 | extracted |
+| enable time from EN rising (us), the project's row | at most 5 | 2.36 | 2.40 | 2.34 | extracted |
+| LO leakage at fLO per pin, peak (uV), the project's row | at most 1000 | 89.2 | 73.5 | 102.4 | extracted |
+| LO leakage at 2fLO per pin, peak (uV), the project's row | at most 3162 | 1063 | 1350 | 598 | extracted |
 
 The noise figure is an estimate from .noise with the switches held in one LO phase and the
 voltage density scaled by pi/2, because ngspice has no periodic noise analysis. Every row is met
 at every corner. The IIP3 stretch row of +2 dBm is missed at every corner, by 0.07 dB at tt and 2.0 dB
 at fast. The noise stretch row of 15 nV/rtHz is met at the three corners (14.70 nV/rtHz at fast)
 but was missed at the ss, wcs, 85 C crossing (15.35 nV/rtHz, `make crossings` at revision
-1495c90, every leaf extracted). The power-down current's operating point converges only
-through ngspice's transient fallback, because VB and the switched source nodes float with IREF
-off, and signoff notes that a node may be unsettled there.
+1495c90, every leaf extracted). The power row judges tt only. The fast corner reads 0.865 mW, against
+0.848 mW before the enable gates were added.
 
 ![Conversion gain and IF phase against RF frequency](conversion.png)
 
@@ -251,13 +292,13 @@ each trial by its signed change, so a reversed sign or bit stops it with an erro
 
 | Figure | Value |
 |---|---|
-| untrimmed offset mean, 20 samples (mV) | 1.91 |
-| untrimmed offset sigma (mV) | 9.01 |
-| worst untrimmed offset (mV) | 17.95 |
-| worst trimmed offset (mV) | 1.56 |
-| worst held offset, 1.08 to 1.32 V and -40 to 85 C (mV) | 4.68 |
-| codes with TRIM5 set | 7 of 20 |
-| largest magnitude code | 6 |
+| untrimmed offset mean, 20 samples (mV) | -0.81 |
+| untrimmed offset sigma (mV) | 13.41 |
+| worst untrimmed offset (mV) | -29.42 |
+| worst trimmed offset (mV) | 1.48 |
+| worst held offset, 1.08 to 1.32 V and -40 to 85 C (mV) | 6.25 |
+| codes with TRIM5 set | 12 of 20 |
+| largest magnitude code | 10 |
 
 These come from `records/trim_report.md`, which reads the 20 fixed-seed samples of the CI run
 (extracted).
@@ -265,10 +306,11 @@ These come from `records/trim_report.md`, which reads the 20 fixed-seed samples 
 ![Offset before and after trim](trim_offset.png)
 
 The histogram is drawn by the trim step of `make plots` from the table that `make trim_report`
-wrote from the 20 samples of the same CI run, every leaf extracted. The earlier run with three
-leaves on their schematics (revision e15830b) read an untrimmed sigma of 10.55 mV. The extraction
-splits each device into one instance per finger, each with a mismatch draw of its own, so the two
-runs draw different samples.
+wrote from the 20 samples of the same CI run, every leaf extracted. The run before EN (revision
+b807c85) read an untrimmed sigma of 9.01 mV. The extraction gives each device finger a mismatch
+draw of its own, and the new devices of lo_buffer, bias_mirror and trim_dac renumber them, so the
+two runs draw different samples. Both stay under the 15 mV that the trim range and the held
+offset were sized for.
 
 Trim with your own RF driver connected and quiet. LO feedthrough at the gates mixes to DC through
 each die's mismatch, and how much of it reaches the IF depends on the impedance behind the
@@ -306,27 +348,29 @@ the CI run.
 |---|---|---|---|---|
 | g1 (mS) | transconductance of the on pair at 920 MHz | 1.393 | 1.602 | 1.250 |
 | g3 (mA/V^3) | cubic, output stage included | -5.90 | -7.20 | -8.22 |
-| eta | commutation efficiency over the lagged tanh's share | 1.031 | 1.105 | 1.019 |
+| eta | commutation efficiency over the lagged tanh's share | 1.033 | 1.117 | 1.020 |
 | vlo (mV) | LO voltage of the tanh, a quarter of VDD | 300 | 270 | 330 |
-| tau (ps) | LO lag | 197 | 364 | 146 |
+| tau (ps) | LO lag | 202 | 383 | 149 |
 | rl (kOhm) | load of each output | 7.03 | 5.21 | 8.72 |
-| cl (fF) | macro's own capacitance at each output | 462 | 435 | 490 |
+| cl (fF) | macro's own capacitance at each output | 461 | 433 | 489 |
 | vcm (V) | IF common mode of the operating point | 0.649 | 0.475 | 0.833 |
 | vb (V) | RF input bias | 0.442 | 0.523 | 0.376 |
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| delay of the commutated current behind the LO pins (ps) | 156.3 | 209.5 | 131.5 |
+| delay of the commutated current behind the LO pins (ps) | 158.5 | 213.5 | 133.3 |
 | phase of the pair's transconductance at 920 MHz (deg) | -8.77 | -7.88 | -9.84 |
-| delay that the lag is fitted to (ps) | 129.7 | 185.6 | 101.6 |
-| model IF phase (deg) | 33.28 | 54.36 | 21.42 |
-| transistors' IF phase (deg) | 32.63 | 53.75 | 20.69 |
-| model gain against the transistors (dB) | -0.168 | -0.246 | -0.103 |
+| delay that the lag is fitted to (ps) | 131.9 | 189.5 | 103.4 |
+| model IF phase (deg) | 34.04 | 55.68 | 22.03 |
+| transistors' IF phase (deg) | 33.31 | 54.97 | 21.22 |
+| model gain against the transistors (dB) | -0.169 | -0.245 | -0.100 |
 
-The bench stops when the model's IF phase reads 90 degrees or more, the wrong sign.
+The bench stops when the model's IF phase reads 90 degrees or more, the wrong sign. The tests
+model-fit-7.1 to 7.3 feed that stop a synthetic conversion run with its IF inverted.
 
 The model leaves out several things that you should expect of the macro. It has no supply
-current, no noise, no LO pin load and no trim, and IREF and the TRIM pins have no effect on it.
+current, no noise, no LO pin load, no trim and no power-down, and IREF, EN and the TRIM pins have no
+effect on it.
 ios is the nominal offset, so the model does not show the untrimmed offset spread. Its RF input
 is 10 kOhm with no reactance, while the transistors present the capacitive input above. Its
 outputs return to vcm through rl, about 7 kOhm, where the macro's common-mode loop holds them
@@ -344,16 +388,21 @@ configuration, which also holds one row on that block alone (SIGNOFF PASS in the
 
 | Cell | Area (um2) | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| lo_buffer | 148.6 | delay from the LOP pin to DRVA on the slower edge, into gm_core's switch gates (ps) | at most 120 | 56.2 | 83.9 | 42.6 |
+| lo_buffer | 203.4 | delay from the LOP pin to DRVA on the slower edge, into gm_core's switch gates (ps) | at most 120 | 58.1 | 87.2 | 43.7 |
 | gm_core | 1259.4 | held-phase gm of one on transconductor, drains at the IF common mode (mS) | at least 1.0 | 1.379 | 1.590 | 1.232 |
-| if_load | 3017.4 | resistance from each output to MID with the output conductances (kOhm) | at least 5.0 | 7.11 | 5.28 | 8.79 |
+| if_load | 2986.7 | resistance from each output to MID with the output conductances (kOhm) | at least 5.0 | 7.11 | 5.28 | 8.79 |
 | bias_mirror | 832.0 | current of one on transconductor against 12 x IREF, drains held | 0.9 to 1.2 | 1.032 | 0.980 | 1.091 |
-| trim_dac | 1536.7 | worst DNL of 20 mismatch samples (LSB) | at most 0.5 | 0.264 | | |
+| trim_dac | 1918.7 | worst DNL of 40 mismatch samples (LSB) | at most 0.5 | 0.180 | | |
+
+trim_dac's configuration also holds the MSB carry (code 15 to 16) over the same 40 samples: its
+mean reads 0.989 LSB (at least 0.95) and its sigma 0.071 LSB (at most 0.1), so the DNL limit
+lies 6.9 sigma from the mean. Every differential pair of every leaf carries the same extracted
+wire within 2 percent, 1.72 percent at worst (`make pairs`, `records/pairs.md`).
 
 lo_buffer's two chains are mirror images about the axis between the phases, with the keepers on
-the axis, so DRVA and DRVB leave with equal wire. bias_mirror's replica finger has the
+the axis and one EN line across both, so DRVA and DRVB leave with equal wire. bias_mirror's replica finger has the
 transconductor finger's width, length and orientation, beside the series stack of the DAC
-reference sink. trim_dac's 34 unit PMOS sit in one common-centroid array with a ring of dummies,
+reference sink, and its enable gates sit under the VB capacitor. trim_dac's 34 unit PMOS sit in one common-centroid array with a ring of dummies,
 each bit's units in pairs about the centre, and the switches, inverters and the decoupling PMOS
 outside the array.
 
@@ -369,8 +418,9 @@ outside the array.
 
 ## Verification
 
-Four planted faults are caught in the CI run: LO phases swapped at the buffer (function_tt,
-147.4 deg), an MB1 drain strap on IFN (LVS of gm_core), pair B drawn and netlisted with 6 fingers
-instead of 12 (model_gain, 1.17 to 1.32 dB), and a trim trial judged against the code-0 reading (the
-trim procedure's tests). The crossings (`records/crossings.md`) and the two-tones
-(`records/twotone.md`) are recorded outside CI, with the earlier views they name.
+Five planted faults are caught in the CI run: LO phases swapped at the buffer (function_tt,
+146.7 deg), phase B's EN devices in lo_buffer tied high, so EN stops phase A only
+(power_down_current, 205 to 479 uA), an MB1 drain strap on IFN (LVS of gm_core), pair B drawn and
+netlisted with 6 fingers instead of 12 (model_gain, 1.17 to 1.32 dB), and a trim trial judged
+against the code-0 reading (the trim procedure's tests). The crossings (`records/crossings.md`)
+and the two-tones (`records/twotone.md`) are recorded outside CI, with the views they name.
