@@ -176,7 +176,7 @@ ten LO periods 1 us after EN falls.
 The current keeps falling as the outputs charge (`make power_down_record`,
 `records/power_down.md`, extracted). The LO runs to 10 us in that record and is held with LOP low
 in its runs to 100 us, because a running LO costs about ten minutes of simulation per 10 us. The
-marks that both runs read agree within 6 percent.
+marks that both runs read agree within 3 nA at tt and slow and within 13 nA at fast.
 
 | After EN falls (us) | tt (nA) | slow (nA) | fast (nA) |
 |---|---|---|---|
