@@ -158,8 +158,9 @@ IREF pin from the bias diode and pulls VB to VSS, which also turns the DAC refer
 then switches inside the macro, and the current is leakage and the slow charging of the outputs.
 
 While EN is low, the IREF pin draws only leakage, so your reference source rests at its
-compliance (the pin rises to VDD with a mirror from VDD). VB sits within a few uV of VSS 1 us
-after EN falls, and the RF pins follow it through the 10 kOhm bias resistors. The outputs rise
+compliance (the pin rises to VDD with a mirror from VDD). VB sits 1 to 18 uV above VSS 1 us
+after EN falls (`signoff sim records/bias_mirror_enable.toml off --corner tt,slow,fast`, bias_mirror
+extracted), and the RF pins follow it through the 10 kOhm bias resistors. The outputs rise
 towards VDD through the absorbers, so a DC-coupled next stage sees them leave their range.
 
 The power-down bench enters the state from the running mixer (CI run). EN falls after 20 ns with the LO
@@ -185,7 +186,7 @@ marks that both runs read agree within 3 nA at tt and slow and within 13 nA at f
 | 10, LO held | 4.8 | 2.5 | 104.2 |
 | 100, LO held | 2.0 | 0.3 | 104.1 |
 
-At the fast corner the current settles near 104 nA, the off leakage of the switch NMOS at 85 C.
+At the fast corner the current settles near 104 nA, leakage at 85 C.
 After 100 us the outputs sit at 1.18, 0.91 and 1.32 V.
 
 Raise EN to run the mixer again. The reference then charges VB and the RF couplings as it does
@@ -199,7 +200,8 @@ enable time runs from EN rising until all three stay within 10 mV of their final
 | slow | 2.40 | 5 |
 | fast | 2.34 | 5 |
 
-DACREF settles last, because its 2.3 pF decoupling is charged by the DAC reference of 1.25 uA.
+DACREF settles last, because its decoupling, about 2.8 pF with the DAC's unit gates, is charged
+by the DAC reference of 1.25 uA.
 Wait as long after EN rises as after power-up before a trim reading.
 
 With EN high the macro draws about 0.4 mW whenever the LO runs, even with IREF off, so use EN,
