@@ -3,7 +3,7 @@
 shim-rail is a 1.2 V double-balanced downconversion mixer for the 915 MHz receive path of a low-IF
 sensor radio, delivered as a hard macro in IHP SG13G2. You feed it RF at 920 MHz and a
 rail-to-rail LO at 915 MHz, and it gives a differential IF at 5 MHz with 14.5 to 16.7 dB of
-conversion gain for 0.69 mW at typical. Four matched NMOS transconductors take the RF input,
+conversion gain for 0.71 mW at typical. Four matched NMOS transconductors take the RF input,
 and each pair is switched on and off at its source node by an inverter that the LO drives, so
 every switch sits at a rail and its noise reaches both outputs equally. A sign-plus-5-bit current
 DAC trims the IF offset in production.
