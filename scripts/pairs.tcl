@@ -7,18 +7,6 @@ namespace eval pairs {
     variable limit 2.0
 }
 
-proc pairs::Text {path what} {
-    if {![file isfile $path]} {
-        error "$what not found: $path" {} [list PAIRS FILE]
-    }
-    set channel [open $path r]
-    try {
-        return [::read $channel]
-    } finally {
-        close $channel
-    }
-}
-
 # Farads of a SPICE value, with or without a scale suffix
 proc pairs::value {text} {
     set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
@@ -36,7 +24,7 @@ proc pairs::value {text} {
 # Total capacitance on each net of one cell's extracted netlist, keyed by the
 # net's name in lower case because SPICE ignores case
 proc pairs::read {path cell} {
-    set text [Text $path "extracted netlist"]
+    set text [wave::Text $path "extracted netlist" PAIRS]
 
     # join continuation lines, keeping each statement's first line number
     set statements {}
@@ -130,7 +118,7 @@ proc pairs::log {path} {
     set revision {}
     set leaves [dict create]
     set current {}
-    foreach line [split [Text $path "extraction log"] \n] {
+    foreach line [split [wave::Text $path "extraction log" PAIRS] \n] {
         if {[regexp {^== revision (.+)$} $line -> revision]} {
             continue
         }

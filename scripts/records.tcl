@@ -126,14 +126,11 @@ proc records::Head {title command view text} {
 # The closing line of a signoff sim log, which names the netlists it simulated, and the
 # revision that the make target wrote into the log before the runs
 proc records::view {path} {
-    set found {}
+    set text [wave::Text $path "sweep log" RECORDS]
+    set found [lindex [Closings $text] end]
     set revision {}
-    foreach line [split [wave::Text $path "sweep log" RECORDS] \n] {
-        set line [string trim $line]
-        if {[string match "Not a sign-off.*" $line]} {
-            set found $line
-        }
-        regexp {^== revision (.+)$} $line -> revision
+    foreach line [split $text \n] {
+        regexp {^== revision (.+)$} [string trim $line] -> revision
     }
     if {$found eq ""} {
         error "$path has no closing line of signoff sim" {} [list RECORDS VIEW]
@@ -362,8 +359,12 @@ proc records::power_down {folders corners marks command view} {
 
 # Every closing line of signoff sim in a sweep log
 proc records::closings {path} {
+    return [Closings [wave::Text $path "sweep log" RECORDS]]
+}
+
+proc records::Closings {text} {
     set found {}
-    foreach line [split [wave::Text $path "sweep log" RECORDS] \n] {
+    foreach line [split $text \n] {
         set line [string trim $line]
         if {[string match "Not a sign-off.*" $line]} {
             lappend found $line
