@@ -39,6 +39,10 @@ IINJ 0 joint dc 0 ac 0
 
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref vdd t5 t4 t3 t2 t1 t0 mid cmg shim_rail_core
 
+* estimated routes between the leaves
+.include circuits/shim_rail_routes.spice
+XROUTES 0 xdut.drva xdut.drvb ifp ifn rfp rfn xdut.dacref shim_rail_routes
+
 * Absorber copies outside the macro, the size of XPP and XPN in if_load. Unity sources copy
 * the macro's VDD, CMG and IFP or IFN onto them, so they load no net of the macro and their
 * own vdss is the absorbers' saturation voltage. VLIFT raises both copy drains for the swing.

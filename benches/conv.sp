@@ -42,6 +42,10 @@ CLN ifn 0 0.3p
 
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref vdd t5 t4 t3 t2 t1 t0 shim_rail
 
+* estimated routes between the leaves
+.include circuits/shim_rail_routes.spice
+XROUTES 0 xdut.xtop.drva xdut.xtop.drvb ifp ifn rfp rfn xdut.xtop.dacref shim_rail_routes
+
 * KLU factors the extracted core's many small capacitances far faster than the default
 * solver, which cut this run from 5.0 to 3.0 minutes at tt with the same figures
 .options method=gear reltol=1e-4 klu

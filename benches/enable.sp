@@ -42,6 +42,10 @@ CLN ifn 0 0.3p
 
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref en t5 t4 t3 t2 t1 t0 shim_rail
 
+* estimated routes between the leaves
+.include circuits/shim_rail_routes.spice
+XROUTES 0 xdut.xtop.drva xdut.xtop.drvb ifp ifn rfp rfn xdut.xtop.dacref shim_rail_routes
+
 * the start-up bench's tolerances, which read its strobed levels within 1.5 mV
 .options method=gear reltol=1e-3 trtol=20 klu
 .save v(vdd) v(ifp) v(ifn) v(xdut.xtop.xbias.vb) v(xdut.xtop.dacref)

@@ -41,6 +41,10 @@ CLN ifn 0 0.3p
 
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref vdd t5 t4 t3 t2 t1 t0 shim_rail
 
+* estimated routes between the leaves
+.include circuits/shim_rail_routes.spice
+XROUTES 0 xdut.xtop.drva xdut.xtop.drvb ifp ifn rfp rfn xdut.xtop.dacref shim_rail_routes
+
 .options method=gear reltol=1e-4 klu
 .save v(rfcp) v(rfcn)
 

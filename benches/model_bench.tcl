@@ -76,7 +76,7 @@ proc retarget {path title macro {drop {}}} {
         regsub -all {\s+v\(xdut\.xtop\.[^)]*\)} $text "" text
     }
     set body [string range $text [expr {[string first \n $text] + 1}] end]
-    return "[deck $title][string map [list $include ".include $macro"] $body]"
+    return "[deck $title][string map [list $include ".include $macro" ".include circuits/" ".include $::root/circuits/"] $body]"
 }
 
 # Print one figure
@@ -305,7 +305,7 @@ RREF IREF VSS [expr {$bias / 10e-6}]
     }
 
     # Check the model's operating point, which must converge without stepping
-    set twotoneDeck [retarget [file join $root benches twotone.sp] {shim-rail model two-tone} $card]
+    set twotoneDeck [retarget [file join $root benches twotone.sp] {shim-rail model two-tone} $card {{estimated routes between the leaves}}]
     set controlAt [string first ".control" $twotoneDeck]
     set log [simulate model_op "[string range $twotoneDeck 0 $controlAt-1].control
 set num_threads=1
@@ -333,7 +333,7 @@ print if_cm
 
     # Run the conversion bench on the model and on the transistors
     set conversion [file join $root benches conv.sp]
-    foreach {name view strict drop} [list model_conv $phaseCard 1 {{time the LO path from the LOP pin to the source nodes}} \
+    foreach {name view strict drop} [list model_conv $phaseCard 1 {{time the LO path from the LOP pin to the source nodes} {estimated routes between the leaves}} \
             transistor $macro 0 {}] {
         simulate $name [retarget $conversion {shim-rail conversion} $view $drop] $strict
         set env(SIGNOFF_DIR) [file join $folder $name]

@@ -44,6 +44,10 @@ CLN ifn 0 0.3p
 
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref en t5 t4 t3 t2 t1 t0 shim_rail
 
+* estimated routes between the leaves
+.include circuits/shim_rail_routes.spice
+XROUTES 0 xdut.xtop.drva xdut.xtop.drvb ifp ifn rfp rfn xdut.xtop.dacref shim_rail_routes
+
 * Integrate the supply current over each window of whole LO periods on a capacitor
 * meas avg integrates the sampled current by trapezoids, which reads the LO edges' charge
 * into VDD a few hundred nA wrong, and one integrator over the whole run leaves the window's
