@@ -88,27 +88,19 @@ trim_unit:
 	tclsh tests/all.tcl -file trim.test
 
 # Sign off every configuration with its wall time, then show what is still open
-# The drawn leaves' configurations are short and run side by side before the macro's.
-LEAF_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+# The drawn leaves' and the drawn macro's configurations run beside the spec check, whose
+# long runs leave cores free towards its end.
+OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
 signoff: layout model
 	@mkdir -p build
 	@status=0; : > build/verdicts; \
-	for config in $(LEAF_CONFIGS); do \
+	for config in $(OTHER_CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    rm -f build/signoff_$$name.code; \
+	    rm -f build/signoff_$$name.code build/signoff_$$name.seconds; \
 	    ( start=$$(date +%s); \
 	      signoff run $$config > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.code; \
 	      echo $$(( $$(date +%s) - start )) > build/signoff_$$name.seconds ) & \
-	done; wait; \
-	for config in $(LEAF_CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    echo "== signoff run $$config"; \
-	    cat build/signoff_$$name.log; \
-	    test "$$(cat build/signoff_$$name.code)" = 0 || status=1; \
-	    seconds=$$(cat build/signoff_$$name.seconds); \
-	    echo "== $$config took $$seconds s"; \
-	    echo "$$config: $$(tail -n 1 build/signoff_$$name.log) ($$seconds s)" >> build/verdicts; \
 	done; \
 	echo "== signoff run $(CONFIG)"; \
 	start=$$(date +%s); \
@@ -116,6 +108,15 @@ signoff: layout model
 	test $${PIPESTATUS[0]} -eq 0 || status=1; \
 	seconds=$$(( $$(date +%s) - start )); \
 	echo "== $(CONFIG) took $$seconds s"; \
+	wait; \
+	for config in $(OTHER_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; \
+	    cat build/signoff_$$name.log; \
+	    test "$$(cat build/signoff_$$name.code)" = 0 || status=1; \
+	    echo "== $$config took $$(cat build/signoff_$$name.seconds) s"; \
+	    echo "$$config: $$(tail -n 1 build/signoff_$$name.log) ($$(cat build/signoff_$$name.seconds) s)" >> build/verdicts; \
+	done; \
 	echo "$(CONFIG): $$(tail -n 1 build/signoff.log) ($$seconds s)" >> build/verdicts; \
 	exit $$status
 
@@ -287,6 +288,33 @@ pairs: layout
 	    echo "== exit $${PIPESTATUS[0]}" | tee -a build/pairs.log; \
 	done
 	tclsh scripts/pairs.tcl records/pairs.md "make pairs" build/pairs.log build/extracted $(PAIRS)
+
+# Route capacitance of the drawn macro against the leaf-level estimates, and conversion on both
+# views. Each route names its net in the macro's extraction and the leaf ports that it joins.
+ROUTE_NETS := DRVA=xtop_drva:lo_buffer.DRVA,gm_core.DRVA DRVB=xtop_drvb:lo_buffer.DRVB,gm_core.DRVB \
+    IFP=IFP:gm_core.IFP,if_load.IFP,trim_dac.IFP IFN=IFN:gm_core.IFN,if_load.IFN,trim_dac.IFN \
+    RFP=RFP:gm_core.RFP,bias_mirror.RFP RFN=RFN:gm_core.RFN,bias_mirror.RFN \
+    DACREF=xtop_dacref:bias_mirror.DACREF,trim_dac.DACREF MID=xtop_mid:if_load.MID,if_load.CMG \
+    LOP=LOP:lo_buffer.LOP LON=LON:lo_buffer.LON EN=EN:lo_buffer.EN,bias_mirror.EN IREF=IREF:bias_mirror.IREF
+ROUTE_SWITCHED := SRCA xtop_xcore_srca SRCB xtop_xcore_srcb DRVA xtop_drva DRVB xtop_drvb
+ROUTE_LEAVES := signoff sim $(CONFIG) conv --corner $(RECORD_CORNERS) -j 3 --out build/routes/leaves
+ROUTE_MACRO := signoff sim signoff/shim_rail_macro.toml conv --corner $(RECORD_CORNERS) -j 3 --out build/routes/macro
+
+.PHONY: routes
+routes: layout model
+	@mkdir -p build
+	@echo "$(REVISION)" > build/routes_extract.log
+	@for pair in shim_rail_macro:shim_rail $(foreach cell,$(filter-out shim_rail,$(DRAWN_CELLS)),$(cell):$(cell)); do \
+	    command="signoff extract signoff/$${pair%%:*}.toml $${pair#*:}"; \
+	    rm -f build/extracted/$${pair#*:}.spice; \
+	    echo "== $$command" | tee -a build/routes_extract.log; \
+	    $$command 2>&1 | tee -a build/routes_extract.log; \
+	    echo "== exit $${PIPESTATUS[0]}" | tee -a build/routes_extract.log; \
+	done
+	$(call sweeps,routes,ROUTE_LEAVES ROUTE_MACRO)
+	tclsh scripts/routes.tcl records/routes.md "make routes: signoff extract of the macro and each leaf; $(ROUTE_LEAVES); $(ROUTE_MACRO)" \
+	    build/routes_extract.log build/extracted circuits/shim_rail_routes.spice "$(ROUTE_NETS)" "$(ROUTE_SWITCHED)" \
+	    build/routes.log build/routes/leaves build/routes/macro $(RECORD_CORNERS)
 
 # Power-down current from 1 to 100 us after EN falls. The LO runs to 10 us, and runs with the
 # LO held reach 100 us, because each running 10 us costs about ten minutes on the extraction.

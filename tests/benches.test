@@ -65,6 +65,7 @@ proc run_spice {deck} {
 }
 
 # Run a project deck around the stand-in core and return what ngspice printed
+# The stand-in has no leaves, so the routes between them are left out.
 # The stand-in rests MID at 0.63 V and both outputs at 0.8 V unless told otherwise.
 proc run_deck {bench parameters {tag {}} {standIn known_loop}} {
     global root
@@ -72,7 +73,7 @@ proc run_deck {bench parameters {tag {}} {standIn known_loop}} {
     set text [read [set channel [open [file join $root benches $bench.sp]]]][close $channel]
     set lines [split $text \n]
     set body [lmap line [lrange $lines 1 end] {
-        if {[string match ".include circuits/*" $line]} continue
+        if {[string match ".include circuits/*" $line] || [string match "XROUTES *" $line]} continue
         set line
     }]
     set settings [dict merge {mid_dc 0.63 if_dc 0.8 if_split 0} $parameters]
@@ -262,7 +263,7 @@ test benches-1.1 {no bench that CI runs reads a device vector inside the macro} 
         }
     }
     list [llength $benches] $found
-} -result {15 {}}
+} -result {16 {}}
 
 test benches-1.2 {the probe deck finds device vectors by the pattern that benches-1.1 refuses} -body {
     set text [read [set channel [open [file join $root benches probe.sp]]]][close $channel]
