@@ -277,16 +277,70 @@ rect nwell -11.3 [expr {$cap_tap_y - 0.8}] 11.3 [expr {$cap_y + 5.6}]
 rect m1 [expr {$spine_x - 0.2}] [expr {$cap_tap_y - 0.43}] [expr {$spine_x + 0.2}] [expr {$top_y + $tap_offset + 0.43}]
 rect m1 [expr {$spine_x - 0.2}] [expr {$cap_tap_y - 0.43}] -10.5 [expr {$cap_tap_y + 0.43}]
 
-# ports in the schematic's order
+# Outputs up to metal5 and over the array to the top edge. IFN steps left
+# first, clear of the DACREF collector, so both leave 2 um apart.
+set top_edge [expr {$top_y + 0.8}]
+set bottom_edge [expr {$cap_tap_y - 0.8}]
+set lift_y [expr {[dict get $output_y p] - 0.3}]
+set x_ifn [dict get $output_x n]
+dict set output_x n [expr {[dict get $output_x p] + 2.0}]
+rect m2 [dict get $output_x n] [expr {$lift_y - 0.1}] $x_ifn [expr {$lift_y + 0.1}]
+foreach name {p n} {
+    set x [dict get $output_x $name]
+    foreach level {2 3 4} {
+        via $level $x $lift_y
+    }
+    rect m3 [expr {$x - 0.2}] [expr {$lift_y - 0.2}] [expr {$x + 0.2}] [expr {$lift_y + 0.2}]
+    rect m4 [expr {$x - 0.2}] [expr {$lift_y - 0.2}] [expr {$x + 0.2}] [expr {$lift_y + 0.2}]
+    rect m5 [expr {$x - 0.2}] [expr {$lift_y - 0.2}] [expr {$x + 0.2}] $top_edge
+}
+
+# DACREF collector down to the bottom edge
+vline m4 $x_dacref $cap_gate_y $bottom_edge 0
+
+# Trim inputs to the bottom edge on metal2, in pin order from the left. Each
+# leaves its inverter on a metal1 tab, TRIM5 to the left of the OFFP strap,
+# and steps left on a metal3 track under the p-tap. TRIM1, TRIM0 and TRIM5
+# take the upper tracks, clear of the decap's gate strap.
+set exits {p -0.9 0 0.6 1 0.6 4 0.6 3 0.6 2 0.6}
+set track_y [expr {$ptap_y + 0.45}]
+foreach {bit offset} $exits {
+    set x_via [expr {[dict get $slice_x $bit] + $offset}]
+    dict set via_x $bit $x_via
+    dict set exit_track $bit $track_y
+    set track_y [expr {$track_y - 0.55}]
+}
+set exit_x [expr {$spine_x + 0.3}]
+foreach bit {p 4 3 2 1 0} {
+    set x [dict get $slice_x $bit]
+    set x_via [dict get $via_x $bit]
+    set y [dict get $exit_track $bit]
+    rect m1 [expr {min($x - 0.1, $x_via - 0.15)}] [expr {$nmos_y + 0.4}] [expr {max($x + 0.1, $x_via + 0.15)}] [expr {$pmos_y - 0.4}]
+    via 1 $x_via $input_y
+    vline m2 $x_via $y $input_y 0.1
+    via 2 $x_via $y
+    via 2 $exit_x $y
+    hline m3 $exit_x $x_via $y 0.1
+    vline m2 $exit_x $bottom_edge $y 0
+    dict set trim_x $bit $exit_x
+    set exit_x [expr {$exit_x + 1.1}]
+}
+
+# p-tap down to the bottom edge between the trim tracks
+set vss_x [expr {[dict get $via_x 3] + 1.3}]
+via 1 $vss_x $ptap_y
+vline m2 $vss_x $bottom_edge $ptap_y 0.1
+
+# ports in the schematic's order, the outputs and inputs at the cell's edges
 pin VDD m1 $spine_x 0 1
-pin VSS m1 [expr {$slice_left + 0.5}] $ptap_y 2
-pin IFP m2 [dict get $output_x p] [dict get $output_y p] 3
-pin IFN m2 [dict get $output_x n] [dict get $output_y n] 4
-pin DACREF m4 $x_dacref [expr {$cap_gate_y + 1.0}] 5
+pin VSS m2 $vss_x [expr {$bottom_edge + 0.1}] 2
+pin IFP m5 [dict get $output_x p] [expr {$top_edge - 0.1}] 3
+pin IFN m5 [dict get $output_x n] [expr {$top_edge - 0.1}] 4
+pin DACREF m4 $x_dacref [expr {$bottom_edge + 0.1}] 5
 set index 6
 foreach bit {p 4 3 2 1 0} {
     set name [expr {$bit eq "p" ? "TRIM5" : "TRIM$bit"}]
-    pin $name m1 [dict get $slice_x $bit] $input_y $index
+    pin $name m2 [dict get $trim_x $bit] [expr {$bottom_edge + 0.1}] $index
     incr index
 }
 
