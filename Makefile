@@ -140,9 +140,11 @@ noise_coupling:
 # Drawn cells, written to build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# Every script but the shared helpers draws its own cells into the one folder
-LAYOUT_SCRIPTS := $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))
+# Each leaf script draws its own cells into the one folder, and the macro
+# script, which reads the leaves, runs last
+LAYOUT_SCRIPTS := layout/bias_mirror.tcl layout/core.tcl layout/lo_buffer.tcl layout/trim_dac.tcl layout/macro.tcl
 DRAWN_CELLS := lo_buffer gm_core if_load bias_mirror trim_dac
+MACRO_VIEWS := build/layout/shim_rail.mag build/layout/shim_rail.lef
 
 layout:
 	@rm -rf build/layout
@@ -152,10 +154,10 @@ layout:
 	    echo "== magic $$script" >> build/layout.log; \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $$script < /dev/null >> build/layout.log 2>&1 || { cat build/layout.log; exit 1; }; \
 	done
-	@for cell in $(DRAWN_CELLS); do \
-	    test -f build/layout/$$cell.mag || { cat build/layout.log; echo "layout: build/layout/$$cell.mag was not written"; exit 1; }; \
+	@for view in $(foreach cell,$(DRAWN_CELLS),build/layout/$(cell).mag) $(MACRO_VIEWS); do \
+	    test -f $$view || { cat build/layout.log; echo "layout: $$view was not written"; exit 1; }; \
 	done
-	@echo "wrote $(foreach cell,$(DRAWN_CELLS),build/layout/$(cell).mag)"
+	@echo "wrote $(foreach cell,$(DRAWN_CELLS),build/layout/$(cell).mag) $(MACRO_VIEWS)"
 
 # Pictures of the drawn cells for the documents
 layout_png: layout
