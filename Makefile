@@ -163,6 +163,7 @@ layout:
 # Pictures of the drawn cells for the documents
 layout_png: layout
 	for cell in $(DRAWN_CELLS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	signoff extract signoff/shim_rail_macro.toml shim_rail
 	$(PYTHON_EXE) layout/png.py
 
 # Record the transistor two-tone at three corners beside the model's, about 45 minutes on three cores
@@ -296,7 +297,7 @@ pairs: layout
 ROUTE_NETS := DRVA=xtop_drva:lo_buffer.DRVA,gm_core.DRVA DRVB=xtop_drvb:lo_buffer.DRVB,gm_core.DRVB \
     IFP=IFP:gm_core.IFP,if_load.IFP,trim_dac.IFP IFN=IFN:gm_core.IFN,if_load.IFN,trim_dac.IFN \
     RFP=RFP:gm_core.RFP,bias_mirror.RFP RFN=RFN:gm_core.RFN,bias_mirror.RFN \
-    DACREF=xtop_dacref:bias_mirror.DACREF,trim_dac.DACREF MID=xtop_mid:if_load.MID,if_load.CMG \
+    DACREF=xtop_dacref:bias_mirror.DACREF,trim_dac.DACREF MID=mid:if_load.MID,if_load.CMG \
     LOP=LOP:lo_buffer.LOP LON=LON:lo_buffer.LON EN=EN:lo_buffer.EN,bias_mirror.EN IREF=IREF:bias_mirror.IREF
 ROUTE_SWITCHED := SRCA xtop_xcore_srca SRCB xtop_xcore_srcb DRVA xtop_drva DRVB xtop_drvb
 ROUTE_LEAVES := signoff sim $(CONFIG) conv --corner $(RECORD_CORNERS) -j 3 --out build/routes/leaves

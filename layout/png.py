@@ -16,6 +16,7 @@ CELLS = {
     "if_load": "layout/core.tcl",
     "bias_mirror": "layout/bias_mirror.tcl",
     "trim_dac": "layout/trim_dac.tcl",
+    "shim_rail": "layout/macro.tcl",
 }
 LONGEST = 800
 
