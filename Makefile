@@ -288,6 +288,19 @@ pairs: layout
 	done
 	tclsh scripts/pairs.tcl records/pairs.md "make pairs" build/pairs.log build/extracted $(PAIRS)
 
+# Capacitance that the LO switches on the source nodes and the switch gates, with its power at tt
+SWITCH_LOAD := build/extracted/gm_core.spice:SRCA,SRCB,DRVA,DRVB build/extracted/lo_buffer.spice:DRVA,DRVB \
+    circuits/shim_rail_routes.spice:DRVA,DRVB
+
+.PHONY: switch_load
+switch_load: layout
+	@for leaf in gm_core lo_buffer; do \
+	    rm -f build/extracted/$$leaf.spice; \
+	    echo "== signoff extract signoff/$$leaf.toml $$leaf"; \
+	    signoff extract signoff/$$leaf.toml $$leaf || exit 1; \
+	done
+	tclsh scripts/switch_load.tcl $(SWITCH_LOAD)
+
 # Power-down current from 1 to 100 us after EN falls. The LO runs to 10 us, and runs with the
 # LO held reach 100 us, because each running 10 us costs about ten minutes on the extraction.
 POWER_DOWN_MARKS := 1,2,5,10,20,50,100

@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] records.tcl]
 
 namespace eval pairs {
-    namespace export read value compare
+    namespace export read value compare statements capacitors
     variable limit 2.0
 }
 
@@ -21,9 +21,9 @@ proc pairs::value {text} {
     return $value
 }
 
-# Total capacitance on each net of one cell's extracted netlist, keyed by the
-# net's name in lower case because SPICE ignores case
-proc pairs::read {path cell} {
+# Statements inside one cell's subcircuit, each with its first line number and
+# its continuation lines joined
+proc pairs::statements {path cell} {
     set text [wave::Text $path "extracted netlist" PAIRS]
 
     # join continuation lines, keeping each statement's first line number
@@ -38,8 +38,8 @@ proc pairs::read {path cell} {
         }
     }
 
-    # sum every capacitor inside the cell's subcircuit
-    set totals [dict create]
+    # keep what lies between the cell's .subckt and its .ends
+    set inside {}
     set state before
     foreach statement $statements {
         lassign $statement number line
@@ -61,7 +61,27 @@ proc pairs::read {path cell} {
             set state closed
             continue
         }
-        if {$state ne "inside" || ![string match c* $first]} {
+        if {$state eq "inside"} {
+            lappend inside $statement
+        }
+    }
+    if {$state eq "before"} {
+        error "$path holds no subcircuit $cell" {} [list PAIRS PARSE]
+    }
+    if {$state eq "inside"} {
+        error "$path: subcircuit $cell has no .ends" {} [list PAIRS PARSE]
+    }
+    return $inside
+}
+
+# Every capacitor of one cell between two different nets, as the two nets in
+# lower case, because SPICE ignores case, and the value in farads
+proc pairs::capacitors {path cell} {
+    set capacitors {}
+    foreach statement [statements $path $cell] {
+        lassign $statement number line
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase c* [lindex $words 0]]} {
             continue
         }
         if {[llength $words] < 4} {
@@ -78,19 +98,23 @@ proc pairs::read {path cell} {
         # A capacitor with both ends on one net loads nothing.
         set first [string tolower $first]
         set second [string tolower $second]
-        if {$first eq $second} {
-            continue
+        if {$first ne $second} {
+            lappend capacitors [list $first $second $farads]
         }
+    }
+    return $capacitors
+}
+
+# Total capacitance on each net of one cell's extracted netlist, keyed by the
+# net's name in lower case
+proc pairs::read {path cell} {
+    set totals [dict create]
+    foreach capacitor [capacitors $path $cell] {
+        lassign $capacitor first second farads
         foreach net [list $first $second] {
             set sum [expr {[dict exists $totals $net] ? [dict get $totals $net] : 0.0}]
             dict set totals $net [expr {$sum + $farads}]
         }
-    }
-    if {$state eq "before"} {
-        error "$path holds no subcircuit $cell" {} [list PAIRS PARSE]
-    }
-    if {$state eq "inside"} {
-        error "$path: subcircuit $cell has no .ends" {} [list PAIRS PARSE]
     }
     return $totals
 }
