@@ -19,7 +19,6 @@ drc off
 
 new_cell gm_core
 
-set pitch 2.0
 set row_y 3.0
 set rf_track {RFP 0.6 RFN -0.6}
 
@@ -48,48 +47,78 @@ foreach unit {1 2 3} {
 }
 set upper_row [list DUMMY {*}$upper_row DUMMY]
 set lower_row [list DUMMY {*}$lower_row DUMMY]
-set columns [llength $upper_row]
-set first_x [expr {-($columns - 1) / 2.0 * $pitch}]
-set last_x [expr {-$first_x}]
+set fingers [llength $upper_row]
+
+# Each row is one device of the generator, whose fingers share every source
+# and drain with their neighbours at this pitch.
+set pitch 1.13
+proc strip_x {strip} {
+    global fingers pitch
+    return [expr {($strip - $fingers / 2.0) * $pitch}]
+}
+proc gate_x {finger} {
+    global fingers pitch
+    return [expr {($finger - ($fingers - 1) / 2.0) * $pitch}]
+}
+
+# Each strip takes its net from the finger on its right, the last active one
+# from the finger on its left, and the outer strips from their neighbours.
+foreach {side devices} [list 1 $upper_row -1 $lower_row] {
+    set nets {}
+    for {set finger 1} {$finger < $fingers - 1} {incr finger} {
+        lassign [dict get $terminals [lindex $devices $finger]] gate source drain
+        lappend nets [expr {$finger % 2 ? $drain : $source}]
+    }
+    lassign [dict get $terminals [lindex $devices end-1]] gate source drain
+    lappend nets $drain
+    set strip_nets($side) [list [lindex $nets 0] {*}$nets [lindex $nets end]]
+}
+
+# source straps and switch inverters beyond the row ends
+set strap_x 15.6
+set switch_x [expr {$strap_x + 4.5}]
 
 # substrate tie along the middle channel
-box values -34.5um -0.15um 34.5um 0.15um
+set tie_x [expr {$switch_x + 2.5}]
+box values -${tie_x}um -0.15um ${tie_x}um 0.15um
 sg13g2::subconn_draw
 
-# transconductor fingers, gate contacts facing the middle channel
-foreach {side devices gate_end} [list 1 $upper_row botc -1 $lower_row topc] {
+# transconductor rows, gate contacts facing the middle channel
+foreach {side devices gate_end} [list 1 $upper_row {topc 0 botc 1} -1 $lower_row {topc 1 botc 0}] {
     set y [expr {$side * $row_y}]
-    for {set column 0} {$column < $columns} {incr column} {
-        set device [lindex $devices $column]
-        set x [expr {$first_x + $column * $pitch}]
-        set name [string tolower $device]_[expr {$side > 0 ? "u" : "l"}]$column
-        place $name sg13_lv_nmos $x $y w 2 l 0.75 nf 1 topc 0 botc 0 $gate_end 1
+    place row_[expr {$side > 0 ? "upper" : "lower"}] sg13_lv_nmos 0 $y w 2 l 0.75 nf $fingers conn_gates 0 {*}$gate_end
 
-        # short dummies to the substrate tie
-        if {$device eq "DUMMY"} {
-            rect m1 [expr {$x - 0.715}] [expr {$side * 1.725}] [expr {$x + 0.715}] [expr {$side * 4.1}]
-            rect m1 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$side * 1.725}]
+    # straps from each source to its pair's bus and from each drain to its IF line on metal4
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set net [lindex $strip_nets($side) $strip]
+        set x [strip_x $strip]
+        if {[dict exists $src_track($side) $net]} {
+            set y_bus [expr {$side * [dict get $src_track($side) $net]}]
+            rect m2 [expr {$x - 0.1}] [expr {$side * 3.9}] [expr {$x + 0.1}] [expr {$y_bus + $side * 0.145}]
+            via 2 $x $y_bus
             continue
         }
-        lassign [dict get $terminals $device] gate source drain
+        set y_line [expr {$side * [dict get $if_track($side) $net]}]
+        rect m2 [expr {$x - 0.1}] [expr {$side * 3.9}] [expr {$x + 0.1}] [expr {$y_line + $side * 0.145}]
+        via 2 $x $y_line
+        rect m3 [expr {$x - 0.2}] [expr {$y_line - 0.2}] [expr {$x + 0.2}] [expr {$y_line + 0.2}]
+        via 3 $x $y_line
+    }
 
-        # source strap to its pair's bus
-        set x_source [expr {$x + 0.565}]
-        set y_bus [expr {$side * [dict get $src_track($side) $source]}]
-        rect m2 [expr {$x_source - 0.1}] [expr {$side * 3.9}] [expr {$x_source + 0.1}] [expr {$y_bus + $side * 0.145}]
-        via 2 $x_source $y_bus
+    # Each dummy's gate joins its outer strip, so the dummy lies wholly on its
+    # neighbour's drain net and adds no device.
+    foreach {finger strip} [list 0 0 [expr {$fingers - 1}] $fingers] {
+        set x_strip [strip_x $strip]
+        set x_gate [gate_x $finger]
+        rect m2 [expr {$x_strip + ($x_strip < 0 ? -0.1 : 0.1)}] [expr {$side * ($row_y - 1.27)}] $x_gate [expr {$side * ($row_y - 0.8)}]
+    }
 
-        # drain strap to its IF line on metal4
-        set x_drain [expr {$x - 0.565}]
-        set y_line [expr {$side * [dict get $if_track($side) $drain]}]
-        rect m2 [expr {$x_drain - 0.1}] [expr {$side * 3.9}] [expr {$x_drain + 0.1}] [expr {$y_line + $side * 0.145}]
-        via 2 $x_drain $y_line
-        rect m3 [expr {$x_drain - 0.2}] [expr {$y_line - 0.2}] [expr {$x_drain + 0.2}] [expr {$y_line + 0.2}]
-        via 3 $x_drain $y_line
-
-        # One gate column serves both rows, because the devices above each
-        # other always share their RF input.
-        if {$side > 0} {
+    # One gate column serves both rows, because the fingers above each other
+    # always share their RF input.
+    if {$side > 0} {
+        for {set finger 1} {$finger < $fingers - 1} {incr finger} {
+            set x [gate_x $finger]
+            set gate [lindex [dict get $terminals [lindex $devices $finger]] 0]
             rect m2 [expr {$x - 0.15}] -2.02 [expr {$x + 0.15}] 2.02
             via 2 $x [dict get $rf_track $gate]
         }
@@ -97,15 +126,13 @@ foreach {side devices gate_end} [list 1 $upper_row botc -1 $lower_row topc] {
 }
 
 # RF gate lines
-set rf_x0 [expr {$first_x + $pitch - 0.3}]
-set rf_x1 [expr {$last_x - $pitch + 0.3}]
+set rf_x [expr {[gate_x [expr {$fingers - 2}]] + 0.3}]
 foreach {net y} $rf_track {
-    rect m3 $rf_x0 [expr {$y - 0.25}] $rf_x1 [expr {$y + 0.25}]
+    rect m3 -$rf_x [expr {$y - 0.25}] $rf_x [expr {$y + 0.25}]
 }
 
 # source buses, each pair fed from its own end
-set bus_x 23.9
-set strap_x 27.5
+set bus_x [expr {[strip_x [expr {$fingers - 2}]] + 0.25}]
 foreach side {1 -1} {
     set y [expr {$side * [dict get $src_track($side) SRCA]}]
     rect m3 [expr {-$strap_x - 0.25}] [expr {$y - 0.25}] $bus_x [expr {$y + 0.25}]
@@ -120,10 +147,11 @@ name_net SRCA m3 -$strap_x 0
 name_net SRCB m3 $strap_x 0
 
 # IF lines on metal4, crossing to the ports in the middle on metal5
+set if_x [expr {[strip_x $fingers] + 0.3}]
 foreach side {1 -1} {
     foreach {net y} $if_track($side) {
         set y [expr {$side * $y}]
-        rect m4 -$bus_x [expr {$y - 0.3}] $bus_x [expr {$y + 0.3}]
+        rect m4 -$if_x [expr {$y - 0.3}] $if_x [expr {$y + 0.3}]
     }
 }
 set if_strap {IFP -0.5 IFN 1.5}
@@ -138,7 +166,7 @@ foreach {net x} $if_strap {
 # switch inverters, pair A on the left and pair B on the right
 set vdd_y 9.65
 foreach {pair side} {A -1 B 1} {
-    set x [expr {$side * 32.0}]
+    set x [expr {$side * $switch_x}]
     set strap [expr {$side * $strap_x}]
 
     # NMOS to VSS, gate bar on top
@@ -179,15 +207,15 @@ foreach {pair side} {A -1 B 1} {
 }
 
 # VDD rail over the top channel
-rect m2 -32.15 [expr {$vdd_y - 0.15}] 32.15 [expr {$vdd_y + 0.15}]
+rect m2 [expr {-$switch_x - 0.15}] [expr {$vdd_y - 0.15}] [expr {$switch_x + 0.15}] [expr {$vdd_y + 0.15}]
 
 # ports in the schematic's order
 pin VDD m2 0 $vdd_y 1
-pin VSS m1 -30.0 0 2
-pin RFP m3 -20.0 0.6 3
-pin RFN m3 -20.0 -0.6 4
-pin DRVA m2 -32.0 0.6 5
-pin DRVB m2 32.0 0.6 6
+pin VSS m1 [expr {-$strap_x - 1.5}] 0 2
+pin RFP m3 -10.0 0.6 3
+pin RFN m3 -10.0 -0.6 4
+pin DRVA m2 -$switch_x 0.6 5
+pin DRVB m2 $switch_x 0.6 6
 pin IFP m5 -0.5 0 7
 pin IFN m5 1.5 0 8
 
