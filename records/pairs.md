@@ -1,6 +1,6 @@
 # Extracted capacitance of the differential pairs
 
-This record is written by `make pairs` at revision b991bc0, which ran
+This record is written by `make pairs` at revision 4b8666e, which ran
 
     signoff extract signoff/lo_buffer.toml lo_buffer
     signoff extract signoff/gm_core.toml gm_core
@@ -14,10 +14,10 @@ Each leaf is extracted alone, capacitance only, from the layout that `make layou
 |---|---|---|---|---|---|
 | lo_buffer | DRVA/DRVB | 3.632 | 3.632 | 0.00 | met |
 | lo_buffer | LOP/LON | 2.486 | 2.479 | 0.29 | met |
-| gm_core | DRVA/DRVB | 1.895 | 1.895 | 0.00 | met |
-| gm_core | SRCA/SRCB | 37.019 | 36.994 | 0.07 | met |
-| gm_core | RFP/RFN | 21.680 | 21.451 | 1.06 | met |
-| gm_core | IFP/IFN | 38.844 | 39.002 | 0.41 | met |
+| gm_core | DRVA/DRVB | 1.888 | 1.888 | 0.00 | met |
+| gm_core | SRCA/SRCB | 20.779 | 20.779 | 0.00 | met |
+| gm_core | RFP/RFN | 21.581 | 21.200 | 1.78 | met |
+| gm_core | IFP/IFN | 23.984 | 24.051 | 0.28 | met |
 | if_load | IFP/IFN | 18.424 | 18.336 | 0.48 | met |
 | bias_mirror | RFP/RFN | 0.224 | 0.220 | 1.72 | met |
 | trim_dac | IFP/IFN | 0.572 | 0.567 | 0.83 | met |
