@@ -229,19 +229,23 @@ foreach {net side} {LOP -1 LON 1} {
 }
 
 # RF pins straight into gm_core's gate lines. The branches to the bias
-# resistors drop on metal5 from the gate lines, where RFP's branch crosses
-# RFN's line, so RFN's entry runs on by the gate lines' spacing.
+# resistors drop on metal5 from the entry lines, or from the gate lines where
+# the resistors lie under gm_core. RFP's branch crosses RFN's line, so RFN's
+# entry runs on by the lines' spacing.
 set rf_spacing [expr {[port_y XCORE RFP] - [port_y XCORE RFN]}]
 foreach {net extra} [list RFP 0 RFN $rf_spacing] {
     set y [port_y XCORE $net]
-    set x [expr {[port_x XCORE $net] + $extra}]
-    wire m4 0 $y $x $y
-    via 3 $x $y
+    set x_gate [expr {[port_x XCORE $net] + $extra}]
+    wire m4 0 $y $x_gate $y
+    via 3 $x_gate $y
     set x [port_x XBIAS $net]
-    if {$x < [port_x XCORE $net] + $extra + 1.0 || $x > [port_x XCORE IFP] - 5.0} {
-        error "the bias resistor of $net lies outside gm_core's gate lines"
+    if {$x > $x_gate + 1.0 && $x < [port_x XCORE IFP] - 5.0} {
+        stack 3 5 $x $y
+    } elseif {$x > 2.0 && $x < $x_gate - 1.0} {
+        via 4 $x $y
+    } else {
+        error "the bias resistor of $net lies neither under the entry line nor under the gate lines"
     }
-    stack 3 5 $x $y
     wire m5 $x $y $x [port_y XBIAS $net]
     stack 2 5 $x [port_y XBIAS $net]
 }
