@@ -255,7 +255,8 @@ foreach {net extra} [list RFP 0 RFN $rf_spacing] {
 # own EN line. In signoff extract signoff/shim_rail_macro.toml shim_rail, an
 # EN track beside the DRVA track loaded DRVA with 3.6 fF that DRVB lacked,
 # and one level with the buffer's EN line still ran 24 um along the DRVA
-# track and loaded it with 0.8 fF.
+# track and loaded it with 0.8 fF. It comes down 2 um clear of the buffer,
+# where 0.4 um loaded DRVA with 0.32 fF and 2 um with 0.24 fF.
 foreach net {IREF EN} {
     set y [port_y XBIAS $net]
     wire m4 0 $y [port_x XBIAS $net] $y
@@ -263,7 +264,7 @@ foreach net {IREF EN} {
 set y [port_y XBIAS EN]
 set y_high [port_y XLO VDD]
 set y_buffer [port_y XLO EN]
-set x [expr {[edge XLO left] - 0.4}]
+set x [expr {[edge XLO left] - 2.0}]
 via 3 $channel_x $y
 wire m3 $channel_x $y $channel_x $y_high
 wire m3 $channel_x $y_high $x $y_high

@@ -278,13 +278,17 @@ rect m1 [expr {$spine_x - 0.2}] [expr {$cap_tap_y - 0.43}] [expr {$spine_x + 0.2
 rect m1 [expr {$spine_x - 0.2}] [expr {$cap_tap_y - 0.43}] -10.5 [expr {$cap_tap_y + 0.43}]
 
 # Outputs up to metal5 and over the array to the top edge. IFN steps left
-# first, clear of the DACREF collector, so both leave 2 um apart.
+# first, clear of the DACREF collector, so both leave 2 um apart. IFP carries
+# an open stub of the same length, without which IFN read 3.6 percent more
+# wire in make pairs.
 set top_edge [expr {$top_y + 0.8}]
 set bottom_edge [expr {$cap_tap_y - 0.8}]
 set lift_y [expr {[dict get $output_y p] - 0.3}]
 set x_ifn [dict get $output_x n]
-dict set output_x n [expr {[dict get $output_x p] + 2.0}]
+set x_ifp [dict get $output_x p]
+dict set output_x n [expr {$x_ifp + 2.0}]
 rect m2 [dict get $output_x n] [expr {$lift_y - 0.1}] $x_ifn [expr {$lift_y + 0.1}]
+rect m2 [expr {2 * $x_ifp + 2.0 - $x_ifn}] [expr {$lift_y - 0.1}] $x_ifp [expr {$lift_y + 0.1}]
 foreach name {p n} {
     set x [dict get $output_x $name]
     foreach level {2 3 4} {

@@ -1,6 +1,6 @@
 # Extracted capacitance of the differential pairs
 
-This record is written by `make pairs` at revision 4b8666e, which ran
+This record is written by `make pairs` at revision b30e9c3 with uncommitted changes, which ran
 
     signoff extract signoff/lo_buffer.toml lo_buffer
     signoff extract signoff/gm_core.toml gm_core
@@ -20,7 +20,7 @@ Each leaf is extracted alone, capacitance only, from the layout that `make layou
 | gm_core | IFP/IFN | 23.984 | 24.051 | 0.28 | met |
 | if_load | IFP/IFN | 18.424 | 18.336 | 0.48 | met |
 | bias_mirror | RFP/RFN | 0.224 | 0.220 | 1.72 | met |
-| trim_dac | IFP/IFN | 0.572 | 0.567 | 0.83 | met |
+| trim_dac | IFP/IFN | 2.878 | 2.895 | 0.56 | met |
 
 ## Extractions
 
