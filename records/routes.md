@@ -1,6 +1,6 @@
 # Routes of the drawn macro
 
-This record is written by `make routes` at revision 318fac2, which ran
+This record is written by `make routes` at revision e0c9c49, which ran
 
     signoff extract of the macro and each leaf
     signoff sim signoff/shim_rail.toml conv --corner tt,slow,fast -j 3 --out build/routes/leaves
@@ -17,17 +17,17 @@ The macro and each leaf are extracted alone, capacitance only. A net's capacitan
 
 | Net | Leaf ports | Estimate (fF) | Macro net (fF) | Leaf ports (fF) | Route (fF) |
 |---|---|---|---|---|---|
-| DRVA | lo_buffer.DRVA, gm_core.DRVA | 2.5 | 7.97 | 5.52 | 2.45 |
+| DRVA | lo_buffer.DRVA, gm_core.DRVA | 2.5 | 7.88 | 5.52 | 2.36 |
 | DRVB | lo_buffer.DRVB, gm_core.DRVB | 2.1 | 7.61 | 5.52 | 2.09 |
-| IFP | gm_core.IFP, if_load.IFP, trim_dac.IFP | 17.5 | 62.69 | 45.20 | 17.49 |
+| IFP | gm_core.IFP, if_load.IFP, trim_dac.IFP | 17.5 | 62.78 | 45.29 | 17.49 |
 | IFN | gm_core.IFN, if_load.IFN, trim_dac.IFN | 18.7 | 63.97 | 45.28 | 18.69 |
 | RFP | gm_core.RFP, bias_mirror.RFP | 6.2 | 27.96 | 21.81 | 6.16 |
 | RFN | gm_core.RFN, bias_mirror.RFN | 6.1 | 27.54 | 21.42 | 6.12 |
 | DACREF | bias_mirror.DACREF, trim_dac.DACREF | 6.1 | 97.25 | 91.13 | 6.12 |
 | MID | if_load.MID, if_load.CMG | none | 31.13 | 29.62 | 1.52 |
-| LOP | lo_buffer.LOP | none | 4.03 | 2.49 | 1.54 |
+| LOP | lo_buffer.LOP | none | 3.90 | 2.49 | 1.41 |
 | LON | lo_buffer.LON | none | 3.95 | 2.48 | 1.47 |
-| EN | lo_buffer.EN, bias_mirror.EN | none | 19.41 | 9.37 | 10.04 |
+| EN | lo_buffer.EN, bias_mirror.EN | none | 19.15 | 9.37 | 9.78 |
 | IREF | bias_mirror.IREF | none | 3.72 | 3.15 | 0.57 |
 
 ## Switched nets
@@ -38,7 +38,7 @@ Wire capacitance that the LO charges once per period, from the macro's extractio
 |---|---|---|
 | SRCA | 21.11 | 27.8 |
 | SRCB | 20.81 | 27.4 |
-| DRVA | 7.97 | 10.5 |
+| DRVA | 7.88 | 10.4 |
 | DRVB | 7.61 | 10.0 |
 
 ## Conversion
@@ -48,7 +48,7 @@ The leaf-level figures come from the conv bench of signoff/shim_rail.toml, with 
 | Corner | Gain, leaves (dB) | Gain, macro (dB) | IF phase, leaves (deg) | IF phase, macro (deg) | Power, leaves (mW) | Power, macro (mW) | IF common mode, leaves (V) | IF common mode, macro (V) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 15.86 | 15.85 | 27.6 | 27.4 | 0.636 | 0.638 | 0.660 | 0.660 |
-| slow | 14.56 | 14.56 | 47.0 | 47.2 | 0.505 | 0.506 | 0.491 | 0.491 |
+| slow | 14.56 | 14.56 | 47.0 | 47.1 | 0.505 | 0.506 | 0.491 | 0.491 |
 | fast | 16.66 | 16.65 | 16.6 | 16.4 | 0.776 | 0.777 | 0.844 | 0.844 |
 
 ## Extractions
