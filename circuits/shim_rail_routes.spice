@@ -4,7 +4,7 @@
 * leaves in the drawn macro, whose own extraction carries them instead. Each value is the
 * macro's extracted net less its leaves' own, from make routes (records/routes.md).
 .subckt shim_rail_routes VSS DRVA DRVB IFP IFN RFP RFN DACREF
-CWDA DRVA VSS 2.5f  ; lo_buffer output to the gm_core switch gates, over gm_core
+CWDA DRVA VSS 2.4f  ; lo_buffer output to the gm_core switch gates, over gm_core
 CWDB DRVB VSS 2.1f  ; as CWDA, with less of the EN line beside it
 CWIP IFP VSS 17.5f  ; gm_core down to trim_dac and up over lo_buffer to if_load and the IFP pin
 CWIN IFN VSS 18.7f  ; as CWIP, beside if_load's capacitor plates for longer
