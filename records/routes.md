@@ -1,6 +1,6 @@
 # Routes of the drawn macro
 
-This record is written by `make routes` at revision e0c9c49, which ran
+This record is written by `make routes` at revision f1eed41, which ran
 
     signoff extract of the macro and each leaf
     signoff sim signoff/shim_rail.toml conv --corner tt,slow,fast -j 3 --out build/routes/leaves
@@ -17,7 +17,7 @@ The macro and each leaf are extracted alone, capacitance only. A net's capacitan
 
 | Net | Leaf ports | Estimate (fF) | Macro net (fF) | Leaf ports (fF) | Route (fF) |
 |---|---|---|---|---|---|
-| DRVA | lo_buffer.DRVA, gm_core.DRVA | 2.5 | 7.88 | 5.52 | 2.36 |
+| DRVA | lo_buffer.DRVA, gm_core.DRVA | 2.4 | 7.88 | 5.52 | 2.36 |
 | DRVB | lo_buffer.DRVB, gm_core.DRVB | 2.1 | 7.61 | 5.52 | 2.09 |
 | IFP | gm_core.IFP, if_load.IFP, trim_dac.IFP | 17.5 | 62.78 | 45.29 | 17.49 |
 | IFN | gm_core.IFN, if_load.IFN, trim_dac.IFN | 18.7 | 63.97 | 45.28 | 18.69 |
@@ -47,7 +47,7 @@ The leaf-level figures come from the conv bench of signoff/shim_rail.toml, with 
 
 | Corner | Gain, leaves (dB) | Gain, macro (dB) | IF phase, leaves (deg) | IF phase, macro (deg) | Power, leaves (mW) | Power, macro (mW) | IF common mode, leaves (V) | IF common mode, macro (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15.86 | 15.85 | 27.6 | 27.4 | 0.636 | 0.638 | 0.660 | 0.660 |
+| tt | 15.86 | 15.85 | 27.5 | 27.4 | 0.636 | 0.638 | 0.660 | 0.660 |
 | slow | 14.56 | 14.56 | 47.0 | 47.1 | 0.505 | 0.506 | 0.491 | 0.491 |
 | fast | 16.66 | 16.65 | 16.6 | 16.4 | 0.776 | 0.777 | 0.844 | 0.844 |
 
