@@ -88,8 +88,10 @@ trim_unit:
 	tclsh tests/all.tcl -file trim.test
 
 # Sign off every configuration with its wall time, then show what is still open
-# The drawn leaves' and the drawn macro's configurations run beside the spec check, whose
-# long runs leave cores free towards its end.
+# The drawn leaves' and the drawn macro's configurations run beside the spec check at nice 10,
+# so each of their runs takes about a tenth of a core while the spec check fills the machine,
+# and the cores that it leaves idle towards its end. At normal priority the macro's conv runs
+# lengthened every spec run by a third and make test to about 36 minutes.
 OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
 signoff: layout model
@@ -99,7 +101,7 @@ signoff: layout model
 	    name=$$(basename $$config .toml); \
 	    rm -f build/signoff_$$name.code build/signoff_$$name.seconds; \
 	    ( start=$$(date +%s); \
-	      signoff run $$config > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.code; \
+	      nice -n 10 signoff run $$config > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.code; \
 	      echo $$(( $$(date +%s) - start )) > build/signoff_$$name.seconds ) & \
 	done; \
 	echo "== signoff run $(CONFIG)"; \

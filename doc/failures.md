@@ -342,3 +342,73 @@ running mixer 100.9 dB under its held-phase level at tt (schematic). Doubling th
 that tone by 1.5 dB, not 6 dB, so it was the integration's own error. At 5 ps, or at 20 ps with
 reltol 1e-5, the reading fell to about 120 dB and kept falling with time, so the deck now runs a
 5 ps ceiling and reads its windows from 600 ns.
+
+## trim_dac's ports out of the macro's reach
+
+The macro could not reach trim_dac's IF, trim and VSS ports where they were labelled, inside the
+cell under its own metal. They now leave at the cell's edges: IFP and IFN on metal5 at the top,
+the trim inputs on metal2 and VSS and DACREF at the bottom. The first trim tabs left notches
+beside the gate pads and the first metal3 tracks sat at a 0.5 um pitch, which gave 24 M1.b and 4
+M3.b errors (`signoff run signoff/trim_dac.toml --only drawn`). The tabs now fill the space
+between the gate pads and the tracks sit at 0.55 um.
+
+## trim_dac's IFN step
+
+IFN steps 1.1 um left on metal2 at the switches, clear of the DACREF collector, before both
+outputs rise 2 um apart. That step alone put IFN at 2.895 fF against IFP's 2.792 fF, 3.62 percent
+apart (`make pairs`). IFP now carries an open metal2 stub of the same length, and the pair reads
+0.56 percent.
+
+## Macro outline grown by a stale cell
+
+Running `layout/macro.tcl` by hand reloaded the previous run's `shim_rail.mag` and painted over
+it, so the LEF origin moved to 0.150 0.300. The script now deletes the old cell and LEF first.
+
+## IF split too close to if_load's capacitor plates
+
+The first macro DRC (`signoff run signoff/shim_rail_macro.toml --only drawn`) found two M5.f
+errors, where the IF tracks split 0.4 um from if_load's wide metal5 plates, which need 0.6 um.
+The split level moved up 0.2 um.
+
+## EN beside DRVA in the macro
+
+In `signoff extract signoff/shim_rail_macro.toml shim_rail` DRVA first carried 11.58 fF against
+DRVB's 8.29 fF, because an EN track ran beside the DRVA track. The next route ran 24 um along it
+at the buffer's EN level and left 9.07 against 8.56 fF. EN now climbs to the buffer's VDD rail
+and comes down 2 um clear of the buffer, which leaves 0.24 fF of EN on DRVA (7.88 against
+7.61 fF after the gm_core redraw). A mirrored descent on DRVB's side added only 0.03 fF to DRVB,
+so it was removed. The rest is 3 percent of the drive nets' wire and about 1 percent of their
+load with the switch gates, so their edges move by well under 1 ps.
+
+## VDD ring beside IFP
+
+With the VDD ring 0.6 um from IFP's track over the buffer, IFP carried 80.76 fF and IFN 79.17 fF.
+The ring now keeps 2.0 um from the track, which added 1.4 um to the macro's height.
+
+## Macro script after the gm_core redraw
+
+The redraw narrowed gm_core from 69.1 to 45.3 um, and `layout/macro.tcl` stopped with "the bias
+resistor of RFP lies outside gm_core's gate lines", because bias_mirror's resistors no longer
+lay under the gate lines. The RF bias branches now drop from the entry lines where the
+resistors lie left of gm_core.
+
+## Planted faults after the gm_core redraw
+
+The first shared-diffusion gm_core script stopped when two fingers that share a strip disagreed
+on its net, so the MB1 drain-strap fault broke the build instead of reaching LVS (`signoff run
+signoff/gm_core.toml`). Each strip now takes its net from one neighbour, and the fault is rebased.
+The six-finger fault no longer applied. In a row drawn as one device, pair B's upper fingers
+cannot become dummies without joining IFP or IFN to SRCB, so the fault now takes their gates to
+the substrate tie, with the schematic's upper fingers as two devices whose gates sit at VSS.
+LVS still matches, and model_gain reads 1.15, 1.28 and 1.37 dB at slow, tt and fast on the
+patched copy (`signoff sim signoff/shim_rail.toml model --corner tt,slow,fast`).
+
+## Estimated routes against the drawn macro
+
+The leaf-level benches loaded DRVA and DRVB with 8 fF each and the outputs with 10 fF each. The
+macro's extraction gives 2.4 and 2.1 fF for the drive routes and 17.5 and 18.7 fF for the
+outputs (`make routes`). In that first run, before the gm_core redraw, the leaf-level conv
+with the old estimates read the IF phase 1.2 to 1.9 degrees later and the power 7 to 13 uW
+higher than the macro at the three corners. Every
+route now carries the macro's figure, and both views agree within 0.2 degrees and 2 uW
+(`records/routes.md`).
