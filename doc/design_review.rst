@@ -176,9 +176,10 @@ Cases of the review of the layout, model and datasheet plan
      - major
      - The fault goes where the fit and the mixer differ (fewer fingers in the pair that the fit
        does not sweep, in schematic and layout alike).
-     - ``tests/faults/pair_b_six_fingers.patch`` draws and netlists MB1 and MB2 with 6 fingers
-       of 12, and the ``[[fault]]`` fails spec:model_gain at 1.18 to 1.32 dB against the clean
-       0.10 to 0.23 dB (CI run at e15830b). The fit's commutation efficiency is taken against
+     - ``tests/faults/pair_b_six_fingers.patch`` takes the gates of pair B's upper fingers to
+       VSS in gm_core's layout and schematic alike, which leaves MB1 and MB2 6 working fingers of
+       12, and the ``[[fault]]`` fails spec:model_gain at 1.15 to 1.37 dB against the clean
+       0.002 to 0.26 dB (CI run at ccea22e). The fit's commutation efficiency is taken against
        the plateaus of both phases, so pair B's weakness does not enter the model.
    * - L4
      - With the core extracted, a trim sample grows to about 8 minutes and CI passes
@@ -312,7 +313,7 @@ and the catch of the pair B fault.
        gm_core-and-lo_buffer transient, less the pair's transconductance phase at 920 MHz. The
        bench runs conv on the model and stops when the model's IF phase is 90 degrees or more.
      - ``model`` bench in ``signoff run`` prints ``model_if_phase_deg``,
-       ``transistor_if_phase_deg`` and their difference at every corner (34.04, 55.68 and 22.03 deg against the transistors' 33.31, 54.97 and 21.22 deg at tt, slow and fast, CI run at d7d1245, extracted). The lag's
+       ``transistor_if_phase_deg`` and their difference at every corner (29.98, 50.19 and 18.71 deg against the transistors' 27.53, 46.95 and 16.60 deg at tt, slow and fast, CI run at ccea22e, extracted). The lag's
        arithmetic is in ``tests/model_fit.test`` (model-fit-6.1 to 6.7).
    * - M4
      - The model's outputs return to a fixed vcm through rl (about 7 kOhm), while the macro's
@@ -349,8 +350,8 @@ and the catch of the pair B fault.
 Review of the whole-macro and I/Q plan
 --------------------------------------
 
-These findings concern the drawn macro and the I/Q mode. The drawn leaves are built, and the
-assembled macro and the I/Q mode are not built yet.
+These findings concern the drawn macro and the I/Q mode. The drawn leaves and the assembled
+macro are built, and the I/Q mode is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -411,7 +412,7 @@ the RF input, single-tone compression, two-tones and 40 trim samples.
      - blocking
      - The datasheet recommends 10 pF of RF coupling, which costs under 0.1 dB at 920 MHz
        against the 0.1 pF input. The locked row startup holds the bench to 20 us.
-     - ``startup`` bench at every corner in ``signoff run`` (2.73, 2.88 and 2.60 us at tt, slow and fast with 10 pF, CI run at d7d1245, extracted), and ``make startup_record``
+     - ``startup`` bench at every corner in ``signoff run`` (2.73, 2.88 and 2.60 us at tt, slow and fast with 10 pF, CI run at ccea22e, extracted), and ``make startup_record``
        (``records/startup.md``, extracted, at c231227) against the coupling: 2.60 to 2.88 us with
        10 pF and 3.85 to 4.27 us with 20 pF.
    * - H2
@@ -429,8 +430,8 @@ the RF input, single-tone compression, two-tones and 40 trim samples.
      - major
      - The macro has an EN pin (finding D3). The datasheet gives the EN-low state and the state
        without IREF, at the three corners.
-     - ``power_down`` bench at every corner in ``signoff run`` (37.5, 28.8 and 148.4 nA 1 us
-       after EN falls at tt, slow and fast, CI run at d7d1245, extracted), held by the project's
+     - ``power_down`` bench at every corner in ``signoff run`` (38.6, 29.6 and 149.6 nA 1 us
+       after EN falls at tt, slow and fast, CI run at ccea22e, extracted), held by the project's
        row power_down_current. The ``noref`` bench through ``records/application.toml`` reads
        435, 352 and 532 uW with IREF off and the LO running (at d7d1245, extracted).
    * - H4
@@ -438,7 +439,7 @@ the RF input, single-tone compression, two-tones and 40 trim samples.
      - minor
      - The datasheet gives the input impedance at each corner, and says that gain and input
        power refer to the pin voltage.
-     - ``rfin`` bench at every corner in ``signoff run`` (20.4, 18.2 and 22.7 kOhm in parallel with 102.6, 102.8 and 103.8 fF at tt, slow and fast, CI run at d7d1245, extracted), held by the project's row rf_input_capacitance.
+     - ``rfin`` bench at every corner in ``signoff run`` (20.4, 18.2 and 22.7 kOhm in parallel with 104.9, 105.1 and 106.1 fF at tt, slow and fast, CI run at ccea22e, extracted), held by the project's row rf_input_capacitance.
    * - H5
      - The datasheet gives IIP3 but no compression point.
      - minor
@@ -472,7 +473,7 @@ recommended coupling, LO leakage, and start-up with the LO or IREF arriving late
      - The unit PMOS is 0.42 um by 3.5 um, 1.96 times the area at the same W/L, redrawn in one
        common-centroid array with its dummy ring. dac_dnl is judged on 40 samples, and two rows
        hold the carry step's mean (at least 0.95 LSB) and sigma (at most 0.1 LSB).
-     - ``signoff/trim_dac.toml`` in CI (worst DNL 0.180 LSB over 40 samples at tt, carry step mean 0.989 LSB and sigma 0.071 LSB, 6.9 sigma from the limit, CI run at d7d1245, extracted). A 200-sample run
+     - ``signoff/trim_dac.toml`` in CI (worst DNL 0.180 LSB over 40 samples at tt, carry step mean 0.989 LSB and sigma 0.071 LSB, 6.9 sigma from the limit, CI run at ccea22e, extracted). A 200-sample run
        (``signoff sim signoff/trim_dac.toml dnl --corner tt --samples 200``, extracted) reads a
        sigma of 0.086 LSB, 5.7 sigma from the limit. The headroom at the fast corner's IF level:
        the LSB falls 2 percent only at 1.0 V, 0.16 V above it (the same bench at fast with
@@ -492,7 +493,7 @@ recommended coupling, LO leakage, and start-up with the LO or IREF arriving late
      - blocking
      - An EN pin (E1). EN low forces both switch nodes to VDD through lo_buffer, opens the IREF
        pin and pulls VB to VSS.
-     - ``power_down`` and ``enable`` benches at every corner in ``signoff run`` (37.5, 28.8 and 148.4 nA 1 us after EN falls, enable time 2.36, 2.40 and 2.34 us at tt, slow and fast, CI run at d7d1245, extracted),
+     - ``power_down`` and ``enable`` benches at every corner in ``signoff run`` (38.6, 29.6 and 149.6 nA 1 us after EN falls, enable time 2.37, 2.41 and 2.34 us at tt, slow and fast, CI run at ccea22e, extracted),
        the planted fault ``phase_b_ungated``, and ``make power_down_record``
        (``records/power_down.md``) from 1 to 100 us.
    * - D4
@@ -505,7 +506,7 @@ recommended coupling, LO leakage, and start-up with the LO or IREF arriving late
      - The datasheet gave no LO leakage.
      - minor
      - A short bench prints the fLO and 2fLO tones at the driver side of each 10 pF coupling.
-     - ``lo_leakage`` bench at every corner in ``signoff run`` (-71.0, -72.7 and -69.8 dBm per pin at 915 MHz and -49.5, -47.4 and -54.5 dBm at 1830 MHz at tt, slow and fast, CI run at d7d1245, extracted), held by the project's rows lo_leakage and lo2_leakage (peak voltages, 1000 and 3162 uV).
+     - ``lo_leakage`` bench at every corner in ``signoff run`` (-75.7, -76.8 and -74.7 dBm per pin at 915 MHz and -51.8, -51.0 and -57.0 dBm at 1830 MHz at tt, slow and fast, CI run at ccea22e, extracted), held by the project's rows lo_leakage and lo2_leakage (peak voltages, 1000 and 3162 uV).
    * - D6
      - Figures that held, and two wording points: the trim wait did not say that it counts from
        VDD and IREF both valid, and the start-up record's IF column is a strobed sample.
@@ -537,7 +538,7 @@ The plan for the enable pin, the trim_dac repair and the I/Q mode was reviewed b
      - Each keeper pull-down has an EN footer, identical in both phases, 1.2 um under a 0.6 um
        keeper. The NAND's stacked NMOS are 5 um each, and the stage 1 PMOS grew to 6.5 um to
        balance the extra drain on the middle nodes.
-     - lo_delay in ``signoff/lo_buffer.toml`` (58.1, 87.2 and 43.7 ps at tt, slow and fast, CI run at d7d1245, extracted), and power_down_current. With EN low and
+     - lo_delay in ``signoff/lo_buffer.toml`` (58.1, 87.2 and 43.7 ps at tt, slow and fast, CI run at ccea22e, extracted), and power_down_current. With EN low and
        the LO running, DRVA and DRVB stay under 8 mV and lo_buffer draws 24, 16 and 87 nA at tt,
        slow and fast (``signoff sim records/lo_buffer_enable.toml off``, extracted).
    * - E2

@@ -35,44 +35,46 @@ too.
 ## Results
 
 The figures below come from `signoff run signoff/shim_rail.toml` in the clean-clone run of
-`.ci/run` at revision d7d1245. All five leaves are drawn and simulated from their C-only
-extraction (marked extracted), with estimated loads for the routes between them, each named in
-`circuits/shim_rail.spice`. signoff's log calls these "configured netlists". Corners are those of
+`.ci/run` at revision ccea22e. All five leaves are drawn and simulated from their C-only
+extraction (marked extracted), with a load on each route between them that
+`circuits/shim_rail_routes.spice` names and sets to the drawn macro's extraction (`make routes`).
+signoff's log calls these "configured netlists". The drawn macro is also signed off whole, on its
+own extraction with its routes (see Drawn macro below). Corners are those of
 the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, bcs passives) and fast (ff,
 1.32 V, 85 C, wcs passives).
 
 | Row | Figure | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| function_tt, function | IF phase against RF times LO (deg) | at most 90 | 33.3 | 55.0 | 21.2 | met, extracted |
-| gain | conversion gain from the RF pin voltage (dB) | at least 12 | 15.86 | 14.50 | 16.68 | met, extracted |
-| power | supply power, LO buffer and IREF included (mW) | at most 0.85 at tt | 0.708 | 0.557 | 0.865 | met, extracted |
+| function_tt, function | IF phase against RF times LO (deg) | at most 90 | 27.5 | 47.0 | 16.6 | met, extracted |
+| gain | conversion gain from the RF pin voltage (dB) | at least 12 | 15.86 | 14.57 | 16.66 | met, extracted |
+| power | supply power, LO buffer and IREF included (mW) | at most 0.85 at tt | 0.636 | 0.505 | 0.776 | met, extracted |
 | noise | input-referred noise at 5 MHz, estimate (nV/rtHz) | at most 25 (stretch 15) | 12.59 | 10.37 | 14.70 | met, extracted |
-| cm_stability | common-mode loop phase margin (deg) | at least 60 | 100.4 | 97.1 | 101.8 | met, extracted |
+| cm_stability | common-mode loop phase margin (deg) | at least 60 | 100.4 | 96.9 | 101.7 | met, extracted |
 | startup | start-up from a 1 us supply ramp, 10 pF RF coupling (us) | at most 20 | 2.73 | 2.88 | 2.60 | met, extracted |
-| offset_trimmed | worst trimmed offset of 20 samples (mV) | at most 3 | 1.48 | | | met, extracted |
-| offset_held | worst held offset of 20 samples (mV) | at most 15 | 6.25 | | | met, extracted |
-| iip3 | IIP3 of the Verilog-A model, tones at 5.0 and 5.4 MHz IF (dBm) | at least -4 (stretch +2) | 1.93 | 1.68 | -0.01 | met, model fitted to extracted; stretch missed |
-| model_gain | model gain against the transistors' conversion run (dB) | at most 0.5 | 0.169 | 0.245 | 0.100 | met, model and extracted |
-| rf_input_capacitance | RF input capacitance at 920 MHz, the project's row (fF) | at most 200 | 102.6 | 102.8 | 103.8 | met, extracted |
-| power_down_current | supply current 1 us after EN falls, LO and IREF running, the project's row (nA) | at most 1000 | 37.5 | 28.8 | 148.4 | met, extracted |
-| enable_time | time from EN rising until the IF common mode, VB and DACREF settle, the project's row (us) | at most 5 | 2.36 | 2.40 | 2.34 | met, extracted |
-| lo_leakage | fLO tone at the driver side of RFP's 10 pF coupling, peak, the project's row (uV) | at most 1000 | 89.2 | 73.5 | 102.4 | met, extracted |
-| lo2_leakage | 2fLO tone at the same place, peak, the project's row (uV) | at most 3162 | 1063 | 1350 | 598 | met, extracted |
+| offset_trimmed | worst trimmed offset of 20 samples (mV) | at most 3 | 1.34 | | | met, extracted |
+| offset_held | worst held offset of 20 samples (mV) | at most 15 | 4.01 | | | met, extracted |
+| iip3 | IIP3 of the Verilog-A model, tones at 5.0 and 5.4 MHz IF (dBm) | at least -4 (stretch +2) | 1.90 | 1.66 | -0.07 | met, model fitted to extracted; stretch missed |
+| model_gain | model gain against the transistors' conversion run (dB) | at most 0.5 | 0.110 | 0.256 | 0.002 | met, model and extracted |
+| rf_input_capacitance | RF input capacitance at 920 MHz, the project's row (fF) | at most 200 | 104.9 | 105.1 | 106.1 | met, extracted |
+| power_down_current | supply current 1 us after EN falls, LO and IREF running, the project's row (nA) | at most 1000 | 38.6 | 29.6 | 149.6 | met, extracted |
+| enable_time | time from EN rising until the IF common mode, VB and DACREF settle, the project's row (us) | at most 5 | 2.37 | 2.41 | 2.34 | met, extracted |
+| lo_leakage | fLO tone at the driver side of RFP's 10 pF coupling, peak, the project's row (uV) | at most 1000 | 52.2 | 45.7 | 58.2 | met, extracted |
+| lo2_leakage | 2fLO tone at the same place, peak, the project's row (uV) | at most 3162 | 817 | 895 | 446 | met, extracted |
 
 The benches print more than their rows judge. These figures come from the same run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| LO path from the LOP pin to SRCA (ps) | 106.9 | 165.5 | 79.5 |
-| IF common mode (V) | 0.664 | 0.497 | 0.848 |
+| LO path from the LOP pin to SRCA (ps) | 93.6 | 144.7 | 69.9 |
+| IF common mode (V) | 0.660 | 0.491 | 0.844 |
 | held-phase gain at 5 MHz (V/V) | 9.54 | 8.20 | 10.48 |
 | absorber saturation margin, from nets (mV) | 354.6 | 440.0 | 264.1 |
 | common-mode loop gain at 10 kHz (dB) | 27.8 | 28.1 | 27.9 |
-| IF pole with 0.3 pF per output (MHz) | 29.1 | 40.8 | 22.6 |
+| IF pole with 0.3 pF per output (MHz) | 29.1 | 40.9 | 22.7 |
 | RF input resistance in parallel (kOhm) | 20.4 | 18.2 | 22.7 |
-| IF level 1 us after EN falls (V) | 1.037 | 0.792 | 1.280 |
-| LO leakage per pin at fLO and 2fLO (dBm) | -71.0, -49.5 | -72.7, -47.4 | -69.8, -54.5 |
-| model IF phase against the transistors' (deg) | +0.73 | +0.71 | +0.81 |
+| IF level 1 us after EN falls (V) | 1.037 | 0.791 | 1.280 |
+| LO leakage per pin at fLO and 2fLO (dBm) | -75.7, -51.8 | -76.8, -51.0 | -74.7, -57.0 |
+| model IF phase against the transistors' (deg) | +2.45 | +3.24 | +2.11 |
 
 Over the 20 mismatch samples at tt the untrimmed offset has a mean of -0.81 mV and a sigma of
 13.41 mV, and the worst untrimmed sample reads -29.42 mV (`records/trim_report.md`, from this
@@ -82,9 +84,10 @@ The on transconductor's drain current is a device probe, so it comes from `make 
 schematic (123.5, 117.1 and 130.8 uA at tt, slow and fast), outside CI.
 
 Every row of the specification is met at every corner, and `signoff/pending` is empty. The IIP3
-stretch row of +2 dBm is missed at every corner (1.93, 1.68 and -0.01 dBm); stretch rows gate
-nothing. The enable gates lengthened the LO path by 1.4 to 3.7 ps and raised the power at tt from
-0.694 to 0.708 mW against the earlier run at b807c85.
+stretch row of +2 dBm is missed at every corner (1.90, 1.66 and -0.07 dBm), and stretch rows gate
+nothing. Against the CI run at d7d1245, the denser gm_core and the routes set to the drawn macro
+cut the power at tt from 0.708 to 0.636 mW and at fast from 0.865 to 0.776 mW, brought the IF
+phase 4.6 to 8.0 degrees earlier, and lowered the LO leakage at fLO by 4.1 to 4.9 dB.
 
 ### Model
 
@@ -113,24 +116,28 @@ match, and one row on its own extraction, from the same CI run.
 | Cell | Area (um2) | Wiring (fF) | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|---|
 | lo_buffer | 203.4 | 34.5 | delay from the LOP pin to DRVA on the slower edge, into gm_core's switch gates (ps) | at most 120 | 58.1 | 87.2 | 43.7 |
-| gm_core | 1259.4 | 133.8 | held-phase gm of one on transconductor, drains at the IF common mode (mS) | at least 1.0 | 1.379 | 1.590 | 1.232 |
+| gm_core | 826.3 | 93.5 | held-phase gm of one on transconductor, drains at the IF common mode (mS) | at least 1.0 | 1.379 | 1.590 | 1.232 |
 | if_load | 2986.7 | 339.9 | resistance from each output to MID with the absorber's and the on pair's output conductance (kOhm) | at least 5.0 | 7.11 | 5.28 | 8.79 |
 | bias_mirror | 832.0 | 37.8 | current of one on transconductor against 12 x IREF, drains held (ratio) | 0.9 to 1.2 | 1.032 | 0.980 | 1.091 |
-| trim_dac | 1918.7 | 151.6 | worst DNL of 40 mismatch samples at tt (LSB), with the MSB carry's mean (at least 0.95) and sigma (at most 0.1) | at most 0.5 | 0.180 (carry 0.989, sigma 0.071) | | |
+| trim_dac | 1923.3 | 170.5 | worst DNL of 40 mismatch samples at tt (LSB), with the MSB carry's mean (at least 0.95) and sigma (at most 0.1) | at most 0.5 | 0.180 (carry 0.989, sigma 0.071) | | |
 
 lo_buffer's two chains are mirror images about the axis between the phases, each a NAND with EN
 and an inverter, with the keepers and their EN footers on the axis and one EN line across both.
-gm_core places the 48 transconductor fingers of 2 um by 0.75 um in two rows in common
-centroid, with a dummy at each row end and each switch inverter beside its own pair's source bus.
+gm_core places the 48 transconductor fingers of 2 um by 0.75 um in two rows of 24 in common
+centroid, each row one device of 26 fingers at a 1.13 um pitch whose neighbours share their
+sources and drains, with a dummy at each row end tied to its neighbour's drain, and each switch
+inverter beside its own pair's source bus.
 if_load holds the two rsil loads as interleaved segments with dummies, the two cap_cmim across
 them and the absorbers as one interdigitated pair, each output leaving at its own end so that IFP
 and IFN carry the same wire. bias_mirror's replica finger has the
 transconductor finger's size and orientation, beside the series stack of the DAC reference sink,
 its enable gates sit under the VB capacitor, and its rppd resistors are placed as read-only GDS
-cells that keep the kit's marker layer. trim_dac's 34 unit PMOS of 0.42 um by 3.5 um form one common-centroid array in a ring of dummies, each bit's units in
-pairs about the centre. Every differential pair of every leaf carries the same extracted wire
-within 2 percent (`make pairs`, `records/pairs.md`). The planted fault `tests/faults/mb1_drain_on_ifn.patch` moves one IF
-drain strap of MB1 to IFN and is caught by LVS.
+cells that keep the kit's marker layer. trim_dac's 34 unit PMOS of 0.42 um by 3.5 um form one
+common-centroid array in a ring of dummies, each bit's units in pairs about the centre, and its
+outputs, trim inputs, VSS and DACREF leave at the cell's edges for the macro. Every differential
+pair of every leaf carries the same extracted wire within 2 percent (`make pairs`,
+`records/pairs.md`). The planted fault `tests/faults/mb1_drain_on_ifn.patch` lands the drain
+strips that take their net from MB1 on IFN and is caught by LVS.
 
 ![lo_buffer layout](doc/lo_buffer.png)
 
@@ -143,6 +150,61 @@ drain strap of MB1 to IFN and is caught by LVS.
 ![trim_dac layout](doc/trim_dac.png)
 
 The pictures are made by `make layout_png` from the GDS that `signoff extract` writes.
+
+### Drawn macro
+
+`layout/macro.tcl` places the five drawn leaves into the cell shim_rail and joins them with
+straight wires on fixed tracks inside one VSS and one VDD ring on metal5. bias_mirror and
+trim_dac form the bottom row, gm_core sits over them with lo_buffer on its axis, and if_load
+stands on the right at full height. The placement and every route's end points are computed from
+the leaves' outlines and port labels, so a redrawn leaf moves its routes with it. `make layout`
+runs it after the leaves and Magic writes the LEF abstract (`build/layout/shim_rail.lef`, pins
+only, everything else obstruction). The outline is 122.88 um by 90.12 um (11,074 um2). The five
+leaves take 6,767 um2 of it, and if_load's 78 um height with bias_mirror, gm_core and if_load
+side by side sets the outline.
+
+![shim_rail layout](doc/shim_rail.png)
+
+| Pin | Layer | Edge | Position (um) |
+|---|---|---|---|
+| VDD | Metal4 | bottom | x 61.14 to 61.74, a stub up to the VDD ring |
+| VSS | Metal5 | bottom | x 63.44 to 64.44, on the VSS ring |
+| RFP, RFN | Metal4 | left | y 58.10 to 58.40 and 56.90 to 57.20 |
+| LOP, LON | Metal4 | top | x 32.60 to 32.90 and 51.60 to 51.90 |
+| IFP, IFN | Metal4 | bottom | x 81.70 to 82.10 and 118.08 to 118.48 |
+| IREF, EN | Metal4 | left | y 18.14 to 18.44 and 15.17 to 15.47 |
+| TRIM5 to TRIM0 | Metal2 | bottom | x 35.50 to 41.20, 0.2 um wide at a 1.1 um pitch, TRIM5 leftmost |
+
+Every pin reaches 0.4 um into the cell from its edge, with the origin at the lower left corner
+(the LEF's SIZE 122.880 BY 90.120). `signoff/shim_rail_macro.toml` signs the macro off on its
+full extraction, routes included: zero DRC errors in the kit's deck, an LVS match against
+`circuits/shim_rail.spice` with the leaves' schematics, signoff's lef check, and one row of the
+project's own, conversion gain at least 12 dB from `benches/macro_conv.sp`. That deck is conv on
+the pins alone, read by conv's own post script. The figures below come from that configuration
+in the same CI run, beside the leaf-level conv of the spec check.
+
+| Corner | Gain, macro (dB) | Gain, leaves (dB) | IF phase, macro (deg) | IF phase, leaves (deg) | Power, macro (mW) | Power, leaves (mW) | IF common mode, macro (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 15.85 | 15.86 | 27.4 | 27.5 | 0.638 | 0.636 | 0.660 |
+| slow | 14.56 | 14.57 | 47.1 | 47.0 | 0.506 | 0.505 | 0.491 |
+| fast | 16.65 | 16.66 | 16.4 | 16.6 | 0.777 | 0.776 | 0.844 |
+
+The macro's extraction carries 783.7 fF of wiring. `make routes` sets each route of the macro
+beside the estimate that the leaf-level benches use and re-runs conv on both views
+(`records/routes.md`). The estimates were 8 fF on each drive net and 10 fF on each output, and
+now carry the drawn figures, 2.4 and 2.1 fF on DRVA and DRVB and 17.5 and 18.7 fF on IFP and
+IFN. DRVA and DRVB run as mirror images on one track over gm_core rather than side by side,
+because the switch inverters sit at gm_core's two ends, so both routes have the same length.
+DRVA still carries 0.24 fF of EN coupling that DRVB lacks, and IFN 1.2 fF more than IFP, mostly
+beside if_load's capacitor plates and the VDD ring, 1.9 percent of its wire.
+
+The source buses SRCA and SRCB, which the LO charges every period, carried 37 fF of wire each in
+the first gm_core. Drawing each row as one device whose fingers share their sources and drains cut
+that to 20.8 fF and the buses' junctions by about 40 percent, narrowed gm_core from 69.1 to
+45.3 um, and saved 58 uW at tt (0.708 against 0.650 mW, `signoff sim signoff/shim_rail.toml conv
+--corner tt` before and at revision 4b8666e, with the routes still at the old estimates). Gain and
+noise at the three corners and the 20 trim samples held at that revision. `make switch_load` prints the
+capacitance that the LO switches on SRCA, SRCB, DRVA and DRVB, net by net, with its power.
 
 ### Records
 
@@ -159,7 +221,8 @@ revision.
 | `records/twotone.md` | `make twotone` | the whole macro and the model fitted to it, on the schematic, tones at 920.0 and 920.4 MHz, -35 and -25 dBm per tone. Transistors +2.09, +2.15 and -0.31 dBm at tt, slow and fast, IM3 slope 3.00 to 3.09. Model +1.95, +1.71 and -0.02 dBm at revision e15830b, before its LO lag, within 1 dB at every corner (the specification checks tt) |
 | `records/power_down.md` | `make power_down_record` | the supply current from 1 to 100 us after EN falls, extracted: 37.5, 28.8 and 148.4 nA at 1 us with the LO running, and 2.0, 0.3 and 104.1 nA at 100 us with the LO held, at tt, slow and fast |
 | `records/noise.md` | `make noise_record` | held-phase noise with 10 pF against 10 nF of coupling (15.12, 12.92 and 17.10 against 12.59, 10.37 and 14.70 nV/rtHz), the rppd share as the whole difference, and a 5 MHz injection passed 97.6 to 99.1 dB under its held level by the running mixer, extracted |
-| `records/pairs.md` | `make pairs` | each differential pair of every leaf within 2 percent of its partner, 1.72 percent at worst |
+| `records/pairs.md` | `make pairs` | each differential pair of every leaf within 2 percent of its partner, 1.78 percent at worst |
+| `records/routes.md` | `make routes` | each route of the drawn macro against its estimate, and conv on the leaves and on the whole macro at the three corners, within 0.01 dB, 0.2 deg and 2 uW of each other |
 | `records/trim_report.md` | `make trim_report` | the 20 trim samples of the CI run at d7d1245: untrimmed mean -0.81 mV and sigma 13.41 mV, worst trimmed 1.48 mV, worst held 6.25 mV |
 | `records/sweeps.md` | `make plots` | conv from 920 to 970 MHz RF and noise from 0.1 to 100 MHz at the three corners, every leaf extracted at revision 8c13cc2, and the datasheet plots in `doc/` |
 | `records/crossings.md` | `make crossings` | conv, noise, cmloop and the lo_buffer and trim_dac block benches at the three crossings, every leaf extracted at revision 1495c90. Gain 15.48, 14.99 and 15.93 dB, IF phase 52.1, 35.6 and 32.3 deg, noise 15.35, 9.94 and 14.87 nV/rtHz, phase margin 101.0, 98.0 and 101.6 deg at ss_wcs_hot, ff_bcs_cold and ff_wcs_hot, every row met |
@@ -201,7 +264,7 @@ means that everything that failed stands in `signoff/pending`.
 | `make noise_coupling` | the noise bench at typical with 10 nF and 100 nF of coupling |
 | `make blocks` | the lo_buffer and trim_dac block benches at one corner, through `records/crossings.toml` |
 | `make probe` | the device probes (on transconductor and absorber currents) on the schematic at one corner |
-| `make layout` | draws the five leaves into `build/layout/` (`make test` runs it first) |
+| `make layout` | draws the five leaves and the macro into `build/layout/`, with the macro's LEF (`make test` runs it first) |
 | `make layout_png` | the layout pictures in `doc/` |
 | `make crossings` | the shortest benches at the three crossings, writing `records/crossings.md` |
 | `make model` | compiles `model/shim_rail.va` into `build/model/shim_rail.osdi` |
@@ -219,6 +282,8 @@ means that everything that failed stands in `signoff/pending`.
 | `make power_down_record` | the power-down current from 1 to 100 us after EN falls at the three corners, writing `records/power_down.md` |
 | `make noise_record` | the held-phase noise with 10 pF and 10 nF of coupling and the running-mixer injection at the three corners, writing `records/noise.md` |
 | `make pairs` | every leaf's differential pairs from their extractions, writing `records/pairs.md` |
+| `make routes` | the macro's routes against the leaf-level estimates and conv on both views at the three corners, writing `records/routes.md` |
+| `make switch_load` | the capacitance that the LO switches on SRCA, SRCB, DRVA and DRVB, with its power at tt |
 
 The clean-clone `.ci/run` at revision d7d1245 passed in 1606 s (26.8 minutes) on 8 cores with an
 empty HOME, every configuration at SIGNOFF PASS. `make test` prints each configuration's time.
@@ -252,12 +317,12 @@ sample.
 
 | Folder | Content |
 |---|---|
-| `circuits/` | one subcircuit per block, and `shim_rail.spice`, which joins them |
+| `circuits/` | one subcircuit per block, `shim_rail.spice`, which joins them, and `shim_rail_routes.spice`, the routes that the leaf-level benches add |
 | `benches/` | the ngspice decks, the trim bench and the conv post script |
 | `trim/` | the production trim procedure |
 | `scripts/` | waveform and figure measurements |
 | `signoff/` | the sign-off configurations of the macro and of each drawn leaf, the copy of the specification's limits and the pending list |
-| `layout/` | the Magic scripts that draw the five leaves, their shared helpers and the picture script |
+| `layout/` | the Magic scripts that draw the five leaves and the macro, their shared helpers and the picture script |
 | `model/` | the Verilog-A model |
 | `records/` | the records made outside CI (two-tones, crossings, trim, sweeps, start-up, compression, driver trim, LO tolerance, power-down, noise and differential pairs) and the configurations that make them |
 | `tests/` | tcltest suites, their cases and the planted faults |

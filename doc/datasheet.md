@@ -2,18 +2,21 @@
 
 shim-rail is a 1.2 V double-balanced downconversion mixer for the 915 MHz receive path of a low-IF
 sensor radio, delivered as a hard macro in IHP SG13G2. You feed it RF at 920 MHz and a
-rail-to-rail LO at 915 MHz, and it gives a differential IF at 5 MHz with 14.5 to 16.7 dB of
-conversion gain for 0.71 mW at typical. Four matched NMOS transconductors take the RF input,
+rail-to-rail LO at 915 MHz, and it gives a differential IF at 5 MHz with 14.6 to 16.7 dB of
+conversion gain for 0.64 mW at typical. It is one cell of 122.88 um by 90.12 um with its pins on
+the boundary and a LEF abstract. Four matched NMOS transconductors take the RF input,
 and each pair is switched on and off at its source node by an inverter that the LO drives, so
 every switch sits at a rail and its noise reaches both outputs equally. A sign-plus-5-bit current
 DAC trims the IF offset in production.
 
 Every figure below names its view and its run. "Extracted" means that all five leaf cells
 (lo_buffer, gm_core, if_load, bias_mirror and trim_dac) are simulated from their C-only
-extraction, with estimated wire loads for the routes between them, "schematic" that every block
-is simulated from its schematic, and "model" that the figure comes from the Verilog-A model.
-Unless a row says otherwise, the run is the clean-clone `.ci/run` at revision d7d1245, which calls
-`signoff run signoff/shim_rail.toml`.
+extraction, with a load on each route between them set to the drawn macro's extraction, "macro
+extracted" that the whole drawn macro is simulated from its own C-only extraction with its routes,
+"schematic" that every block is simulated from its schematic, and "model" that the figure comes
+from the Verilog-A model. Unless a row says otherwise, the run is the clean-clone `.ci/run` at
+revision ccea22e, which calls `signoff run signoff/shim_rail.toml` and
+`signoff run signoff/shim_rail_macro.toml`.
 
 ## Pins
 
@@ -38,9 +41,9 @@ pin voltage (input power is that voltage's fundamental into a nominal 100 Ohm). 
 
 | Corner | Parallel resistance (kOhm) | Parallel capacitance (fF) | S11 against 100 Ohm (dB) |
 |---|---|---|---|
-| tt | 20.4 | 102.6 | -0.08 |
-| slow | 18.2 | 102.8 | -0.09 |
-| fast | 22.7 | 103.8 | -0.08 |
+| tt | 20.4 | 104.9 | -0.08 |
+| slow | 18.2 | 105.1 | -0.09 |
+| fast | 22.7 | 106.1 | -0.08 |
 
 These come from the rfin bench (an .ac between the pins with the LO held in one phase, extracted).
 The on pair and the off pair both load the pins in either phase, so the held phase stands for the
@@ -62,14 +65,14 @@ Sink 10 uA into IREF. A transmission gate joins the pin to the bias diode while 
 the pin sits above VB: 0.455, 0.695 and 0.382 V at tt, slow and fast (gm bench of
 `signoff/bias_mirror.toml`, extracted). A PMOS mirror from VDD that feeds the pin keeps about
 0.39 V across itself at the slow corner. Each output is specified with 0.3 pF to ground. The IF pole with that load
-is 29.0 MHz at tt, 40.8 MHz at slow and 22.6 MHz at fast (cmloop, extracted). The outputs sit at the common mode set by the absorbers, which
+is 29.1 MHz at tt, 40.9 MHz at slow and 22.7 MHz at fast (cmloop, extracted). The outputs sit at the common mode set by the absorbers, which
 follows VDD less a PMOS source-gate voltage.
 
 | Corner | IF common mode (V) | View and run |
 |---|---|---|
-| tt | 0.665 | conv, extracted |
-| slow | 0.497 | conv, extracted |
-| fast | 0.848 | conv, extracted |
+| tt | 0.660 | conv, extracted, and the macro's conv, macro extracted |
+| slow | 0.491 | conv, extracted, and the macro's conv, macro extracted |
+| fast | 0.844 | conv, extracted, and the macro's conv, macro extracted |
 | crossings | 0.53 to 0.62 | `make crossings`, every leaf extracted, at revision 1495c90 |
 
 Neither a plain NMOS nor a plain PMOS input pair can be DC-coupled over that range, so you should
@@ -134,13 +137,13 @@ is therefore the one that stands for the recommended coupling.
 
 The LO reaches the RF pins through the gates of the transconductors. With RF quiet, each pin
 coupled through 10 pF to 50 Ohm and the LO at 915 MHz, the lo_leakage bench reads these tones at
-the driver side of each coupling (the CI run at revision d7d1245, extracted):
+the driver side of each coupling (extracted):
 
 | Corner | fLO per pin (dBm) | fLO differential into 100 Ohm (dBm) | 2fLO per pin (dBm) | 2fLO differential (dBm) |
 |---|---|---|---|---|
-| tt | -71.0 | -68.0 | -49.5 | -112.0 |
-| slow | -72.7 | -69.7 | -47.4 | -112.1 |
-| fast | -69.8 | -66.8 | -54.5 | -112.8 |
+| tt | -75.7 | -72.8 | -51.8 | -113.0 |
+| slow | -76.8 | -74.2 | -51.0 | -113.5 |
+| fast | -74.7 | -71.8 | -57.0 | -112.4 |
 
 The 2fLO tone is almost all common mode, from the two source nodes switching at twice the LO
 frequency. Its differential part still falls by about 0.3 dB between the bench's two windows,
@@ -170,12 +173,12 @@ ten LO periods 1 us after EN falls.
 
 | Corner | Supply current 1 us after EN falls (nA) | Limit (nA) | IF level then (V) | Running current before (uA) |
 |---|---|---|---|---|
-| tt | 37.5 | 1000 | 1.037 | 595.7 |
-| slow | 28.8 | 1000 | 0.792 | 517.4 |
-| fast | 148.4 | 1000 | 1.280 | 663.6 |
+| tt | 38.6 | 1000 | 1.037 | 533.5 |
+| slow | 29.6 | 1000 | 0.791 | 470.4 |
+| fast | 149.6 | 1000 | 1.280 | 596.1 |
 
 The current keeps falling as the outputs charge (`make power_down_record`,
-`records/power_down.md`, extracted). The LO runs to 10 us in that record and is held with LOP low
+`records/power_down.md`, extracted at revision 1495c90, before the gm_core redraw). The LO runs to 10 us in that record and is held with LOP low
 in its runs to 100 us, because a running LO costs about ten minutes of simulation per 10 us. The
 marks that both runs read agree within 3 nA at tt and slow and within 13 nA at fast.
 
@@ -196,8 +199,8 @@ enable time runs from EN rising until all three stay within 10 mV of their final
 
 | Corner | Enable time (us), CI run | Limit (us) |
 |---|---|---|
-| tt | 2.36 | 5 |
-| slow | 2.40 | 5 |
+| tt | 2.37 | 5 |
+| slow | 2.41 | 5 |
 | fast | 2.34 | 5 |
 
 DACREF settles last, because its decoupling, about 2.8 pF with the DAC's unit gates, is charged
@@ -223,29 +226,30 @@ rsil rises by 3100 ppm/K.
 
 | Row | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| IF phase against RF times LO (deg) | at most 90 | 33.3 | 55.0 | 21.2 | extracted |
-| conversion gain at 5 MHz (dB) | at least 12 | 15.86 | 14.50 | 16.68 | extracted |
-| supply power, LO buffer and IREF included (mW) | at most 0.85 at tt | 0.708 | 0.557 | 0.865 | extracted |
+| IF phase against RF times LO (deg) | at most 90 | 27.5 | 47.0 | 16.6 | extracted |
+| conversion gain at 5 MHz (dB) | at least 12 | 15.86 | 14.57 | 16.66 | extracted |
+| conversion gain at 5 MHz (dB), the project's row | at least 12 | 15.85 | 14.56 | 16.65 | macro extracted |
+| supply power, LO buffer and IREF included (mW) | at most 0.85 at tt | 0.636 | 0.505 | 0.776 | extracted |
 | input-referred noise at 5 MHz, estimate (nV/rtHz) | at most 25, stretch 15 | 12.59 | 10.37 | 14.70 | extracted |
-| common-mode loop phase margin (deg) | at least 60 | 100.4 | 97.1 | 101.8 | extracted |
+| common-mode loop phase margin (deg) | at least 60 | 100.4 | 96.9 | 101.7 | extracted |
 | start-up from a 1 us supply ramp, 10 pF coupling (us) | at most 20 | 2.73 | 2.88 | 2.60 | extracted |
-| trimmed offset, worst of 20 samples (mV) | at most 3 | 1.48 | | | extracted |
-| held offset over supply and temperature, worst of 20 (mV) | at most 15 | 6.25 | | | extracted |
-| IIP3 (dBm) | at least -4, stretch +2 | 1.93 | 1.68 | -0.01 | model, fitted to extracted |
-| model gain against transistors (dB) | at most 0.5 | 0.169 | 0.245 | 0.100 | model and extracted |
-| RF input capacitance at 920 MHz (fF), the project's row | at most 200 | 102.6 | 102.8 | 103.8 | extracted |
-| power-down current 1 us after EN falls (nA), the project's row | at most 1000 | 37.5 | 28.8 | 148.4 | extracted |
-| enable time from EN rising (us), the project's row | at most 5 | 2.36 | 2.40 | 2.34 | extracted |
-| LO leakage at fLO per pin, peak (uV), the project's row | at most 1000 | 89.2 | 73.5 | 102.4 | extracted |
-| LO leakage at 2fLO per pin, peak (uV), the project's row | at most 3162 | 1063 | 1350 | 598 | extracted |
+| trimmed offset, worst of 20 samples (mV) | at most 3 | 1.34 | | | extracted |
+| held offset over supply and temperature, worst of 20 (mV) | at most 15 | 4.01 | | | extracted |
+| IIP3 (dBm) | at least -4, stretch +2 | 1.90 | 1.66 | -0.07 | model, fitted to extracted |
+| model gain against transistors (dB) | at most 0.5 | 0.110 | 0.256 | 0.002 | model and extracted |
+| RF input capacitance at 920 MHz (fF), the project's row | at most 200 | 104.9 | 105.1 | 106.1 | extracted |
+| power-down current 1 us after EN falls (nA), the project's row | at most 1000 | 38.6 | 29.6 | 149.6 | extracted |
+| enable time from EN rising (us), the project's row | at most 5 | 2.37 | 2.41 | 2.34 | extracted |
+| LO leakage at fLO per pin, peak (uV), the project's row | at most 1000 | 52.2 | 45.7 | 58.2 | extracted |
+| LO leakage at 2fLO per pin, peak (uV), the project's row | at most 3162 | 817 | 895 | 446 | extracted |
 
 The noise figure is an estimate from .noise with the switches held in one LO phase and the
 voltage density scaled by pi/2, because ngspice has no periodic noise analysis. Every row is met
-at every corner. The IIP3 stretch row of +2 dBm is missed at every corner, by 0.07 dB at tt and 2.0 dB
+at every corner. The IIP3 stretch row of +2 dBm is missed at every corner, by 0.10 dB at tt and 2.07 dB
 at fast. The noise stretch row of 15 nV/rtHz is met at the three corners (14.70 nV/rtHz at fast)
 but was missed at the ss, wcs, 85 C crossing (15.35 nV/rtHz, `make crossings` at revision
-1495c90, every leaf extracted). The power row judges tt only. The fast corner reads 0.865 mW, against
-0.848 mW before the enable gates were added.
+1495c90, every leaf extracted). The power row judges tt only. The fast corner reads 0.776 mW,
+against 0.865 mW before gm_core's source buses were shortened (CI run at d7d1245).
 
 ![Conversion gain and IF phase against RF frequency](conversion.png)
 
@@ -349,23 +353,23 @@ the CI run.
 | Parameter | Meaning | tt | slow | fast |
 |---|---|---|---|---|
 | g1 (mS) | transconductance of the on pair at 920 MHz | 1.393 | 1.602 | 1.250 |
-| g3 (mA/V^3) | cubic, output stage included | -5.90 | -7.20 | -8.22 |
-| eta | commutation efficiency over the lagged tanh's share | 1.033 | 1.117 | 1.020 |
+| g3 (mA/V^3) | cubic, output stage included | -5.95 | -7.23 | -8.35 |
+| eta | commutation efficiency over the lagged tanh's share | 1.029 | 1.079 | 1.023 |
 | vlo (mV) | LO voltage of the tanh, a quarter of VDD | 300 | 270 | 330 |
-| tau (ps) | LO lag | 202 | 383 | 149 |
+| tau (ps) | LO lag | 176 | 312 | 131 |
 | rl (kOhm) | load of each output | 7.03 | 5.21 | 8.72 |
-| cl (fF) | macro's own capacitance at each output | 461 | 433 | 489 |
+| cl (fF) | macro's own capacitance at each output | 449 | 422 | 476 |
 | vcm (V) | IF common mode of the operating point | 0.649 | 0.475 | 0.833 |
 | vb (V) | RF input bias | 0.442 | 0.523 | 0.376 |
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| delay of the commutated current behind the LO pins (ps) | 158.5 | 213.5 | 133.3 |
-| phase of the pair's transconductance at 920 MHz (deg) | -8.77 | -7.88 | -9.84 |
-| delay that the lag is fitted to (ps) | 131.9 | 189.5 | 103.4 |
-| model IF phase (deg) | 34.04 | 55.68 | 22.03 |
-| transistors' IF phase (deg) | 33.31 | 54.97 | 21.22 |
-| model gain against the transistors (dB) | -0.169 | -0.245 | -0.100 |
+| delay of the commutated current behind the LO pins (ps) | 145.7 | 196.5 | 122.6 |
+| phase of the pair's transconductance at 920 MHz (deg) | -8.78 | -7.88 | -9.85 |
+| delay that the lag is fitted to (ps) | 119.1 | 172.5 | 92.7 |
+| model IF phase (deg) | 29.98 | 50.19 | 18.71 |
+| transistors' IF phase (deg) | 27.53 | 46.95 | 16.60 |
+| model gain against the transistors (dB) | -0.110 | -0.256 | -0.002 |
 
 The bench stops when the model's IF phase reads 90 degrees or more, the wrong sign. The tests
 model-fit-7.1 to 7.3 feed that stop a synthetic conversion run with its IF inverted.
@@ -391,22 +395,29 @@ configuration, which also holds one row on that block alone (SIGNOFF PASS in the
 | Cell | Area (um2) | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
 | lo_buffer | 203.4 | delay from the LOP pin to DRVA on the slower edge, into gm_core's switch gates (ps) | at most 120 | 58.1 | 87.2 | 43.7 |
-| gm_core | 1259.4 | held-phase gm of one on transconductor, drains at the IF common mode (mS) | at least 1.0 | 1.379 | 1.590 | 1.232 |
+| gm_core | 826.3 | held-phase gm of one on transconductor, drains at the IF common mode (mS) | at least 1.0 | 1.379 | 1.590 | 1.232 |
 | if_load | 2986.7 | resistance from each output to MID with the output conductances (kOhm) | at least 5.0 | 7.11 | 5.28 | 8.79 |
 | bias_mirror | 832.0 | current of one on transconductor against 12 x IREF, drains held | 0.9 to 1.2 | 1.032 | 0.980 | 1.091 |
-| trim_dac | 1918.7 | worst DNL of 40 mismatch samples (LSB) | at most 0.5 | 0.180 | | |
+| trim_dac | 1923.3 | worst DNL of 40 mismatch samples (LSB) | at most 0.5 | 0.180 | | |
 
 trim_dac's configuration also holds the MSB carry (code 15 to 16) over the same 40 samples: its
 mean reads 0.989 LSB (at least 0.95) and its sigma 0.071 LSB (at most 0.1), so the DNL limit
 lies 6.9 sigma from the mean. Every differential pair of every leaf carries the same extracted
-wire within 2 percent, 1.72 percent at worst (`make pairs`, `records/pairs.md`).
+wire within 2 percent, 1.78 percent at worst (`make pairs`, `records/pairs.md`).
 
 lo_buffer's two chains are mirror images about the axis between the phases, with the keepers on
-the axis and one EN line across both, so DRVA and DRVB leave with equal wire. bias_mirror's replica finger has the
+the axis and one EN line across both, so DRVA and DRVB leave with equal wire. gm_core draws each
+row of 24 transconductor fingers as one device whose neighbours share their sources and drains,
+so each source bus carries 20.8 fF of wire, against 37 fF when every finger stood alone, and its
+junctions 40 percent less. That saved 58 uW at tt (0.708 against 0.650 mW, conv at revision
+4b8666e with the routes still at their first estimates), with gain, noise and 20 trim samples
+held. `make switch_load` prints the capacitance that the LO switches on SRCA, SRCB, DRVA and
+DRVB, net by net, with its power. bias_mirror's replica finger has the
 transconductor finger's width, length and orientation, beside the series stack of the DAC
 reference sink, and its enable gates sit under the VB capacitor. trim_dac's 34 unit PMOS sit in one common-centroid array with a ring of dummies,
 each bit's units in pairs about the centre, and the switches, inverters and the decoupling PMOS
-outside the array.
+outside the array. Its outputs leave at the top edge and its inputs, VSS and DACREF at the
+bottom, where the macro joins them.
 
 ![lo_buffer layout](lo_buffer.png)
 
@@ -418,11 +429,61 @@ outside the array.
 
 ![trim_dac layout](trim_dac.png)
 
+### Macro
+
+The macro is one cell, shim_rail, 122.88 um wide and 90.12 um high (11,074 um2), drawn by
+`layout/macro.tcl` from the five leaves. You place it from its LEF abstract, which `make layout`
+writes to `build/layout/shim_rail.lef` with the pins below and every other shape as an
+obstruction. Each pin reaches 0.4 um into the cell from its edge, and positions are from the
+lower left corner.
+
+| Pin | Layer | Edge | Position (um) |
+|---|---|---|---|
+| VDD | Metal4 | bottom | x 61.14 to 61.74 |
+| VSS | Metal5 | bottom | x 63.44 to 64.44 |
+| RFP | Metal4 | left | y 58.10 to 58.40 |
+| RFN | Metal4 | left | y 56.90 to 57.20 |
+| LOP | Metal4 | top | x 32.60 to 32.90 |
+| LON | Metal4 | top | x 51.60 to 51.90 |
+| IFP | Metal4 | bottom | x 81.70 to 82.10 |
+| IFN | Metal4 | bottom | x 118.08 to 118.48 |
+| IREF | Metal4 | left | y 18.14 to 18.44 |
+| EN | Metal4 | left | y 15.17 to 15.47 |
+| TRIM5 to TRIM0 | Metal2 | bottom | x 35.50 to 41.20, 0.2 um wide at a 1.1 um pitch, TRIM5 leftmost |
+
+VSS runs as the outer ring and VDD as the inner ring on Metal5, 1.2 um wide with 0.6 um between
+them. The VDD pin is a Metal4 stub under the VSS ring, so strap VDD to it from below Metal5.
+RFP and RFN enter side by side at the left edge, LOP and LON leave from the top on either side of
+the LO buffer, and IFP and IFN leave at the bottom under if_load's two ends.
+
+![shim_rail layout](shim_rail.png)
+
+`signoff/shim_rail_macro.toml` signs the macro off on its full extraction, routes included:
+zero DRC errors, an LVS match against `circuits/shim_rail.spice` and the leaves' schematics,
+signoff's lef check, and the project's gain row from `benches/macro_conv.sp`, conv on the pins
+alone. The leaf-level figures are the spec check's conv in the same CI run.
+
+| Corner | Gain, macro (dB) | Gain, leaves (dB) | IF phase, macro (deg) | IF phase, leaves (deg) | Power, macro (mW) | Power, leaves (mW) | IF common mode, macro (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 15.85 | 15.86 | 27.4 | 27.5 | 0.638 | 0.636 | 0.660 |
+| slow | 14.56 | 14.57 | 47.1 | 47.0 | 0.506 | 0.505 | 0.491 |
+| fast | 16.65 | 16.66 | 16.4 | 16.6 | 0.777 | 0.776 | 0.844 |
+
+The leaf-level benches load each route between the leaves with the capacitance that the macro's
+extraction gives it, less the leaves' own (`make routes`, `records/routes.md`): 2.4 and 2.1 fF on
+DRVA and DRVB, 17.5 and 18.7 fF on IFP and IFN, 6.2 and 6.1 fF on RFP and RFN, and 6.1 fF on
+DACREF. The routes of LOP, LON, EN, IREF and MID carry no estimate. The LO pins are driven
+through 50 Ohm, EN and IREF are static, and MID's 1.5 fF is 5 percent of its net. DRVA and DRVB
+run as mirror images on one track over gm_core, because the switch inverters sit at its two ends.
+DRVA carries 0.24 fF of EN coupling that DRVB lacks, about 1 percent of each drive net's load
+with the switch gates, and IFN 1.2 fF more than IFP, 1.9 percent of their wire.
+
 ## Verification
 
 Five planted faults are caught in the CI run: LO phases swapped at the buffer (function_tt,
-146.7 deg), phase B's EN devices in lo_buffer tied high, so EN stops phase A only
-(power_down_current, 205 to 479 uA), an MB1 drain strap on IFN (LVS of gm_core), pair B drawn and
-netlisted with 6 fingers instead of 12 (model_gain, 1.17 to 1.32 dB), and a trim trial judged
-against the code-0 reading (the trim procedure's tests). The crossings (`records/crossings.md`)
+152.5 deg), phase B's EN devices in lo_buffer tied high, so EN stops phase A only
+(power_down_current, 175 to 405 uA), MB1's drain strips on IFN (LVS of gm_core), pair B's upper
+fingers with their gates on VSS in both views, which leaves it 6 working fingers instead of 12
+(model_gain, 1.15 to 1.37 dB), and a trim trial judged against the code-0 reading (the trim
+procedure's tests). The crossings (`records/crossings.md`)
 and the two-tones (`records/twotone.md`) are recorded outside CI, with the views they name.
