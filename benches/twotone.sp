@@ -71,8 +71,11 @@ echo "t1 $&tend" >> twotone.setup
 echo "low $&low" >> twotone.setup
 echo "high $&high" >> twotone.setup
 
-* Run the low level, then the high one
+* Run the low level, then the high one, each written on the uniform tstep grid
+* The model's 2 ps step left 2.5 million points a level, which took the model bench 3.5 minutes
+* a corner to read.
 tran $&tstep $&tstop $&tstart
+linearize v(rfp) v(rfn) v(ifp) v(ifn)
 let rfd = v(rfp)-v(rfn)
 let ifd = v(ifp)-v(ifn)
 wrdata twotone_low.data rfd ifd
@@ -80,6 +83,7 @@ destroy all
 alterparam level = $&high
 reset
 tran $&tstep $&tstop $&tstart
+linearize v(rfp) v(rfn) v(ifp) v(ifn)
 let rfd = v(rfp)-v(rfn)
 let ifd = v(ifp)-v(ifn)
 wrdata twotone_high.data rfd ifd

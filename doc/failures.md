@@ -412,3 +412,15 @@ with the old estimates read the IF phase 1.2 to 1.9 degrees later and the power 
 higher than the macro at the three corners. Every
 route now carries the macro's figure, and both views agree within 0.2 degrees and 2 uW
 (`records/routes.md`).
+
+## CI time with the drawn macro
+
+The first clean-clone `.ci/run` with the macro's configuration (revision 3753eb7) passed in 2044 s,
+past the 30 minutes that CI is held to. The leaves' and the macro's configurations ran beside the
+spec check at normal priority, and every spec run took longer than at d7d1245, start-up 720 to
+812 s a corner against 570 to 583 s. With both at nice 10 (revision ccea22e) the run took
+2209 s. The start-up bench at tt on a nearly idle machine then read 592 s at 606b7ad and 596 s
+at ccea22e, so the redraw did not slow the benches, and the machine ran them about 1.4 times slower
+than in the run at d7d1245. In both runs the enable bench, whose row came after the RF input and
+power-down rows, started 2 to 4 minutes after the start-up bench and ran alone at the end of the
+check. The enable row now comes first of the project's rows. @@CI5@@
