@@ -179,7 +179,7 @@ Cases of the review of the layout, model and datasheet plan
      - ``tests/faults/pair_b_six_fingers.patch`` takes the gates of pair B's upper fingers to
        VSS in gm_core's layout and schematic alike, which leaves MB1 and MB2 6 working fingers of
        12, and the ``[[fault]]`` fails spec:model_gain at 1.15 to 1.37 dB against the clean
-       0.002 to 0.26 dB (CI run at ccea22e). The fit's commutation efficiency is taken against
+       0.002 to 0.26 dB (CI run at b8d5cb4). The fit's commutation efficiency is taken against
        the plateaus of both phases, so pair B's weakness does not enter the model.
    * - L4
      - With the core extracted, a trim sample grows to about 8 minutes and CI passes
@@ -313,7 +313,7 @@ and the catch of the pair B fault.
        gm_core-and-lo_buffer transient, less the pair's transconductance phase at 920 MHz. The
        bench runs conv on the model and stops when the model's IF phase is 90 degrees or more.
      - ``model`` bench in ``signoff run`` prints ``model_if_phase_deg``,
-       ``transistor_if_phase_deg`` and their difference at every corner (29.98, 50.19 and 18.71 deg against the transistors' 27.53, 46.95 and 16.60 deg at tt, slow and fast, CI run at ccea22e, extracted). The lag's
+       ``transistor_if_phase_deg`` and their difference at every corner (29.98, 50.19 and 18.71 deg against the transistors' 27.53, 46.95 and 16.60 deg at tt, slow and fast, CI run at b8d5cb4, extracted). The lag's
        arithmetic is in ``tests/model_fit.test`` (model-fit-6.1 to 6.7).
    * - M4
      - The model's outputs return to a fixed vcm through rl (about 7 kOhm), while the macro's
@@ -366,8 +366,12 @@ macro are built, and the I/Q mode is not built yet.
      - The new configurations take CI far past 30 minutes.
      - major
      - Each new configuration holds one short block bench. The start-up bench runs 3.5 us with
-       loose tolerances. The macro's and the I/Q configurations are not built yet.
-     - The CI log gives each configuration's time (clean-clone ``.ci/run`` at d7d1245: 1606 s on 8 cores, of which the shim_rail spec check took 1259 s and its four faults 301 s, and the five leaf configurations 18 to 31 s side by side).
+       loose tolerances. The drawn macro's row reads conv on the pins at three corners
+       (``benches/macro_conv.sp``), and its configuration and the leaves' run beside the spec
+       check at nice 10. The enable row comes first of the project's rows, so its runs start
+       with the start-up bench's, and the two-tone deck writes its levels on a uniform grid. The
+       I/Q configuration is not built yet.
+     - The CI log gives each configuration's time (clean-clone ``.ci/run`` at b8d5cb4: 1805 s on 8 cores, 5 s over 30 minutes on a day when the machine ran the benches about 1.4 times slower than at d7d1245, of which the shim_rail spec check took 1494 s and its four faults 298 s, with the leaves' configurations at 153 to 279 s and the macro's at 1094 s beside it at nice 10). The 30-minute target is missed by that run.
    * - N2
      - Image rejection is only ever checked with a perfect LO2.
      - major
@@ -412,7 +416,7 @@ the RF input, single-tone compression, two-tones and 40 trim samples.
      - blocking
      - The datasheet recommends 10 pF of RF coupling, which costs under 0.1 dB at 920 MHz
        against the 0.1 pF input. The locked row startup holds the bench to 20 us.
-     - ``startup`` bench at every corner in ``signoff run`` (2.73, 2.88 and 2.60 us at tt, slow and fast with 10 pF, CI run at ccea22e, extracted), and ``make startup_record``
+     - ``startup`` bench at every corner in ``signoff run`` (2.73, 2.88 and 2.60 us at tt, slow and fast with 10 pF, CI run at b8d5cb4, extracted), and ``make startup_record``
        (``records/startup.md``, extracted, at c231227) against the coupling: 2.60 to 2.88 us with
        10 pF and 3.85 to 4.27 us with 20 pF.
    * - H2
@@ -431,7 +435,7 @@ the RF input, single-tone compression, two-tones and 40 trim samples.
      - The macro has an EN pin (finding D3). The datasheet gives the EN-low state and the state
        without IREF, at the three corners.
      - ``power_down`` bench at every corner in ``signoff run`` (38.6, 29.6 and 149.6 nA 1 us
-       after EN falls at tt, slow and fast, CI run at ccea22e, extracted), held by the project's
+       after EN falls at tt, slow and fast, CI run at b8d5cb4, extracted), held by the project's
        row power_down_current. The ``noref`` bench through ``records/application.toml`` reads
        435, 352 and 532 uW with IREF off and the LO running (at d7d1245, extracted).
    * - H4
@@ -439,7 +443,7 @@ the RF input, single-tone compression, two-tones and 40 trim samples.
      - minor
      - The datasheet gives the input impedance at each corner, and says that gain and input
        power refer to the pin voltage.
-     - ``rfin`` bench at every corner in ``signoff run`` (20.4, 18.2 and 22.7 kOhm in parallel with 104.9, 105.1 and 106.1 fF at tt, slow and fast, CI run at ccea22e, extracted), held by the project's row rf_input_capacitance.
+     - ``rfin`` bench at every corner in ``signoff run`` (20.4, 18.2 and 22.7 kOhm in parallel with 104.9, 105.1 and 106.1 fF at tt, slow and fast, CI run at b8d5cb4, extracted), held by the project's row rf_input_capacitance.
    * - H5
      - The datasheet gives IIP3 but no compression point.
      - minor
@@ -473,7 +477,7 @@ recommended coupling, LO leakage, and start-up with the LO or IREF arriving late
      - The unit PMOS is 0.42 um by 3.5 um, 1.96 times the area at the same W/L, redrawn in one
        common-centroid array with its dummy ring. dac_dnl is judged on 40 samples, and two rows
        hold the carry step's mean (at least 0.95 LSB) and sigma (at most 0.1 LSB).
-     - ``signoff/trim_dac.toml`` in CI (worst DNL 0.180 LSB over 40 samples at tt, carry step mean 0.989 LSB and sigma 0.071 LSB, 6.9 sigma from the limit, CI run at ccea22e, extracted). A 200-sample run
+     - ``signoff/trim_dac.toml`` in CI (worst DNL 0.180 LSB over 40 samples at tt, carry step mean 0.989 LSB and sigma 0.071 LSB, 6.9 sigma from the limit, CI run at b8d5cb4, extracted). A 200-sample run
        (``signoff sim signoff/trim_dac.toml dnl --corner tt --samples 200``, extracted) reads a
        sigma of 0.086 LSB, 5.7 sigma from the limit. The headroom at the fast corner's IF level:
        the LSB falls 2 percent only at 1.0 V, 0.16 V above it (the same bench at fast with
@@ -493,7 +497,7 @@ recommended coupling, LO leakage, and start-up with the LO or IREF arriving late
      - blocking
      - An EN pin (E1). EN low forces both switch nodes to VDD through lo_buffer, opens the IREF
        pin and pulls VB to VSS.
-     - ``power_down`` and ``enable`` benches at every corner in ``signoff run`` (38.6, 29.6 and 149.6 nA 1 us after EN falls, enable time 2.37, 2.41 and 2.34 us at tt, slow and fast, CI run at ccea22e, extracted),
+     - ``power_down`` and ``enable`` benches at every corner in ``signoff run`` (38.6, 29.6 and 149.6 nA 1 us after EN falls, enable time 2.37, 2.41 and 2.34 us at tt, slow and fast, CI run at b8d5cb4, extracted),
        the planted fault ``phase_b_ungated``, and ``make power_down_record``
        (``records/power_down.md``) from 1 to 100 us.
    * - D4
@@ -506,7 +510,7 @@ recommended coupling, LO leakage, and start-up with the LO or IREF arriving late
      - The datasheet gave no LO leakage.
      - minor
      - A short bench prints the fLO and 2fLO tones at the driver side of each 10 pF coupling.
-     - ``lo_leakage`` bench at every corner in ``signoff run`` (-75.7, -76.8 and -74.7 dBm per pin at 915 MHz and -51.8, -51.0 and -57.0 dBm at 1830 MHz at tt, slow and fast, CI run at ccea22e, extracted), held by the project's rows lo_leakage and lo2_leakage (peak voltages, 1000 and 3162 uV).
+     - ``lo_leakage`` bench at every corner in ``signoff run`` (-75.7, -76.8 and -74.7 dBm per pin at 915 MHz and -51.8, -51.0 and -57.0 dBm at 1830 MHz at tt, slow and fast, CI run at b8d5cb4, extracted), held by the project's rows lo_leakage and lo2_leakage (peak voltages, 1000 and 3162 uV).
    * - D6
      - Figures that held, and two wording points: the trim wait did not say that it counts from
        VDD and IREF both valid, and the start-up record's IF column is a strobed sample.
@@ -538,7 +542,7 @@ The plan for the enable pin, the trim_dac repair and the I/Q mode was reviewed b
      - Each keeper pull-down has an EN footer, identical in both phases, 1.2 um under a 0.6 um
        keeper. The NAND's stacked NMOS are 5 um each, and the stage 1 PMOS grew to 6.5 um to
        balance the extra drain on the middle nodes.
-     - lo_delay in ``signoff/lo_buffer.toml`` (58.1, 87.2 and 43.7 ps at tt, slow and fast, CI run at ccea22e, extracted), and power_down_current. With EN low and
+     - lo_delay in ``signoff/lo_buffer.toml`` (58.1, 87.2 and 43.7 ps at tt, slow and fast, CI run at b8d5cb4, extracted), and power_down_current. With EN low and
        the LO running, DRVA and DRVB stay under 8 mV and lo_buffer draws 24, 16 and 87 nA at tt,
        slow and fast (``signoff sim records/lo_buffer_enable.toml off``, extracted).
    * - E2
@@ -562,5 +566,5 @@ The plan for the enable pin, the trim_dac repair and the I/Q mode was reviewed b
      - An entry run from the running operating point reads the current 1 us after EN falls, and
        an exit run from the EN-low operating point reads the enable time within 3.5 us. The
        current out to 100 us is a recorded make target.
-     - The CI log times both runs (clean-clone ``.ci/run`` at d7d1245: 1606 s on 8 cores, the enable run 602 to 634 s and the entry run 121 to 143 s a corner, the phase B fault within the faults' 301 s).
+     - The CI log times both runs (clean-clone ``.ci/run`` at b8d5cb4: 1805 s on 8 cores, the enable run 772 to 893 s and the entry run 192 to 202 s a corner, the phase B fault within the faults' 298 s).
 

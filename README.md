@@ -35,7 +35,7 @@ too.
 ## Results
 
 The figures below come from `signoff run signoff/shim_rail.toml` in the clean-clone run of
-`.ci/run` at revision ccea22e. All five leaves are drawn and simulated from their C-only
+`.ci/run` at revision b8d5cb4. All five leaves are drawn and simulated from their C-only
 extraction (marked extracted), with a load on each route between them that
 `circuits/shim_rail_routes.spice` names and sets to the drawn macro's extraction (`make routes`).
 signoff's log calls these "configured netlists". The drawn macro is also signed off whole, on its
@@ -76,8 +76,8 @@ The benches print more than their rows judge. These figures come from the same r
 | LO leakage per pin at fLO and 2fLO (dBm) | -75.7, -51.8 | -76.8, -51.0 | -74.7, -57.0 |
 | model IF phase against the transistors' (deg) | +2.45 | +3.24 | +2.11 |
 
-Over the 20 mismatch samples at tt the untrimmed offset has a mean of -0.81 mV and a sigma of
-13.41 mV, and the worst untrimmed sample reads -29.42 mV (`records/trim_report.md`, from this
+Over the 20 mismatch samples at tt the untrimmed offset has a mean of -1.42 mV and a sigma of
+8.15 mV, and the worst untrimmed sample reads -20.13 mV (`records/trim_report.md`, from this
 run's samples). The noise figure is an estimate from .noise with the switches held in one LO
 phase and the voltage density scaled by pi/2, because ngspice has no periodic noise analysis.
 The on transconductor's drain current is a device probe, so it comes from `make probe` on the
@@ -159,9 +159,10 @@ trim_dac form the bottom row, gm_core sits over them with lo_buffer on its axis,
 stands on the right at full height. The placement and every route's end points are computed from
 the leaves' outlines and port labels, so a redrawn leaf moves its routes with it. `make layout`
 runs it after the leaves and Magic writes the LEF abstract (`build/layout/shim_rail.lef`, pins
-only, everything else obstruction). The outline is 122.88 um by 90.12 um (11,074 um2). The five
-leaves take 6,767 um2 of it, and if_load's 78 um height with bias_mirror, gm_core and if_load
-side by side sets the outline.
+only, everything else obstruction). The outline is 122.88 um by 90.12 um (11,074 um2), larger
+than the 100 um by 80 um aimed for, because the five leaves alone take 6,767 um2. The bottom row
+of bias_mirror and trim_dac beside if_load sets the width, and if_load's 78 um height with the
+rings and the IF tracks over it the height.
 
 ![shim_rail layout](doc/shim_rail.png)
 
@@ -223,8 +224,8 @@ revision.
 | `records/noise.md` | `make noise_record` | held-phase noise with 10 pF against 10 nF of coupling (15.12, 12.92 and 17.10 against 12.59, 10.37 and 14.70 nV/rtHz), the rppd share as the whole difference, and a 5 MHz injection passed 97.6 to 99.1 dB under its held level by the running mixer, extracted |
 | `records/pairs.md` | `make pairs` | each differential pair of every leaf within 2 percent of its partner, 1.78 percent at worst |
 | `records/routes.md` | `make routes` | each route of the drawn macro against its estimate, and conv on the leaves and on the whole macro at the three corners, within 0.01 dB, 0.2 deg and 2 uW of each other |
-| `records/trim_report.md` | `make trim_report` | the 20 trim samples of the CI run at d7d1245: untrimmed mean -0.81 mV and sigma 13.41 mV, worst trimmed 1.48 mV, worst held 6.25 mV |
-| `records/sweeps.md` | `make plots` | conv from 920 to 970 MHz RF and noise from 0.1 to 100 MHz at the three corners, every leaf extracted at revision 8c13cc2, and the datasheet plots in `doc/` |
+| `records/trim_report.md` | `make trim_report` | the 20 trim samples of the CI run at b8d5cb4: untrimmed mean -1.42 mV and sigma 8.15 mV, worst trimmed 1.34 mV, worst held 4.01 mV |
+| `records/sweeps.md` | `make plots` | conv from 920 to 970 MHz RF and noise from 0.1 to 100 MHz at the three corners, every leaf extracted at revision 8c13cc2, before the gm_core redraw, and the datasheet plots in `doc/` |
 | `records/crossings.md` | `make crossings` | conv, noise, cmloop and the lo_buffer and trim_dac block benches at the three crossings, every leaf extracted at revision 1495c90. Gain 15.48, 14.99 and 15.93 dB, IF phase 52.1, 35.6 and 32.3 deg, noise 15.35, 9.94 and 14.87 nV/rtHz, phase margin 101.0, 98.0 and 101.6 deg at ss_wcs_hot, ff_bcs_cold and ff_wcs_hot, every row met |
 
 ## Ports
@@ -285,28 +286,34 @@ means that everything that failed stands in `signoff/pending`.
 | `make routes` | the macro's routes against the leaf-level estimates and conv on both views at the three corners, writing `records/routes.md` |
 | `make switch_load` | the capacitance that the LO switches on SRCA, SRCB, DRVA and DRVB, with its power at tt |
 
-The clean-clone `.ci/run` at revision d7d1245 passed in 1606 s (26.8 minutes) on 8 cores with an
-empty HOME, every configuration at SIGNOFF PASS. `make test` prints each configuration's time.
+The clean-clone `.ci/run` at revision b8d5cb4 passed in 1805 s (30.1 minutes) on 8 cores
+with an empty HOME, every configuration at SIGNOFF PASS, 5 s over the 30 minutes that CI is held
+to. On that day the machine ran the start-up bench at tt in 592 s at 606b7ad and 596 s at
+ccea22e with only two other runs beside it, where the CI run at d7d1245 had read 570 to 583 s with
+the machine full, so it ran the same benches about 1.4 times slower (`doc/failures.md`). `make test` prints each configuration's
+time.
 
 | Configuration | Time (s) | Content |
 |---|---|---|
-| `signoff/bias_mirror.toml` | 18 | DRC, LVS and extraction of bias_mirror and gm_core, the mirror row at three corners |
-| `signoff/gm_core.toml` | 28 | DRC, LVS and extraction of gm_core, the gm row, the drain-strap fault |
-| `signoff/if_load.toml` | 18 | DRC, LVS and extraction of if_load, the load row |
-| `signoff/lo_buffer.toml` | 31 | DRC, LVS and extraction of lo_buffer and gm_core, the delay row |
-| `signoff/trim_dac.toml` | 28 | DRC, LVS and extraction of trim_dac, the DNL and carry rows over 40 samples |
-| `signoff/shim_rail.toml` | 1561 | the spec check (1259 s) and four planted faults (301 s) |
+| `signoff/bias_mirror.toml` | 160 | DRC, LVS and extraction of bias_mirror and gm_core, the mirror row at three corners |
+| `signoff/gm_core.toml` | 257 | DRC, LVS and extraction of gm_core, the gm row, the drain-strap fault |
+| `signoff/if_load.toml` | 153 | DRC, LVS and extraction of if_load, the load row |
+| `signoff/lo_buffer.toml` | 279 | DRC, LVS and extraction of lo_buffer and gm_core, the delay row |
+| `signoff/trim_dac.toml` | 246 | DRC, LVS and extraction of trim_dac, the DNL and carry rows over 40 samples |
+| `signoff/shim_rail_macro.toml` | 1094 | DRC, LVS, lef and extraction of the whole macro, its gain row at three corners |
+| `signoff/shim_rail.toml` | 1793 | the spec check (1494 s) and four planted faults (298 s) |
 
-The five leaf configurations run side by side before the macro's, so together they take about
-30 s. In the spec check the start-up and enable benches take about 10 minutes a corner, the
-power-down entry 2 to 2.5 minutes and the LO leakage about 1.5 minutes. signoff shares its jobs among
+The leaves' and the macro's configurations run beside the spec check at nice 10, so they take
+the cores that it leaves idle and their times in the table are mostly waiting. In the spec check
+the start-up and enable benches take 12 to 15 minutes a corner, and signoff starts the runs in the
+order of the rows, so the enable row is the first of the project's. signoff shares its jobs among
 the planted faults, so `make test` gives it four jobs more than the machine's cores, and each of
 the three faults that rerun a row then reruns its three corners at once. The faults are caught as
-follows: swapped LO phases by function_tt (146.7 deg), phase B's EN devices tied high in
-lo_buffer by power_down_current (205 to 479 uA), pair B drawn and netlisted with 6 fingers
-instead of 12 by model_gain (1.17 to 1.32 dB), a trim trial judged against the code-0 reading by
-the trim procedure's tests (`make trim_unit`), and, in the gm_core configuration, an MB1 drain
-strap on IFN by LVS.
+follows: swapped LO phases by function_tt (152.5 deg), phase B's EN devices tied high in lo_buffer
+by power_down_current (175 to 405 uA), pair B's upper fingers with their gates on VSS by
+model_gain (1.15 to 1.37 dB), a trim trial judged against the code-0 reading by the trim
+procedure's tests (`make trim_unit`), and, in the gm_core configuration, MB1's drain strips on IFN
+by LVS.
 
 The trim procedure is `trim/trim.tcl`. It reads the offset at code 0, picks the sign, sets the
 magnitude from TRIM4 down and judges every trial by its signed change, so a reversed sign or bit

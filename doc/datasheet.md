@@ -15,7 +15,7 @@ extraction, with a load on each route between them set to the drawn macro's extr
 extracted" that the whole drawn macro is simulated from its own C-only extraction with its routes,
 "schematic" that every block is simulated from its schematic, and "model" that the figure comes
 from the Verilog-A model. Unless a row says otherwise, the run is the clean-clone `.ci/run` at
-revision ccea22e, which calls `signoff run signoff/shim_rail.toml` and
+revision b8d5cb4, which calls `signoff run signoff/shim_rail.toml` and
 `signoff run signoff/shim_rail_macro.toml`.
 
 ## Pins
@@ -254,12 +254,14 @@ against 0.865 mW before gm_core's source buses were shortened (CI run at d7d1245
 ![Conversion gain and IF phase against RF frequency](conversion.png)
 
 The conversion gain falls from 15.9 dB at 5 MHz IF to 9.1 dB at 55 MHz at tt (`make plots`, every
-leaf extracted, at revision 8c13cc2, `records/sweeps.md`).
+leaf extracted, at revision 8c13cc2, `records/sweeps.md`). The sweeps predate the gm_core redraw,
+which moved the IF phase at 5 MHz 4.6 to 8.0 degrees earlier and left the gain within 0.07 dB.
 
 ![Noise density against IF frequency](noise.png)
 
 Below about 2 MHz the input-referred noise rises, to 43.9 nV/rtHz at 100 kHz at tt (`make plots`,
-every leaf extracted, at revision 8c13cc2, held-phase estimate).
+every leaf extracted, at revision 8c13cc2, held-phase estimate), before the gm_core redraw, which
+left the noise at 5 MHz unchanged to 0.01 nV/rtHz.
 
 ## Linearity
 
@@ -298,13 +300,13 @@ each trial by its signed change, so a reversed sign or bit stops it with an erro
 
 | Figure | Value |
 |---|---|
-| untrimmed offset mean, 20 samples (mV) | -0.81 |
-| untrimmed offset sigma (mV) | 13.41 |
-| worst untrimmed offset (mV) | -29.42 |
-| worst trimmed offset (mV) | 1.48 |
-| worst held offset, 1.08 to 1.32 V and -40 to 85 C (mV) | 6.25 |
-| codes with TRIM5 set | 12 of 20 |
-| largest magnitude code | 10 |
+| untrimmed offset mean, 20 samples (mV) | -1.42 |
+| untrimmed offset sigma (mV) | 8.15 |
+| worst untrimmed offset (mV) | -20.13 |
+| worst trimmed offset (mV) | 1.34 |
+| worst held offset, 1.08 to 1.32 V and -40 to 85 C (mV) | 4.01 |
+| codes with TRIM5 set | 10 of 20 |
+| largest magnitude code | 7 |
 
 These come from `records/trim_report.md`, which reads the 20 fixed-seed samples of the CI run
 (extracted).
@@ -312,11 +314,11 @@ These come from `records/trim_report.md`, which reads the 20 fixed-seed samples 
 ![Offset before and after trim](trim_offset.png)
 
 The histogram is drawn by the trim step of `make plots` from the table that `make trim_report`
-wrote from the 20 samples of the same CI run, every leaf extracted. The run before EN (revision
-b807c85) read an untrimmed sigma of 9.01 mV. The extraction gives each device finger a mismatch
-draw of its own, and the new devices of lo_buffer, bias_mirror and trim_dac renumber them, so the
-two runs draw different samples. Both stay under the 15 mV that the trim range and the held
-offset were sized for.
+wrote from the 20 samples of the same CI run, every leaf extracted. The extraction gives each
+device finger a mismatch draw of its own in the order of the extracted devices, so a redrawn leaf
+draws other samples. The CI run at d7d1245, before the gm_core redraw, read an untrimmed sigma of
+13.41 mV and this one 8.15 mV. Both stay under the 15 mV that the trim range and the held offset
+were sized for.
 
 Trim with your own RF driver connected and quiet. LO feedthrough at the gates mixes to DC through
 each die's mismatch, and how much of it reaches the IF depends on the impedance behind the
@@ -453,7 +455,7 @@ lower left corner.
 
 VSS runs as the outer ring and VDD as the inner ring on Metal5, 1.2 um wide with 0.6 um between
 them. The VDD pin is a Metal4 stub under the VSS ring, so strap VDD to it from below Metal5.
-RFP and RFN enter side by side at the left edge, LOP and LON leave from the top on either side of
+RFP and RFN enter side by side at the left edge, LOP and LON enter at the top on either side of
 the LO buffer, and IFP and IFN leave at the bottom under if_load's two ends.
 
 ![shim_rail layout](shim_rail.png)

@@ -423,4 +423,8 @@ spec check at normal priority, and every spec run took longer than at d7d1245, s
 at ccea22e, so the redraw did not slow the benches, and the machine ran them about 1.4 times slower
 than in the run at d7d1245. In both runs the enable bench, whose row came after the RF input and
 power-down rows, started 2 to 4 minutes after the start-up bench and ran alone at the end of the
-check. The enable row now comes first of the project's rows. @@CI5@@
+check. The enable row now comes first of the project's rows, and the run at 4a3c6d5 took 1878 s.
+The model bench then spent 3.5 minutes a corner reading its own two-tone, 2.5 million points a
+level at the model's 2 ps step, so the two-tone deck now writes each level on its 10 ps grid. The
+model bench's figures stayed the same to the printed digit, and the run at b8d5cb4 took 1805 s,
+5 s over the 30 minutes. The rest would need shorter trim or model runs, or a faster machine.
