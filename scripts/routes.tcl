@@ -1,11 +1,9 @@
 # Route capacitance of the drawn macro
 
-source [file join [file dirname [file normalize [info script]]] pairs.tcl]
+source [file join [file dirname [file normalize [info script]]] switch_load.tcl]
 
 namespace eval routes {
     namespace export estimates terminals route record
-    variable supply 1.2
-    variable lo 915e6
 }
 
 # Each estimated route capacitor as net, capacitor name, fF and the route it stands for
@@ -97,9 +95,7 @@ proc routes::route {macroTotals leafTotals macroNet leaves} {
 
 # Power that a switched capacitance draws from the supply at the LO rate, in uW
 proc routes::switching_uw {femtofarads} {
-    variable supply
-    variable lo
-    return [expr {1e6 * 1e-15 * $femtofarads * $supply * $supply * $lo}]
+    return [switch_load::microwatts [expr {1e-15 * $femtofarads}] 1]
 }
 
 # Macro against leaf-level conversion at one corner
@@ -118,8 +114,6 @@ proc routes::Conversion {leafRuns macroRuns corner problemsVar} {
 
 # Write the record from the extractions, the routes file and both conversion runs
 proc routes::record {extractLog folder routesPath routeList switched simulationLog leafFolder macroFolder corners command} {
-    variable supply
-    variable lo
     lassign [pairs::log $extractLog] revision extractions
     set closings [records::closings $simulationLog]
     set problems {}
@@ -211,7 +205,7 @@ proc routes::record {extractLog folder routesPath routeList switched simulationL
         "## Switched nets" "" \
         [format "Wire capacitance that the LO charges once per period, from the macro's extraction,\
         and its power at %.2f V and %.0f MHz. The devices' own capacitance is in their models and\
-        not counted here." $supply [expr {$lo / 1e6}]] "" \
+        not counted here." $switch_load::vdd [expr {$switch_load::flo / 1e6}]] "" \
         "| Net | Wire (fF) | Power (uW) |" "|---|---|---|" {*}$switchRows "" \
         "## Conversion" "" \
         "The leaf-level figures come from the conv bench of signoff/shim_rail.toml, with each leaf\
