@@ -233,7 +233,7 @@ revision.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V nominal, 1.08 V to 1.32 V |
-| RFP, RFN | input | RF, biased inside at VB through rppd resistors, so the driver must be AC-coupled, through 10 pF on each pin for a start-up within 2.4 us |
+| RFP, RFN | input | RF, biased inside at VB through rppd resistors, so the driver must be AC-coupled, through 10 pF on each pin for a start-up within 2.9 us |
 | LOP, LON | input | complementary rail-to-rail LO squares |
 | IFP, IFN | output | IF, specified with 0.3 pF on each, common mode 0.50 V (slow) to 0.85 V (fast) |
 | IREF | input | 10 uA reference current flowing into the pin |
