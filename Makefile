@@ -88,11 +88,14 @@ trim_unit:
 	tclsh tests/all.tcl -file trim.test
 
 # Sign off every configuration with its wall time, then show what is still open
-# The drawn leaves' and the drawn macro's configurations run beside the spec check at nice 10,
-# so each of their runs takes about a tenth of a core while the spec check fills the machine,
-# and the cores that it leaves idle towards its end. At normal priority the macro's conv runs
-# lengthened every spec run by a third and make test to about 36 minutes.
+# The drawn leaves' configurations run beside the spec check at nice 10, so each of their runs
+# takes about a tenth of a core while the spec check fills the machine, and the cores that it
+# leaves idle towards its end. Their runs are short and end within minutes even so. The drawn
+# macro's configuration runs at normal priority: its conv on the full extraction took 157 s at tt
+# on an idle machine (signoff sim at 72ec8b8), and at a tenth of a core beside a spec check that
+# fills the machine for more than 30 minutes it reached signoff's 30-minute time-out first.
 OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+FULL_PRIORITY_CONFIGS := signoff/shim_rail_macro.toml
 
 signoff: layout model
 	@mkdir -p build
@@ -101,7 +104,8 @@ signoff: layout model
 	    name=$$(basename $$config .toml); \
 	    rm -f build/signoff_$$name.code build/signoff_$$name.seconds; \
 	    ( start=$$(date +%s); \
-	      nice -n 10 signoff run $$config > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.code; \
+	      niceness=10; case " $(FULL_PRIORITY_CONFIGS) " in *" $$config "*) niceness=0;; esac; \
+	      nice -n $$niceness signoff run $$config > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.code; \
 	      echo $$(( $$(date +%s) - start )) > build/signoff_$$name.seconds ) & \
 	done; \
 	echo "== signoff run $(CONFIG)"; \
