@@ -367,11 +367,11 @@ macro are built, and the I/Q mode is not built yet.
      - major
      - Each new configuration holds one short block bench. The start-up bench runs 3.5 us with
        loose tolerances. The drawn macro's row reads conv on the pins at three corners
-       (``benches/macro_conv.sp``), and its configuration and the leaves' run beside the spec
-       check at nice 10. The enable row comes first of the project's rows, so its runs start
+       (``benches/macro_conv.sp``). Its configuration runs beside the spec check at normal
+       priority and the leaves' at nice 10. The enable row comes first of the project's rows, so its runs start
        with the start-up bench's, and the two-tone deck writes its levels on a uniform grid. The
        I/Q configuration is not built yet.
-     - The CI log gives each configuration's time (clean-clone ``.ci/run`` at b8d5cb4: 1805 s on 8 cores, 5 s over 30 minutes on a day when the machine ran the benches about 1.4 times slower than at d7d1245, of which the shim_rail spec check took 1494 s and its four faults 298 s, with the leaves' configurations at 153 to 279 s and the macro's at 1094 s beside it at nice 10). The 30-minute target is missed by that run.
+     - The CI log gives each configuration's time (clean-clone ``.ci/run`` at e2ca26b: 3149 s on 8 cores, 22.5 minutes over 30 minutes on a day when the machine ran the start-up bench about 1.7 times slower than at 3753eb7, of which the shim_rail spec check took 2639 s and its four faults 485 s, with the leaves' configurations at 527 to 656 s beside it at nice 10 and the macro's at 576 s at normal priority). The 30-minute target is missed by that run.
    * - N2
      - Image rejection is only ever checked with a perfect LO2.
      - major

@@ -286,26 +286,28 @@ means that everything that failed stands in `signoff/pending`.
 | `make routes` | the macro's routes against the leaf-level estimates and conv on both views at the three corners, writing `records/routes.md` |
 | `make switch_load` | the capacitance that the LO switches on SRCA, SRCB, DRVA and DRVB, with its power at tt |
 
-The clean-clone `.ci/run` at revision b8d5cb4 passed in 1805 s (30.1 minutes) on 8 cores
-with an empty HOME, every configuration at SIGNOFF PASS, 5 s over the 30 minutes that CI is held
-to. On that day the machine ran the start-up bench at tt in 592 s at 606b7ad and 596 s at
-ccea22e with only two other runs beside it, where the CI run at d7d1245 had read 570 to 583 s with
-the machine full, so it ran the same benches about 1.4 times slower (`doc/failures.md`). `make test` prints each configuration's
-time.
+The clean-clone `.ci/run` at revision e2ca26b passed in 3149 s (52.5 minutes) on 8 cores with
+an empty HOME, every configuration at SIGNOFF PASS, 22.5 minutes over the 30 minutes that CI aims
+at. On that day the machine ran the start-up bench in 1218 to 1372 s a corner inside the spec
+check, where the run at 3753eb7 had read 720 to 812 s, so it ran the same benches about 1.7 times
+slower; the run at b8d5cb4 had taken 1805 s in all (`doc/failures.md`). `make test` prints each
+configuration's time.
 
 | Configuration | Time (s) | Content |
 |---|---|---|
-| `signoff/bias_mirror.toml` | 160 | DRC, LVS and extraction of bias_mirror and gm_core, the mirror row at three corners |
-| `signoff/gm_core.toml` | 257 | DRC, LVS and extraction of gm_core, the gm row, the drain-strap fault |
-| `signoff/if_load.toml` | 153 | DRC, LVS and extraction of if_load, the load row |
-| `signoff/lo_buffer.toml` | 279 | DRC, LVS and extraction of lo_buffer and gm_core, the delay row |
-| `signoff/trim_dac.toml` | 246 | DRC, LVS and extraction of trim_dac, the DNL and carry rows over 40 samples |
-| `signoff/shim_rail_macro.toml` | 1094 | DRC, LVS, lef and extraction of the whole macro, its gain row at three corners |
-| `signoff/shim_rail.toml` | 1793 | the spec check (1494 s) and four planted faults (298 s) |
+| `signoff/bias_mirror.toml` | 550 | DRC, LVS and extraction of bias_mirror and gm_core, the mirror row at three corners |
+| `signoff/gm_core.toml` | 656 | DRC, LVS and extraction of gm_core, the gm row, the drain-strap fault |
+| `signoff/if_load.toml` | 527 | DRC, LVS and extraction of if_load, the load row |
+| `signoff/lo_buffer.toml` | 616 | DRC, LVS and extraction of lo_buffer and gm_core, the delay row |
+| `signoff/trim_dac.toml` | 591 | DRC, LVS and extraction of trim_dac, the DNL and carry rows over 40 samples |
+| `signoff/shim_rail_macro.toml` | 576 | DRC, LVS, lef and extraction of the whole macro, its gain row at three corners |
+| `signoff/shim_rail.toml` | 3126 | the spec check (2639 s) and four planted faults (485 s) |
 
-The leaves' and the macro's configurations run beside the spec check at nice 10, so they take
-the cores that it leaves idle and their times in the table are mostly waiting. In the spec check
-the start-up and enable benches take 12 to 15 minutes a corner, and signoff starts the runs in the
+The leaves' configurations run beside the spec check at nice 10, so they take the cores that it
+leaves idle and their times in the table are mostly waiting. The macro's configuration runs beside
+it at normal priority, because its conv runs at nice 10 reached signoff's 30-minute time-out
+while the spec check filled the machine. In the spec check the start-up and enable benches take
+20 to 24 minutes a corner, and signoff starts the runs in the
 order of the rows, so the enable row is the first of the project's. signoff shares its jobs among
 the planted faults, so `make test` gives it four jobs more than the machine's cores, and each of
 the three faults that rerun a row then reruns its three corners at once. The faults are caught as

@@ -428,3 +428,15 @@ The model bench then spent 3.5 minutes a corner reading its own two-tone, 2.5 mi
 level at the model's 2 ps step, so the two-tone deck now writes each level on its 10 ps grid. The
 model bench's figures stayed the same to the printed digit, and the run at b8d5cb4 took 1805 s,
 5 s over the 30 minutes. The rest would need shorter trim or model runs, or a faster machine.
+
+## The macro's conv starved at nice 10
+
+Two clean-clone `.ci/run` runs at 72ec8b8 failed the macro's configuration: all three corners of
+its conv reached signoff's 30-minute time-out. That day the machine ran the spec check in 2507 s
+against 1494 s at b8d5cb4, with the start-up bench at 1167 to 1293 s a corner. The spec check's
+twelve jobs filled the eight cores for more than 30 minutes, so each conv run at nice 10 had about
+7 % of a core, about 2 minutes of CPU in 26 minutes. Alone, the same conv at tt took 157 s
+(`signoff sim` at 72ec8b8). The macro's configuration now runs at normal priority, and the
+leaves' configurations, whose runs end within minutes, stay at nice 10. The run at e2ca26b passed
+in 3149 s with the macro's configuration at 576 s and the spec check at 2639 s, so the 30 minutes
+that CI aims at are missed on that machine by the benches' own time, not by the macro.
